@@ -1,0 +1,30 @@
+euclevelvco fixed tail leg alone, ctrl held at 0 V
+* ----------------------------------------------------------------------
+* fixedleg.sp    growth and amplitude on the fixed leg alone
+* ----------------------------------------------------------------------
+
+.include vco_fixture.sp
+
+* supply and references
+Vsupply    supply 0  {vdd}
+Iset       vdd  iset   20u
+Ibias      vdd  ibias  10u
+
+* regulated leg off
+Vhold      xdut.ctrl 0  0
+
+* kick, 10 uA for 1 ns
+Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
+
+.control
+save v(tankp) v(tankn) i(Vtap)
+tran 3p 150n 0 3p
+let vdiff = v(tankp) - v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata fixedleg.txt vdiff
+meas tran tail_mean avg i(Vtap) from=130n to=150n
+let tail_ma = tail_mean * 1000
+print tail_ma
+.endc
+.end

@@ -1,0 +1,50 @@
+euclevelvco phase noise, Leeson estimate from .noise
+* ----------------------------------------------------------------------
+* noise.sp    phase noise at 1 MHz offset, estimate from .noise
+* ----------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so this is an estimate: the
+* noise current across the tank is taken from .noise and .ac at the
+* operating point, 2% above resonance, and the amplitude and frequency
+* from a regulated transient.  L(df) = in^2 / (A 4 pi df C)^2.
+
+.include vco_fixture.sp
+
+* supply and references
+Vsupply    supply 0  {vdd}
+Iset       vdd  iset   20u
+Ibias      vdd  ibias  10u
+
+* kick, 10 uA for 1 ns, and the probe current for .ac and .noise
+Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
+Iprobe     tankn  tankp  dc 0 ac 1
+
+.control
+save v(tankp) v(tankn)
+tran 3p 150n 0 3p
+let vdiff = v(tankp) - v(tankn)
+meas tran amplitude max vdiff from=130n to=150n
+meas tran first when vdiff=0 rise=1 td=130n
+meas tran last when vdiff=0 rise=31 td=130n
+let f0 = 30 / (last - first)
+let fprobe = 1.02 * f0
+set carrier = "$&amplitude"
+set resonance = "$&f0"
+set probe = "$&fprobe"
+
+* impedance and noise at the operating point, every vector saved
+delete all
+ac lin 1 $probe $probe
+let zmag = abs(v(tankp) - v(tankn))
+set impedance = "$&zmag"
+noise v(tankp, tankn) Iprobe lin 1 $probe $probe
+setplot noise1
+let vnoise = onoise_spectrum
+let inoise2 = (vnoise / $impedance)^2
+let ctank = 1 / ((2 * pi * $resonance)^2 * 4n)
+let pn_1mhz_dbc = 10 * log10(inoise2 / ($carrier * 4 * pi * 1e6 * ctank)^2)
+let f0_mhz = $resonance / 1e6
+let amplitude_mv = $carrier * 1000
+let noise_pa_rthz = sqrt(inoise2) * 1e12
+print pn_1mhz_dbc f0_mhz amplitude_mv noise_pa_rthz
+.endc
+.end

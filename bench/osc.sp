@@ -1,0 +1,31 @@
+euclevelvco regulated oscillation, kicked from the operating point
+* ----------------------------------------------------------------------
+* osc.sp    regulated amplitude, supply and tail current
+* ----------------------------------------------------------------------
+
+.include vco_fixture.sp
+
+* supply and references
+Vsupply    supply 0  {vdd}
+Iset       vdd  iset   20u
+Ibias      vdd  ibias  10u
+
+* kick, 10 uA for 1 ns
+Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
+
+.control
+save v(tankp) v(tankn) i(Vsupply) i(Vtap)
+tran 3p 150n 0 3p
+let vdiff = v(tankp) - v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata osc.txt vdiff
+
+* final window, last 20 ns
+meas tran supply_mean avg i(Vsupply) from=130n to=150n
+meas tran tail_mean avg i(Vtap) from=130n to=150n
+let supply_ma = -supply_mean * 1000
+let tail_ma = tail_mean * 1000
+print supply_ma tail_ma
+.endc
+.end

@@ -1,0 +1,89 @@
+* ----------------------------------------------------------------------
+* vco_detector.sp    follower peak detector, replica and bias reference
+* ----------------------------------------------------------------------
+
+.subckt vco_detector tankp tankn iset ibias det rep biasn vdd vss
+
+* ----------------------------------------------------------------------
+* Setpoint string
+* ----------------------------------------------------------------------
+* iset is the replica tap, tapf the follower tap, Rset below it.
+XRset   iset   tapf  vss  rppd w=1u   l=11.24u b=0     $ 2.95k, iset*Rset equals S(150 mV) at the tank
+XRbot   tapf   vss   vss  rppd w=1u   l=120u   b=0     $ 30.9k, puts det and rep near 0.25 V in regulation
+
+* ----------------------------------------------------------------------
+* Follower gate network
+* ----------------------------------------------------------------------
+XCcp    gatep  tankp      cap_cmim w=7.5u l=7.5u       $ 86 fF, ten times the gate, 7 fF on the tank
+XCcn    gaten  tankn      cap_cmim w=7.5u l=7.5u       $ as XCcp
+XRgp    gatep  tapf  vss  rppd w=0.5u l=45u    b=0     $ 23k, Rg(Cc+Cg) about 2.2 ns
+XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
+
+* ----------------------------------------------------------------------
+* Replica gate network
+* ----------------------------------------------------------------------
+* The replica resistor is Rg less Rset, so the replica gate sees Rg from
+* tapf as the follower gates do. With the full Rg the gate charging
+* current through Rset stretches the 2% settling of rep - det after an
+* iset step from 11 ns to about 30 ns.
+XRgr    gater  iset  vss  rppd w=0.5u l=39.2u  b=0     $ 20.0k, Rg less Rset
+XCr     gater  vdd        cap_cmim w=8.1u l=8.1u       $ 100 fF, Cc plus the follower gate at 150 mV
+
+* ----------------------------------------------------------------------
+* Followers
+* ----------------------------------------------------------------------
+XMfp    vdd  gatep  det  vss  sg13_lv_nmos w=4u l=0.13u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ gm/Id near 21 at 9 uA, Cg near 5 fF
+XMfn    vdd  gaten  det  vss  sg13_lv_nmos w=4u l=0.13u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ as XMfp
+XMfr    vdd  gater  rep  vss  sg13_lv_nmos w=4u l=0.13u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ one follower at the same current density
+
+* ----------------------------------------------------------------------
+* Hold capacitors
+* ----------------------------------------------------------------------
+* Both nodes carry the OTA input (0.1 pF), so rep is sized to
+* (Cdet - 0.1 pF) / 2 for equal time constants, not to Cdet / 2.
+XChd    det    vss        cap_cmim w=18u  l=18u        $ 0.49 pF, attack 3.8 ns, ripple 1.6 mV at 150 mV
+XChr    rep    vss        cap_cmim w=11u  l=11u        $ 0.18 pF, same time constant as det
+
+* ----------------------------------------------------------------------
+* Bias reference
+* ----------------------------------------------------------------------
+* ibias charges only the small reference and copy gates. A PMOS mirror
+* multiplies it by eight into the biasn diode, because 10 uA alone takes
+* about 80 ns to charge the tail, sink and OTA bias gates after power-up.
+XMref   ibias  ibias refmid vss sg13_lv_nmos w=4u l=0.5u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ reference diode, upper
+XMrefl  refmid ibias vss    vss sg13_lv_nmos w=1u l=2u   ng=1
++       as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ reference diode, lower
+XMcopy  pgate  ibias copymid vss sg13_lv_nmos w=4u l=0.5u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ 10 uA copy, upper
+XMcopyl copymid ibias vss   vss sg13_lv_nmos w=1u l=2u   ng=1
++       as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ 10 uA copy, lower
+XMpdio  pgate  pgate vdd    vdd sg13_lv_pmos w=2u l=0.5u ng=1
++       as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ small gate area, about 5 ns to settle
+XMpout  biasn  pgate vdd    vdd sg13_lv_pmos w=16u l=0.5u ng=8
++       as=3.64p ad=3.04p ps=23.64u pd=19.04u          $ eight times, 80 uA into biasn
+
+* biasn diode, eight half-size units
+* The unit (2u/0.25u over 0.5u/1u, 10 uA) has the reference's W/L at a
+* quarter of its gate area, so biasn and its 56 units settle in ns.
+XMbias  biasn  biasn biasmid vss sg13_lv_nmos w=16u l=0.25u ng=8
++       as=3.64p ad=3.04p ps=23.64u pd=19.04u          $ eight units, upper
+XMbiasl biasmid biasn vss   vss sg13_lv_nmos w=4u  l=1u    ng=8
++       as=0.91p ad=0.76p ps=8.64u pd=7.04u            $ eight units, lower
+
+* ----------------------------------------------------------------------
+* Sinks
+* ----------------------------------------------------------------------
+XMsd    det    biasn sinkd  vss sg13_lv_nmos w=4u l=0.25u ng=2
++       as=1.36p ad=0.76p ps=9.36u pd=4.76u            $ two units, one per follower
+XMsdl   sinkd  biasn vss    vss sg13_lv_nmos w=1u l=1u    ng=2
++       as=0.34p ad=0.19p ps=3.36u pd=1.76u            $ two units
+XMsr    rep    biasn sinkr  vss sg13_lv_nmos w=2u l=0.25u ng=1
++       as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ one unit
+XMsrl   sinkr  biasn vss    vss sg13_lv_nmos w=0.5u l=1u  ng=1
++       as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ one unit
+
+.ends vco_detector

@@ -1,0 +1,99 @@
+.. ----------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+=======================
+euclevelvco: failures
+=======================
+
+Each design failure met while the circuit was built is kept here with its
+cause and its fix. Figures are from ``signoff sim`` at the typical corner
+on schematics, unless a line says otherwise.
+
+1. Failures in the whole circuit
+================================
+
+The failures of the whole circuit are listed in Table 1.
+
+.. list-table:: Table 1. Whole-circuit failures
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - Start-up missed every row: 108 mV at the end of the 100 ns window,
+       settle 152 ns, overshoot 284% (startup bench)
+     - biasn took about 80 ns to settle after the ramp, because the 10 uA
+       of ibias alone charged about 2.5 pF of tail, sink and OTA bias gates.
+       The fixed leg and the OTA bias were off for the first 40 ns.
+     - The detector's reference copies ibias into a PMOS mirror that feeds
+       80 uA into an eight-unit biasn diode, and the mirror unit was
+       halved in size (2u/0.25u over 0.5u/1u). biasn now settles 3 ns after
+       the ramp, for 90 uA more supply current. Settle 31.5 ns, overshoot
+       0.1%.
+   * - After the bias fix the envelope still crept toward its final value
+       for 100 ns, and the step moves read 9.3% up and 5.5% down
+     - The loop was slow: the detector's slope is 0.55 rather than the
+       planned 0.88, and the 0.8 pF dominant-pole MIM added to the 1.9 pF
+       gate of the regulated leg.
+     - The MIM was cut to 0.3 pF, which raises the slew to about 14 mV/ns.
+       Step settle 37 ns, overshoot 0.5%.
+
+2. Failures in the blocks
+=========================
+
+The failures met while each block was designed on its own bench are listed
+in Table 2.
+
+.. list-table:: Table 2. Block failures
+   :header-rows: 1
+   :widths: 14 28 29 29
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - vco_buffer
+     - Output swung only 0.66 V at 125 mV input
+     - Stage gain near 2 at 2.44 GHz with 1u/2u inverters
+     - Gain inverter 2.5u/5u and driver 3u/6u, two fingers each
+   * - vco_buffer
+     - Input capacitance 17 fF, over the 15 fF budget
+     - Miller capacitance of a 3u/6u gain inverter
+     - Gain inverter kept at 2.5u/5u, 10.8 fF
+   * - vco_tune
+     - Bank bit Q of 41 to 42
+     - Switch on-resistance, about 700 ohm um
+     - Switches widened by 4/3, Q near 55
+   * - vco_tune
+     - Bank steps not binary
+     - A 4u-long pull-up put 9 fF of gate on every plate, equal for each bit
+     - Pull-up shortened to 1.5u
+   * - vco_tune
+     - MSB plates reached vss 25 ns after the ramp
+     - Weak pull-down and a 0.3u code-inverter NMOS
+     - Stronger pull-down and a 1u inverter NMOS, 6.5 ns
+   * - vco_tune
+     - Varactor Q near 3 on the kit's RF model
+     - rfmode=1 adds a fixed 40 ohm gate resistance per instance, which is
+       wrong for one large multi-finger device
+     - The block uses rfmode=0, and tune_ac checks one finger on rfmode=1
+       (Q 50 at the C-V knee)
+   * - vco_detector
+     - rep - det took 30 ns to settle to 2% after an iset step
+     - With the full Rg the replica gate charged through the 30 kohm
+       string, unlike the follower gates
+     - Replica gate resistor is Rg less Rset, so both see Rg from the
+       follower tap; 10.6 ns
+   * - vco_detector
+     - rep - det overshot 11.6% on an iset step
+     - Replica gate MIM equal to Cc only
+     - MIM equal to Cc plus the follower gate capacitance
+   * - vco_detector
+     - Rectified shift S(150 mV) is 50 mV, not the 90 to 100 mV first
+       estimated
+     - The follower's source gain is 1/n with its bulk on vss, and it runs
+       in moderate inversion
+     - Rset sized to the measured S (2.95 kohm); loop gain, offsets and the
+       step's move scale with the lower slope

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------
+# measure.py    envelope, frequency, settling and band figures
+# ----------------------------------------------------------------------
+"""Figures of the oscillator benches, computed from sampled waveforms (seconds, volts)."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that does not hold what the figure needs."""
+
+
+# ======================================================================
+# Carrier
+# ======================================================================
+
+def crossings(time, value, rising=True):
+    """Times at which value crosses zero, rising or falling, linearly interpolated."""
+    time, value = _pair(time, value)
+    before, after = value[:-1], value[1:]
+    index = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start=None, stop=None):
+    """Mean frequency (Hz) from rising zero crossings within [start, stop]."""
+    time, value = _window(time, value, start, stop)
+    edges = crossings(time, value)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising zero crossings, at least 3 needed for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def envelope(time, value):
+    """Peak of |value| in each whole half cycle between zero crossings, and the time of each peak.
+
+    The part before the first crossing and after the last one is not a whole half cycle and is left out.
+    """
+    time, value = _pair(time, value)
+    sign = np.sign(value)
+    edges = np.nonzero(sign[:-1] * sign[1:] < 0)[0] + 1
+    peaks, times = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        where = first + int(np.argmax(np.abs(value[first:last])))
+        peaks.append(abs(value[where]))
+        times.append(time[where])
+    if len(peaks) < 3:
+        raise MeasureError("fewer than three half cycles, so there is no envelope")
+    return np.array(times), np.array(peaks)
+
+
+# ======================================================================
+# Envelope figures
+# ======================================================================
+
+def mean_over(time, value, start, stop):
+    """Mean of samples within [start, stop]."""
+    time, value = _window(time, value, start, stop)
+    return float(np.mean(value))
+
+
+def settle_time(time, value, final, band, origin, stop=None):
+    """Last time in [origin, stop] at which value lies outside final +- band, less origin (0 if never)."""
+    time, value = _pair(time, value)
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    after = (time >= origin) & (time <= (time[-1] if stop is None else stop))
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    return float(time[outside[-1]] - origin) if len(outside) else 0.0
+
+
+def overshoot_pct(time, value, final, start, stop):
+    """Peak over final within [start, stop], as a percentage of final, and 0 where it never exceeds final."""
+    if final <= 0:
+        raise MeasureError("final amplitude must be positive for an overshoot")
+    time, value = _window(time, value, start, stop)
+    return float(max(0.0, (np.max(value) - final) / final * 100))
+
+
+def ripple_pct(time, value, final, start, stop):
+    """Peak-to-peak within [start, stop] as a percentage of final."""
+    if final <= 0:
+        raise MeasureError("final amplitude must be positive for a ripple")
+    time, value = _window(time, value, start, stop)
+    return float((np.max(value) - np.min(value)) / final * 100)
+
+
+def startup_figures(time, value, ramp_end, window=100e-9, tail=50e-9, average=20e-9):
+    """Amplitude (V), settle (s), overshoot and ripple (%) of a start-up, from the differential tank voltage."""
+    times, peaks = envelope(time, value)
+    _covers(times, ramp_end + window + tail)
+    final = mean_over(times, peaks, ramp_end + window - average, ramp_end + window)
+    return {
+        "amplitude": final,
+        "settle": settle_time(times, peaks, final, 0.1 * final, ramp_end, ramp_end + window + tail),
+        "overshoot": overshoot_pct(times, peaks, final, ramp_end, ramp_end + window + tail),
+        "ripple": ripple_pct(times, peaks, final, ramp_end + window, ramp_end + window + tail),
+    }
+
+
+def step_figures(time, value, edge, rising, window=100e-9, tail=50e-9, average=20e-9):
+    """Figures of a setpoint step at edge: settle (s), overshoot (% of the step), ripple (% of final), move (%).
+
+    move is the change of final amplitude in the expected direction, as a percentage of the amplitude before.
+    A step that moves the wrong way or not at all cannot settle: settle is then the whole record after the
+    edge and overshoot 100%.
+    """
+    times, peaks = envelope(time, value)
+    _covers(times, edge + window + tail)
+    before = mean_over(times, peaks, edge - average, edge)
+    after = mean_over(times, peaks, edge + window - average, edge + window)
+    size = after - before
+    direction = 1.0 if rising else -1.0
+    move = direction * size / before * 100
+    if direction * size <= 0:
+        return {"before": before, "after": after, "move": move, "settle": window + tail,
+                "overshoot": 100.0, "ripple": ripple_pct(times, peaks, after, edge + window, edge + window + tail)}
+    times_after, peaks_after = _window(times, peaks, edge, edge + window + tail)
+    beyond = direction * (peaks_after - after)
+    return {
+        "before": before,
+        "after": after,
+        "move": move,
+        "settle": settle_time(times, peaks, after, 0.1 * abs(size), edge, edge + window + tail),
+        "overshoot": float(max(0.0, np.max(beyond)) / abs(size) * 100),
+        "ripple": ripple_pct(times, peaks, after, edge + window, edge + window + tail),
+    }
+
+
+def growth_tau(time, value, low, high):
+    """Time constant of exponential growth, from the first times the envelope passes low and then high."""
+    if not 0 < low < high:
+        raise MeasureError("growth levels must satisfy 0 < low < high")
+    time, value = _pair(time, value)
+    above_low = np.nonzero(value >= low)[0]
+    if not len(above_low):
+        raise MeasureError(f"the envelope never reaches {low:.4g}, so there is no growth")
+    start = above_low[0]
+    above_high = np.nonzero(value[start:] >= high)[0]
+    if not len(above_high):
+        raise MeasureError(f"the envelope never reaches {high:.4g}, so there is no growth")
+    stop = start + above_high[0]
+    return float((time[stop] - time[start]) / np.log(value[stop] / value[start]))
+
+
+# ======================================================================
+# Buffer start
+# ======================================================================
+
+def swing_time(time, outputs, level, origin, slot=1e-9):
+    """Time from origin until every output swings at least level peak to peak in each slot and keeps doing so."""
+    if not outputs:
+        raise MeasureError("no buffer output given")
+    time = np.asarray(time, dtype=float)
+    stop = time[-1]
+    if stop - origin < 2 * slot:
+        raise MeasureError("the record ends too soon after the ramp for a swing time")
+    starts = np.arange(origin, stop - slot * 0.999, slot)
+    last_bad = None
+    for output in outputs:
+        _, output = _pair(time, output)
+        for start in starts:
+            inside = (time >= start) & (time < start + slot)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError("too few samples in a slot for a swing: sample more finely")
+            if np.ptp(output[inside]) < level:
+                last_bad = start if last_bad is None else max(last_bad, start)
+    if last_bad is None:
+        return 0.0
+    return float(last_bad + slot - origin)
+
+
+# ======================================================================
+# Band
+# ======================================================================
+
+def band_margin(tuning, low=2400e6, high=2485e6):
+    """Best margin (Hz) over codes of min(low - f(lowest vtune), f(highest vtune) - high), and its code.
+
+    tuning maps each code to (frequency at the lowest vtune, frequency at the highest vtune).
+    """
+    if not tuning:
+        raise MeasureError("no bank code was measured")
+    best = None
+    for code, (bottom, top) in sorted(tuning.items()):
+        if not top > bottom:
+            raise MeasureError(f"code {code}: frequency does not rise with vtune ({bottom:.6g} to {top:.6g} Hz)")
+        margin = min(low - bottom, top - high)
+        if best is None or margin > best[0]:
+            best = (margin, code)
+    return best
+
+
+# ======================================================================
+# Helpers
+# ======================================================================
+
+def _pair(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if len(time) < 3:
+        raise MeasureError("at least three samples are needed")
+    if not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise MeasureError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise strictly")
+    return time, value
+
+
+def _window(time, value, start, stop):
+    time, value = _pair(time, value)
+    keep = np.ones(len(time), dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    if np.count_nonzero(keep) < 1:
+        raise MeasureError(f"no samples between {start} and {stop} s")
+    return time[keep], value[keep]
+
+
+def _covers(times, stop):
+    if times[-1] < stop - 2e-9:
+        raise MeasureError(f"the envelope ends at {times[-1] * 1e9:.1f} ns, before the {stop * 1e9:.1f} ns the figure needs")

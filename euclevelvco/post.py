@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------
+# post.py    bench post-processing, prints signoff figures
+# ----------------------------------------------------------------------
+"""Run after a deck in its run folder ($SIGNOFF_DIR); prints 'name = number' lines."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure, waveform
+
+NANO = 1e-9
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise SystemExit("post: SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SystemExit("post: SIGNOFF_VDD is not set to a number") from None
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ======================================================================
+# Benches
+# ======================================================================
+
+def osc(arguments):
+    table = waveform.read(folder() / arguments.file, ["vdiff"])
+    time, vdiff = table["scale"], table["vdiff"]
+    stop = time[-1]
+    times, peaks = measure.envelope(time, vdiff)
+    show("amplitude_mv", measure.mean_over(times, peaks, stop - 20 * NANO, stop) * 1e3)
+    show("frequency_mhz", measure.frequency(time, vdiff, stop - 20 * NANO, stop) / 1e6)
+
+
+def fixedleg(arguments):
+    table = waveform.read(folder() / arguments.file, ["vdiff"])
+    time, vdiff = table["scale"], table["vdiff"]
+    stop = time[-1]
+    times, peaks = measure.envelope(time, vdiff)
+    show("amplitude_mv", measure.mean_over(times, peaks, stop - 20 * NANO, stop) * 1e3)
+    show("growth_tau_ns", measure.growth_tau(times, peaks, 0.005, 0.05) / NANO)
+
+
+def startup(arguments):
+    table = waveform.read(folder() / arguments.file, ["vdiff", "v(outp)", "v(outn)"])
+    ramp_end = arguments.ramp_end * NANO
+    figures = measure.startup_figures(table["scale"], table["vdiff"], ramp_end)
+    show("amplitude_mv", figures["amplitude"] * 1e3)
+    show("settle_ns", figures["settle"] / NANO)
+    show("overshoot_pct", figures["overshoot"])
+    show("ripple_pct", figures["ripple"])
+    buffer = measure.swing_time(table["scale"], [table["v(outp)"], table["v(outn)"]], 0.8 * supply(), ramp_end)
+    show("buffer_ns", buffer / NANO)
+
+
+def step(arguments):
+    table = waveform.read(folder() / arguments.file, ["vdiff"])
+    for edge, rising in ((arguments.up * NANO, True), (arguments.down * NANO, False)):
+        figures = measure.step_figures(table["scale"], table["vdiff"], edge, rising)
+        label = "up" if rising else "down"
+        show(f"amplitude_{label}_mv", figures["after"] * 1e3)
+        show("move_pct", figures["move"])
+        show("settle_ns", figures["settle"] / NANO)
+        show("overshoot_pct", figures["overshoot"])
+        show("ripple_pct", figures["ripple"])
+
+
+def band(arguments):
+    tuning = {}
+    for code in range(arguments.codes):
+        ends = []
+        for tune in (arguments.low, arguments.high):
+            table = waveform.read(folder() / f"band_{code}_{tune}.txt", ["vdiff"])
+            stop = table["scale"][-1]
+            ends.append(measure.frequency(table["scale"], table["vdiff"], stop - arguments.average * NANO, stop))
+        tuning[code] = tuple(ends)
+        show(f"f{code}_low_mhz", ends[0] / 1e6)
+        show(f"f{code}_high_mhz", ends[1] / 1e6)
+    margin, code = measure.band_margin(tuning)
+    show("best_code", code)
+    show("margin_mhz", margin / 1e6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m euclevelvco.post")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    one = benches.add_parser("osc")
+    one.add_argument("--file", default="osc.txt")
+    one = benches.add_parser("fixedleg")
+    one.add_argument("--file", default="fixedleg.txt")
+    one = benches.add_parser("startup")
+    one.add_argument("--file", default="startup.txt")
+    one.add_argument("--ramp-end", type=float, required=True, help="ns")
+    one = benches.add_parser("step")
+    one.add_argument("--file", default="step.txt")
+    one.add_argument("--up", type=float, required=True, help="rising edge of iset, ns")
+    one.add_argument("--down", type=float, required=True, help="falling edge of iset, ns")
+    one = benches.add_parser("band")
+    one.add_argument("--codes", type=int, default=8)
+    one.add_argument("--low", default="0.1", help="lowest vtune, as the deck names its file")
+    one.add_argument("--high", default="1.1", help="highest vtune, as the deck names its file")
+    one.add_argument("--average", type=float, default=5.0, help="ns at the end of each point")
+    arguments = parser.parse_args(argv)
+    try:
+        {"osc": osc, "fixedleg": fixedleg, "startup": startup, "step": step, "band": band}[arguments.bench](arguments)
+    except (waveform.WaveformError, measure.MeasureError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

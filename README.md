@@ -1,0 +1,85 @@
+<!-- ---------------------------------------------------------------------
+     README.md    euclevelvco, amplitude-regulated 2.4 GHz LC VCO
+     --------------------------------------------------------------------- -->
+
+# euclevelvco
+
+euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of a low-power radio, in IHP SG13G2 at 1.2 V. A cross-coupled sg13_lv NMOS pair drives an external 4 nH centre-tapped inductor. Two source followers rectify the tank swing onto a hold capacitor, a replica follower biased at the setpoint gives the reference, and a five-transistor OTA sets the gate of the regulated tail leg. The loop holds GmRp just above one and the differential peak amplitude near 300 mV at every corner, where a fixed tail would have to be sized for the worst tank and the slow corner. MOS varactors tune within a band, a 3-bit cap_cmim bank selects the band, and two AC-coupled self-biased inverter buffers give a full-swing differential clock.
+
+## 1 Block diagram
+
+```
+                      vdd (centre tap, external inductor)
+                                 |
+        +-------------- tank_inductor, 4 nH, Q 12 ---------------+
+        |                                                          |
+ tankp -+--------+-------------+--------------+------------+-------+- tankn
+        |        |             |              |            |
+        |    vco_tune      vco_pair      vco_detector   vco_buffer x2
+ vtune ----> varactors     M1, M2         followers      |       |
+ band[2:0] -> MIM bank     fixed leg <--- biasn <- ibias  outp    outn
+                           regulated      replica <- iset
+                           leg <-- ctrl      det   rep
+                                    ^         |     |
+                                    +------ vco_ota -+
+```
+
+The top cell `vco` (circuit/vco.sp) holds the five blocks below, the second buffer and the estimated wire loads. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
+
+| Block | File | Content |
+|---|---|---|
+| vco_pair | circuit/vco_pair.sp | cross-coupled pair, 44-unit fixed tail leg, long-channel regulated leg |
+| vco_tune | circuit/vco_tune.sp | NMOS inversion varactors, 3-bit binary MIM bank with switches, fixed MIM |
+| vco_detector | circuit/vco_detector.sp | followers, replica, setpoint string, bias reference with a x8 mirror |
+| vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl |
+| vco_buffer | circuit/vco_buffer.sp | AC-coupled self-biased inverter and a driver for 20 fF |
+
+## 2 Results
+
+The figures below are from `signoff run signoff/euclevelvco.toml` on the commit that added this table, with every block as a schematic (no layout is drawn yet). Each row of the specification is judged at the four corners (typical, slow_hot, slow_cold, fast_cold) and amplitude_mismatch in ten fixed-seed samples at typical.
+
+| Row | Limit | Typical | Worst over corners | Bench |
+|---|---|---|---|---|
+| oscillation_typical | 250 to 350 mV | 305.1 mV | | osc |
+| oscillation | 250 to 350 mV | 305.1 mV | 291.2 mV (fast_cold) to 316.8 mV (slow_hot) | osc |
+| amplitude | 250 to 350 mV | 304.7 mV | 291.2 mV (fast_cold) to 312.4 mV (slow_hot) | startup |
+| amplitude_mismatch | 250 to 350 mV | 265.9 to 329.7 mV in 10 samples | | osc |
+| band | at least 0 MHz | 33.0 MHz (code 4) | 33.0 MHz (typical) | band |
+| startup_settle | at most 100 ns | 31.5 ns | 49.3 ns (slow_hot) | startup |
+| startup_overshoot | at most 20% | 0.12% | 1.43% (fast_cold) | startup |
+| startup_ripple | at most 5% | 0.07% | 0.72% (slow_hot) | startup |
+| buffer_start | at most 100 ns | 22 ns | 152 ns (slow_hot, slow_cold), open | startup |
+| step_settle | at most 100 ns | 37.8 ns | 51.0 ns (slow_hot) | step |
+| step_overshoot | at most 20% | 0.54% | 1.68% (slow_hot) | step |
+| step_ripple | at most 5% | 0.03% | 0.07% (slow_hot) | step |
+| supply_current | at most 2.4 mA | 1.19 mA | | osc |
+| model_agreement | at most 10% | not built | | |
+| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -111.9 dBc/Hz | -111.7 dBc/Hz (fast_cold) | noise |
+| tail_ratio (stretch aim 0.6) | | 1.08 | 0.655 mA over 0.607 mA | osc, fixedtail |
+
+Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+
+## 3 Running it
+
+The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (with its OSDI models), GNU make and Python 3 with venv. The Python packages (numpy, matplotlib, pytest) are installed by `make setup` into build/venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+The main job runs the start-up bench at typical and plots its envelope to build/plots/startup_envelope.png (doc/startup_envelope.png is a copy):
+
+    make startup
+
+The tests run pytest on the measurement code and then `signoff run` on every configuration in signoff/:
+
+    make test
+
+CI runs .ci/run, which installs the system packages, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
+
+## 4 Files
+
+| Folder | Content |
+|---|---|
+| circuit/ | the top cell and one hand-written subcircuit per block |
+| bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
+| euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing and the fixedtail command |
+| tests/ | pytest cases, with written inputs in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| doc/ | design review table, design failures and plots |
