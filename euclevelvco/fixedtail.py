@@ -71,8 +71,7 @@ def point(folder, ibias, index):
     if not found:
         raise SystemExit(f"fixedtail: no tail current in point{index}.log")
     data = waveform.read(folder / table, ["vdiff"])
-    times, peaks = measure.envelope(data["scale"], data["vdiff"])
-    return measure.mean_over(times, peaks, STOP - AVERAGE, STOP), float(found[1])
+    return measure.final_amplitude(data["scale"], data["vdiff"], AVERAGE), float(found[1])
 
 
 def main():

@@ -60,6 +60,12 @@ def mean_over(time, value, start, stop):
     return float(np.mean(value))
 
 
+def final_amplitude(time, value, average=20e-9):
+    """Mean of the envelope over the last average seconds of the record."""
+    times, peaks = envelope(time, value)
+    return mean_over(times, peaks, times[-1] - average, times[-1])
+
+
 def settle_time(time, value, final, band, origin, stop=None):
     """Last time in [origin, stop] at which value lies outside final +- band, less origin (0 if never)."""
     time, value = _pair(time, value)

@@ -38,19 +38,15 @@ def show(name, value):
 def osc(arguments):
     table = waveform.read(folder() / arguments.file, ["vdiff"])
     time, vdiff = table["scale"], table["vdiff"]
-    stop = time[-1]
-    times, peaks = measure.envelope(time, vdiff)
-    show("amplitude_mv", measure.mean_over(times, peaks, stop - 20 * NANO, stop) * 1e3)
-    show("frequency_mhz", measure.frequency(time, vdiff, stop - 20 * NANO, stop) / 1e6)
+    show("amplitude_mv", measure.final_amplitude(time, vdiff) * 1e3)
+    show("frequency_mhz", measure.frequency(time, vdiff, time[-1] - 20 * NANO, time[-1]) / 1e6)
 
 
 def fixedleg(arguments):
     table = waveform.read(folder() / arguments.file, ["vdiff"])
     time, vdiff = table["scale"], table["vdiff"]
-    stop = time[-1]
-    times, peaks = measure.envelope(time, vdiff)
-    show("amplitude_mv", measure.mean_over(times, peaks, stop - 20 * NANO, stop) * 1e3)
-    show("growth_tau_ns", measure.growth_tau(times, peaks, 0.005, 0.05) / NANO)
+    show("amplitude_mv", measure.final_amplitude(time, vdiff) * 1e3)
+    show("growth_tau_ns", measure.growth_tau(*measure.envelope(time, vdiff), 0.005, 0.05) / NANO)
 
 
 def startup(arguments):

@@ -50,6 +50,12 @@ def test_envelope_of_sine(amplitude):
     assert len(peaks) == pytest.approx(2 * 2.44 * 10, abs=2)
 
 
+def test_final_amplitude_takes_the_end():
+    time, value = carrier(lambda t: np.where(t < 75 * NS, 0.6, 0.3), 100 * NS)
+    assert measure.final_amplitude(time, value) == pytest.approx(0.3, rel=1e-3)
+    assert measure.final_amplitude(time, value, 40 * NS) == pytest.approx(0.4125, rel=0.02)
+
+
 def test_envelope_needs_half_cycles():
     time = np.linspace(0, 1 * NS, 100)
     with pytest.raises(MeasureError, match="half cycles"):
