@@ -94,8 +94,8 @@ Table 1.
 
 The covering figures at the typical corner on schematics are given in
 Table 2. They are from ``signoff sim signoff/euclevelvco.toml BENCH
---corner typical`` runs of the commit that added this table. The other
-corners follow with the corner work.
+--corner typical`` runs of the commit that added this table, and the
+step figures also from its ``signoff run``. The corner work follows.
 
 .. list-table:: Table 2. Covering figures at typical
    :header-rows: 1
@@ -114,8 +114,8 @@ corners follow with the corner work.
      - start-up settle, overshoot
      - 31.5 ns, 0.1%
    * - R4
-     - step overshoot, ctrl leaving 0 V after the ramp
-     - 0.5% and 0.3%, 7.6 ns
+     - step overshoot up and down, ctrl leaving 0 V after the ramp
+     - 0.25% and 0.54%, 7.6 ns
    * - R5
      - tail current both legs (osc), least fixed tail for 250 mV
        (fixedtail, typical)
@@ -124,5 +124,6 @@ corners follow with the corner work.
      - band deck wall time, 16 points
      - 172 s
    * - R8
-     - amplitude move, up and down step
-     - 5.7%, 5.5%
+     - amplitude move, up and down step (5.2 to 6.3% over the four
+       corners in the signoff run)
+     - 5.5%, 5.7%
