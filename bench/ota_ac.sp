@@ -19,9 +19,10 @@ Rdet     detsrc  det  10k
 Crep     rep  0  0.1p
 Cdet     det  0  0.1p
 
-* amplifier on the pair's regulated leg
+* amplifier on the core's regulated leg
+Vtune    vtune 0  0.6
 XOTA     rep det ctrl biasn vdd 0 vco_ota
-XPAIR    vdd vdd ctrl biasn 0 vco_pair
+XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
 
 .control
 * transfer around the balance point

@@ -5,8 +5,7 @@
 .subckt vco vdd vss tankp tankn vtune band2 band1 band0 iset ibias outp outn
 
 * core
-Xpair      tankp tankn ctrl biasn vss                          vco_pair
-Xtune      tankp tankn vtune band2 band1 band0 vdd vss         vco_tune
+Xcore      tankp tankn vtune band2 band1 band0 ctrl biasn vdd vss  vco_core
 
 * amplitude loop
 Xdetector  tankp tankn iset ibias det rep biasn vdd vss        vco_detector
@@ -16,13 +15,14 @@ Xota       rep det ctrl biasn vdd vss                          vco_ota
 Xbufferp   tankp outp vdd vss                                  vco_buffer
 Xbuffern   tankn outn vdd vss                                  vco_buffer
 
-* estimated wire loads
-* tank trunk between pair, tuning, detector and buffers: 20 fF differential
-Xwtankp    tankp  vss  cparasitic  c=40f
-Xwtankn    tankn  vss  cparasitic  c=40f
-Xwctrl     ctrl   vss  cparasitic  c=10f
+* estimated wire loads outside the core
+* The core's extraction holds the trunk inside it and its share of ctrl
+* and biasn; these are the runs from its edge to the other blocks.
+Xwtankp    tankp  vss  cparasitic  c=15f
+Xwtankn    tankn  vss  cparasitic  c=15f
+Xwctrl     ctrl   vss  cparasitic  c=5f
 Xwdet      det    vss  cparasitic  c=5f
 Xwrep      rep    vss  cparasitic  c=5f
-Xwbiasn    biasn  vss  cparasitic  c=10f
+Xwbiasn    biasn  vss  cparasitic  c=5f
 
 .ends vco

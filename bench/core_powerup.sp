@@ -1,6 +1,6 @@
-vco_tune bank plates through the supply ramp
+vco_core bank plates through the supply ramp
 * ----------------------------------------------------------------------
-* tune_powerup.sp    bank plate bias after a 10 ns supply ramp
+* core_powerup.sp    bank plate bias after a 10 ns supply ramp
 * ----------------------------------------------------------------------
 
 .include tank_inductor.sp
@@ -18,19 +18,19 @@ Rband1   bandsrc   band1  1k
 Rband0   bandsrc   band0  1k
 
 XINDUCTOR tankp tankn vdd tank_inductor
-XTUNE     tankp tankn vtune band2 band1 band0 vdd 0 vco_tune
+XCORE     tankp tankn vtune band2 band1 band0 0 0 vdd 0 vco_core
 
 .control
-save vdd xtune.inner0p xtune.inner1p xtune.inner2p xtune.inner2n
+save vdd xcore.inner0p xcore.inner1p xcore.inner2p xcore.inner2n
 
 * ----------------------------------------------------------------------
 * Code 7, plates discharge to vss
 * ----------------------------------------------------------------------
 tran 10p 60n
-meas tran fall0 when v(xtune.inner0p)=0.1 fall=last
-meas tran fall1 when v(xtune.inner1p)=0.1 fall=last
-meas tran fall2 when v(xtune.inner2p)=0.1 fall=last
-meas tran peak2 max v(xtune.inner2p)
+meas tran fall0 when v(xcore.inner0p)=0.1 fall=last
+meas tran fall1 when v(xcore.inner1p)=0.1 fall=last
+meas tran fall2 when v(xcore.inner2p)=0.1 fall=last
+meas tran peak2 max v(xcore.inner2p)
 let settle0 = (fall0 - 10n)*1e9
 let settle1 = (fall1 - 10n)*1e9
 let settle2 = (fall2 - 10n)*1e9
@@ -46,8 +46,8 @@ echo plate_peak_code7_mv = $&peakmv
 alterparam level = 0
 reset
 tran 10p 100n
-meas tran low2 min v(xtune.inner2p) from=10n to=100n
-meas tran end2 find v(xtune.inner2p) at=100n
+meas tran low2 min v(xcore.inner2p) from=10n to=100n
+meas tran end2 find v(xcore.inner2p) at=100n
 let lowmv = low2*1e3
 let endmv = end2*1e3
 echo plate_low_code0_mv = $&lowmv

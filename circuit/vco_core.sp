@@ -1,45 +1,65 @@
 * ----------------------------------------------------------------------
-* vco_tune.sp    varactors, band bank and fixed tank capacitance
+* vco_core.sp    drawn core: pair, tails, varactors and bank
 * ----------------------------------------------------------------------
 
-.subckt vco_tune tankp tankn vtune band2 band1 band0 vdd vss
+.subckt vco_core tankp tankn vtune band2 band1 band0 ctrl biasn vdd vss
 
-* ----------------------------------------------------------------------
+* ======================================================================
+* Cross-coupled pair and tail legs
+* ======================================================================
+* Extracted devices are simulated one finger each, so the core uses few
+* wide fingers. The pair's 7.5u fingers keep the gate resistance below
+* 10 ohm a device with gates contacted at both ends.
+
+* pair, 120u at minimum length: gm/Id above 17, GmRp of 1.2 on the fixed leg at slow_hot
+XM1     tankp  tankn  tail    vss  sg13_lv_nmos  w=120u  l=0.13u  ng=16  as=25.05p ad=22.8p  ps=141.7u  pd=126.1u
+XM2     tankn  tankp  tail    vss  sg13_lv_nmos  w=120u  l=0.13u  ng=16  as=25.05p ad=22.8p  ps=141.7u  pd=126.1u
+
+* fixed leg, self-cascode copy of the biasn unit (2u/0.25u over 0.5u/1u)
+* There is no second bias line, and the self-cascode holds the leg within
+* a few percent from 0.3 V of headroom upward.
+XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=88u   l=0.25u  ng=8   as=20.02p ad=16.72p ps=113.6u  pd=91.04u
+XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=22u   l=1u     ng=4   as=5.83p  ad=4.18p  ps=35.12u  pd=23.52u
+
+* regulated leg, long channel for a low threshold and a large gate
+* 0.46 mA near 0.4 V of ctrl at typical, the slow_hot current after a +10% step below 0.55 V
+XMreg   tail   ctrl   vss     vss  sg13_lv_nmos  w=60u   l=2u     ng=6   as=14.4p  ad=11.4p  ps=82.88u  pd=62.28u
+
+* ======================================================================
 * Varactors
-* ----------------------------------------------------------------------
+* ======================================================================
+* Inversion-mode NMOS, gate on the tank, drain and source on vtune.
 * W 200u a side gives 0.25 to 0.10 pF differential over vtune 0.1 to 1.1 V.
-* L is held at 0.2u because the channel-limited Q dips at the C-V knee
-* (vtune near 0.73 V). On the kit's RF model a finger reaches only 50
-* there at L 0.2u, and 32 at L 0.25u.
-XVARP    vtune    tankp   vtune    vss  sg13_lv_nmos w=200u l=0.2u  ng=100 as=38.6p  ad=38p    ps=242.6u pd=238u
-XVARN    vtune    tankn   vtune    vss  sg13_lv_nmos w=200u l=0.2u  ng=100 as=38.6p  ad=38p    ps=242.6u pd=238u
+* L stays at 0.2u because the channel-limited Q dips at the C-V knee
+* (vtune near 0.73 V); 5u fingers cost little of it with gates contacted
+* at both ends.
+XVARP   vtune  tankp  vtune   vss  sg13_lv_nmos  w=200u  l=0.2u   ng=40  as=39.5p  ad=38p    ps=225.8u  pd=215.2u
+XVARN   vtune  tankn  vtune   vss  sg13_lv_nmos  w=200u  l=0.2u   ng=40  as=39.5p  ad=38p    ps=225.8u  pd=215.2u
 
-* ----------------------------------------------------------------------
+* ======================================================================
 * Band bank
-* ----------------------------------------------------------------------
+* ======================================================================
 * Every bit repeats one 98.5 fF unit MIM (1, 2 and 4 a side) and scales
 * its switch with it, so the steps stay binary with their parasitics.
-* The unit is sized for 42 fF per LSB after the off-state residue.
-* MINUS (bottom plate) is on the tank, so its substrate capacitance adds
-* to the fixed part and not to the off-state residue.
+* The bottom plate is on the tank, so its substrate capacitance adds to
+* the fixed part and not to the off-state residue.
 *
 * The plates are biased from the inverted code. An on bit holds them at
 * vss, an off bit at vdd, where the coupled swing (about 130 mV) can
 * never forward-bias the switch junctions.
 *
-* Switch L 0.13u, W 28u per LSB: Ron 23, 11 and 5.7 ohm give an on-state
-* Q near 55 for every bit. A wider switch adds off-state residue.
+* Switch L 0.13u, W 28u per LSB in 7u fingers: Ron 23, 11 and 5.7 ohm
+* give an on-state Q near 55 for every bit.
 * Inverter NMOS 1u: sinks the plate charge coupled in by the supply ramp.
 * Inverter PMOS 0.6u: only holds the plates of an off bit at vdd.
 * Pass NMOS 0.3u/0.13u: about 2.5 kohm, on plates reach vss 7 ns after
 * the ramp. Pass PMOS 0.15u/1.5u: about 100 kohm, which holds the loss of
-* the off bits under 1% of the tank's and keeps its gate capacitance at
-* 4 fF.
+* the off bits under 1% of the tank's.
 
 * bit 0
 XCAP0P1  inner0p  tankp   cap_cmim w=8.05u l=8.05u
 XCAP0N1  inner0n  tankn   cap_cmim w=8.05u l=8.05u
-XSW0     inner0p  band0   inner0n  vss  sg13_lv_nmos w=28u  l=0.13u ng=8   as=6.37p  ad=5.32p  ps=38.64u pd=31.04u
+XSW0     inner0p  band0   inner0n  vss  sg13_lv_nmos w=28u  l=0.13u ng=4   as=7.42p  ad=5.32p  ps=44.12u pd=29.52u
 XINVN0   band0b   band0   vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XINVP0   band0b   band0   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 XDOWN0P  inner0p  vdd     band0b   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
@@ -52,7 +72,7 @@ XCAP1P1  inner1p  tankp   cap_cmim w=8.05u l=8.05u
 XCAP1P2  inner1p  tankp   cap_cmim w=8.05u l=8.05u
 XCAP1N1  inner1n  tankn   cap_cmim w=8.05u l=8.05u
 XCAP1N2  inner1n  tankn   cap_cmim w=8.05u l=8.05u
-XSW1     inner1p  band1   inner1n  vss  sg13_lv_nmos w=56u  l=0.13u ng=16  as=11.69p ad=10.64p ps=69.68u pd=62.08u
+XSW1     inner1p  band1   inner1n  vss  sg13_lv_nmos w=56u  l=0.13u ng=8   as=12.74p ad=10.64p ps=73.64u pd=59.04u
 XINVN1   band1b   band1   vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XINVP1   band1b   band1   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 XDOWN1P  inner1p  vdd     band1b   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
@@ -69,7 +89,7 @@ XCAP2N1  inner2n  tankn   cap_cmim w=8.05u l=8.05u
 XCAP2N2  inner2n  tankn   cap_cmim w=8.05u l=8.05u
 XCAP2N3  inner2n  tankn   cap_cmim w=8.05u l=8.05u
 XCAP2N4  inner2n  tankn   cap_cmim w=8.05u l=8.05u
-XSW2     inner2p  band2   inner2n  vss  sg13_lv_nmos w=112u l=0.13u ng=32  as=22.33p ad=21.28p ps=131.8u pd=124.2u
+XSW2     inner2p  band2   inner2n  vss  sg13_lv_nmos w=112u l=0.13u ng=16  as=23.38p ad=21.28p ps=132.7u pd=118.1u
 XINVN2   band2b   band2   vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XINVP2   band2b   band2   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 XDOWN2P  inner2p  vdd     band2b   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
@@ -77,22 +97,12 @@ XDOWN2N  inner2n  vdd     band2b   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   as=0.
 XUP2P    inner2p  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 XUP2N    inner2n  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 
-* plate wiring estimate
-XWIRE0P  inner0p  vss     cparasitic c=1f
-XWIRE0N  inner0n  vss     cparasitic c=1f
-XWIRE1P  inner1p  vss     cparasitic c=2f
-XWIRE1N  inner1n  vss     cparasitic c=2f
-XWIRE2P  inner2p  vss     cparasitic c=4f
-XWIRE2N  inner2n  vss     cparasitic c=4f
-
-* ----------------------------------------------------------------------
-* Fixed capacitance, trimmed at integration
-* ----------------------------------------------------------------------
-* Two equal MIMs in antiparallel, 0.499 pF together. With 0.195 pF from
-* outside the block this centres the span of all codes at 1.062 pF
-* (2.4425 GHz with 4 nH). It is below 0.53 pF because it also absorbs
-* the 48 fF off-state residue of the bank.
+* ======================================================================
+* Fixed capacitance
+* ======================================================================
+* Two equal MIMs in antiparallel keep the tank symmetric. Trimmed on the
+* whole circuit so that the span of all codes is centred on the band.
 XFIXEDA  tankp    tankn   cap_cmim w=12.84u l=12.84u
 XFIXEDB  tankn    tankp   cap_cmim w=12.84u l=12.84u
 
-.ends vco_tune
+.ends vco_core

@@ -1,6 +1,6 @@
-vco_tune differential capacitance and Q at 2.44 GHz
+vco_core differential capacitance and Q at 2.44 GHz
 * ----------------------------------------------------------------------
-* tune_ac.sp    tank capacitance and Q of vco_tune by code
+* core_ac.sp    tank capacitance and Q of vco_core by code
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -32,22 +32,33 @@ Ccouplen couplen   tankn  100p
 Vsensep  tankp     blockp  dc 0
 Vsensen  tankn     blockn  dc 0
 
-XTUNE blockp blockn vtune band2 band1 band0 vdd 0 vco_tune
+* tails off, so the pair adds its capacitance and no negative resistance
+XCORE blockp blockn vtune band2 band1 band0 0 0 vdd 0 vco_core
+Rtailhold xcore.tail 0 10meg
 
 * ----------------------------------------------------------------------
-* Varactor finger on the kit's RF model
+* Single fingers on the kit's RF model
 * ----------------------------------------------------------------------
-* One 2u finger of the varactor with rfmode=1 (non-quasi-static channel,
-* gate resistance), because the quasi-static model used in the block has
-* no channel resistance and overstates the varactor Q.
+* One 5u varactor finger and one 7.5u pair finger with rfmode=1
+* (non-quasi-static channel and gate resistance), because the
+* quasi-static model used in the block has neither and overstates the Q.
+* The RF model adds a fixed 40 ohm of gate resistance to every instance,
+* so a single finger reads lower than it will be drawn.
 Vfingertune fingertune  0  dc 0.6
 Vfingergate fingergate  0  dc {vdd} ac 1
-XFINGER fingertune fingergate fingertune 0 sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1
+XFINGER fingertune fingergate fingertune 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+
+* pair finger at its share of a 0.7 mA tail, source held by the current
+Vpairgate   pairgate    0  dc {vdd} ac 1
+Vpairdrain  pairdrain   0  dc {vdd}
+Ipairsource pairsource  0  22u
+Cpairsource pairsource  0  1n
+XPAIRFINGER pairdrain pairgate pairsource 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u rfmode=1
 
 .control
 set numdgt = 7
-save vdd blockp blockn vsensep#branch vsensen#branch vfingergate#branch
-+ xtune.inner0p xtune.inner0n xtune.inner1p xtune.inner1n xtune.inner2p xtune.inner2n
+save vdd blockp blockn vsensep#branch vsensen#branch vfingergate#branch vpairgate#branch
++ xcore.inner0p xcore.inner0n xcore.inner1p xcore.inner1n xcore.inner2p xcore.inner2n
 
 * Loop vectors are made before the first analysis, so they live in the
 * const plot and survive the plots that every run adds.
@@ -83,8 +94,8 @@ set supply = "$&supplyv"
 * ----------------------------------------------------------------------
 * Small-signal sweep over codes and vtune
 * ----------------------------------------------------------------------
-* Frequencies assume the 4 nH inductor and 0.195 pF from the pair,
-* detector, buffers and wiring.
+* Frequencies assume the 4 nH inductor and 0.045 pF from the detector,
+* buffers and wiring outside the core.
 let j = 0
 while j < 3
   let vt = 0.1 + 0.5*j
@@ -108,7 +119,7 @@ while j < 3
     let b = imag(y)
     let cff = b/omega*1e15
     let q = b/g
-    let fmhz = 1e-6/(2*pi*sqrt(4n*(cff*1e-15 + 0.195p)))
+    let fmhz = 1e-6/(2*pi*sqrt(4n*(cff*1e-15 + 0.045p)))
     echo c_code{$&code}_v{$&ip}p{$&fp}_ff = $&cff
     echo q_code{$&code}_v{$&ip}p{$&fp} = $&q
     echo f_code{$&code}_v{$&ip}p{$&fp}_mhz = $&fmhz
@@ -176,6 +187,14 @@ echo q_finger_rf_min = $&qmin
 echo v_finger_rf_qmin = $&vqmin
 
 * ----------------------------------------------------------------------
+* Pair finger input Q on the RF model
+* ----------------------------------------------------------------------
+ac lin 1 2.44g 2.44g
+let ypair = -i(vpairgate)
+let q_pair_finger = imag(ypair)/real(ypair)
+echo q_pair_finger_rf = $&q_pair_finger
+
+* ----------------------------------------------------------------------
 * Large-signal capacitance at vtune 0.6 V
 * ----------------------------------------------------------------------
 * Ten carrier periods after 2 ns of settling, projected on the carrier.
@@ -202,9 +221,9 @@ foreach code 0 7
   let cls = bls/omega*1e15
   let swing = 0.5e3*sqrt(vcos^2 + vsin^2)
   let lsshift = 100*(cls/css - 1)
-  let innermin = 1e3*vecmin(v(xtune.inner0p))
+  let innermin = 1e3*vecmin(v(xcore.inner0p))
   foreach node inner0n inner1p inner1n inner2p inner2n
-    let nodemin = 1e3*vecmin(v(xtune.$node))
+    let nodemin = 1e3*vecmin(v(xcore.$node))
     if nodemin < innermin
       let innermin = nodemin
     end

@@ -1,0 +1,58 @@
+euclevelvco core band coverage, core alone with the bench inductor
+* ----------------------------------------------------------------------
+* core_band.sp    core frequency at vtune 0.1 V and 1.1 V, eight codes
+* ----------------------------------------------------------------------
+
+.include tank_inductor.sp
+
+.param code=4 vt=0.6 cload=60f
+
+* supply and tank, centre tap at the supply
+Vsupply    supply 0  {vdd}
+Rsupply    supply vdd  0.5
+Xtank      tankp tankn vdd  tank_inductor
+
+* bench bias: eight 10 uA diode units into biasn, ctrl through 10 kohm
+Ibias      vdd  biasn  80u
+XMbias     biasn  biasn  biasmid  0  sg13_lv_nmos w=16u l=0.25u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMbiasl    biasmid biasn 0        0  sg13_lv_nmos w=4u  l=1u    ng=8 as=0.91p ad=0.76p ps=8.64u  pd=7.04u
+Vctrl      ctrlsrc 0  0.4
+Rctrl      ctrlsrc ctrl  10k
+
+* tuning voltage and bank code, CMOS drivers
+Vtune      tunesrc  0  {vt}
+Rtune      tunesrc  vtune  1k
+Vband2     band2src 0  {vdd*floor(code/4)}
+Vband1     band1src 0  {vdd*(floor(code/2)-2*floor(code/4))}
+Vband0     band0src 0  {vdd*(code-2*floor(code/2))}
+Rband2     band2src band2  1k
+Rband1     band1src band1  1k
+Rband0     band0src band0  1k
+
+* detector, buffers and the trunk outside the core
+Cloadp     tankp  0  {cload}
+Cloadn     tankn  0  {cload}
+
+Xdut       tankp tankn vtune band2 band1 band0 ctrl biasn vdd 0  vco_core
+
+* a 0.2 pC kick puts the tank near its final amplitude
+Ikick      0  tankp  pulse(0 2m 0.2n 20p 20p 80p 1)
+
+.control
+save v(tankp) v(tankn)
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7
+  foreach tune 0.1 1.1
+    alterparam vt = $tune
+    alterparam code = $code
+    reset
+    tran 3p 40n 0 3p
+    let vdiff = v(tankp) - v(tankn)
+    set name = band_{$code}_{$tune}.txt
+    wrdata $name vdiff
+    destroy all
+  end
+end
+.endc
+.end
