@@ -39,7 +39,7 @@ Rtailhold xcore.tail 0 10meg
 * ----------------------------------------------------------------------
 * Single fingers on the kit's RF model
 * ----------------------------------------------------------------------
-* One 5u varactor finger and one 7.5u pair finger with rfmode=1
+* One 5u varactor finger and one 10u pair finger with rfmode=1
 * (non-quasi-static channel and gate resistance), because the
 * quasi-static model used in the block has neither and overstates the Q.
 * The RF model adds a fixed 40 ohm of gate resistance to every instance,
@@ -51,9 +51,9 @@ XFINGER fingertune fingergate fingertune 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p
 * pair finger at its share of a 0.7 mA tail, source held by the current
 Vpairgate   pairgate    0  dc {vdd} ac 1
 Vpairdrain  pairdrain   0  dc {vdd}
-Ipairsource pairsource  0  22u
+Ipairsource pairsource  0  15u
 Cpairsource pairsource  0  1n
-XPAIRFINGER pairdrain pairgate pairsource 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u rfmode=1
+XPAIRFINGER pairdrain pairgate pairsource 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u rfmode=1
 
 .control
 set numdgt = 7

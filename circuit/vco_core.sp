@@ -8,18 +8,21 @@
 * Cross-coupled pair and tail legs
 * ======================================================================
 * Extracted devices are simulated one finger each, so the core uses few
-* wide fingers. The pair's 7.5u fingers keep the gate resistance below
-* 10 ohm a device with gates contacted at both ends.
+* wide fingers. The pair's 10u fingers keep the gate resistance near
+* 2 ohm a device with gates contacted at both ends.
 
-* pair, 120u at minimum length: gm/Id above 17, GmRp of 1.2 on the fixed leg at slow_hot
-XM1     tankp  tankn  tail    vss  sg13_lv_nmos  w=120u  l=0.13u  ng=16  as=25.05p ad=22.8p  ps=141.7u  pd=126.1u
-XM2     tankn  tankp  tail    vss  sg13_lv_nmos  w=120u  l=0.13u  ng=16  as=25.05p ad=22.8p  ps=141.7u  pd=126.1u
+* pair, 240u at minimum length: near weak inversion, so the fixed leg starts the core at slow_hot
+* on little current, and that current alone stays under the lowest setpoint at fast_cold
+XM1     tankp  tankn  tail    vss  sg13_lv_nmos  w=240u  l=0.13u  ng=24  as=48.6p ad=45.6p ps=269.7u pd=249.1u
+XM2     tankn  tankp  tail    vss  sg13_lv_nmos  w=240u  l=0.13u  ng=24  as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * fixed leg, self-cascode copy of the biasn unit (2u/0.25u over 0.5u/1u)
 * There is no second bias line, and the self-cascode holds the leg within
-* a few percent from 0.3 V of headroom upward.
-XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=88u   l=0.25u  ng=8   as=20.02p ad=16.72p ps=113.6u  pd=91.04u
-XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=22u   l=1u     ng=4   as=5.83p  ad=4.18p  ps=35.12u  pd=23.52u
+* a few percent from 0.3 V of headroom upward. The wide fingers carry
+* about 15% more than 33 units at fast_cold against slow_hot, which the
+* fixed_leg rows include.
+XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=66u    l=0.25u  ng=8   as=15.02p ad=12.54p ps=86.14u pd=69.04u
+XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=16.5u  l=1u     ng=4   as=4.373p ad=3.135p ps=26.87u pd=18.02u
 
 * regulated leg, long channel for a low threshold and a large gate
 * 0.46 mA near 0.4 V of ctrl at typical, the slow_hot current after a +10% step below 0.55 V
@@ -102,7 +105,7 @@ XUP2N    inner2n  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.
 * ======================================================================
 * Two equal MIMs in antiparallel keep the tank symmetric. Trimmed on the
 * whole circuit so that the span of all codes is centred on the band.
-XFIXEDA  tankp    tankn   cap_cmim w=12.84u l=12.84u
-XFIXEDB  tankn    tankp   cap_cmim w=12.84u l=12.84u
+XFIXEDA  tankp    tankn   cap_cmim w=10.9u l=10.9u
+XFIXEDB  tankn    tankp   cap_cmim w=10.9u l=10.9u
 
 .ends vco_core
