@@ -39,6 +39,21 @@ The failures of the whole circuit are listed in Table 1.
        gate of the regulated leg.
      - The MIM was cut to 0.3 pF, which raises the slew to about 14 mV/ns.
        Step settle 37 ns, overshoot 0.5%.
+   * - With the core drawn in fewer, wider fingers, the fixed leg alone
+       gave 264 mV at fast_cold against 225 mV (fixedleg bench)
+     - The fixed leg's 11u and 5.5u fingers carry 34% more than 44 units
+       of the 2u and 0.5u biasn unit at fast_cold and 16% more at
+       slow_hot, because narrow fingers have the higher threshold.
+     - The leg was scaled to 66u over 16.5u and the pair widened to 240u,
+       so the pair's gm/Id rather than the leg's current starts the core.
+       fast_cold 195 mV, slow_hot growth 4.7 ns against 5.6 ns.
+   * - Scaling the fixed leg alone could not meet both fixed-leg rows
+       (85% of the leg: 211 mV at fast_cold but 5.26 ns at slow_hot)
+     - The leg's current is 15% higher at fast_cold than at slow_hot, and
+       a 120u pair needs most of it for GmRp above 1 at slow_hot.
+     - Pair widened to 240u with the fixed MIM cut from 12.84u to 10.9u a
+       side, so the tank capacitance is unchanged and the pair sits near
+       weak inversion.
 
 2. Failures in the blocks
 =========================
