@@ -89,9 +89,11 @@ def fill(layer, box, size, space, ex, ey=None):
     pitch = size + space
     x0 = box.center().x - (count[0] * pitch - space) / 2
     y0 = box.center().y - (count[1] * pitch - space) / 2
+    x0, y0 = snap(x0), snap(y0)
     for i in range(count[0]):
         for j in range(count[1]):
-            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+            top.shapes(layout.layer(*layer)).insert(pya.DBox(x, y, x + size, y + size))
     return count[0] * count[1]
 
 
@@ -155,6 +157,7 @@ class Mos:
         self.gates = sorted({move(box) for box in shapes_of(cell, POLY)}, key=lambda b: b.left)
         self.channel = pya.DBox(self.active.left, self.gates[0].bottom + 0.18, self.active.right, self.gates[0].top - 0.18)
         self.mirror = mirror
+        self.kind = kind
 
     def stripe(self, index):
         """Stripe index counted from the PCell's source side."""
@@ -229,9 +232,11 @@ def ntap(x, y):
 
 
 def cmim(w, l, x, y):
+    """A MIM placed by the lower left of its MIM layer; returns its top plate."""
     cell = kit_cell("cmim", {"w": f"{w:.4g}u", "l": f"{l:.4g}u"})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return pya.DBox(x, y, x + w, y + l)
+    trans = pya.DTrans(snap(x), snap(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return shapes_of(cell, METALS[TM1])[0].transformed(trans)
 
 
 def width_of(kind, w, l, ng):
@@ -252,7 +257,7 @@ def split(name, parts=1):
 def bands(y0, height, count, space=0.3, margin=0.1):
     """Equal Metal3 bands across a channel, from the bottom up."""
     size = (height - 2 * margin - (count - 1) * space) / count
-    return [(y0 + margin + i * (size + space), y0 + margin + i * (size + space) + size) for i in range(count)]
+    return [(snap(y0 + margin + i * (size + space)), snap(y0 + margin + i * (size + space) + size)) for i in range(count)]
 
 
 # ======================================================================
@@ -332,7 +337,7 @@ for y0, order, names in rows:
     # drain bands to the trunks, tail bands to the tail straps
     for net, side in (("tankp", -1), ("tankn", 1)):
         y1, y2 = levels[net]
-        metal(M3, side * TRUNK[1] + -side * 0.5, y1, side * row_width / 2, y2)
+        metal(M3, side * (TRUNK[1] - 0.5), y1, -side * row_width / 2, y2)
         stack(pya.DBox(side * (TRUNK[1] - 0.5), y1, side * (TRUNK[0] + 0.5), y2), M3, TM2)
     y1, y2 = levels["tail"]
     metal(M3, -TAIL_X - 0.6, y1, TAIL_X + 0.6, y2)
@@ -393,9 +398,15 @@ nets["ctrl"] = (M1, reg.active.right + 0.45, reg.channel.center().y)
 # tail straps on Metal4
 tail_bands = [band_of[y0]["tail"] for y0, _, _ in rows]
 for side, extra in ((-1, tail_high), (1, high)):
-    spans = tail_bands + [extra]
-    strap = metal(M4, side * TAIL_X, min(s[0] for s in spans), side * (TAIL_X + 0.6), max(s[1] for s in spans))
-    for y1, y2 in spans:
+    spans = sorted(tail_bands + [extra])
+    strap = metal(M4, side * TAIL_X, spans[0][0], side * (TAIL_X + 0.6), max(s[1] for s in spans))
+    merged = [list(spans[0])]
+    for y1, y2 in spans[1:]:
+        if y1 <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], y2)
+        else:
+            merged.append([y1, y2])
+    for y1, y2 in merged:
         vias(2, pya.DBox(strap.left, y1, strap.right, y2))
 
 block_top = max(upper.channel.top, reg.channel.top, pair_top) + 0.61 + CLEAR
@@ -420,7 +431,7 @@ for net, side in (("tankp", -1), ("tankn", 1)):
         bar = gate_bar(dev, direction)
         stack(bar, M1, M3, 0.05, 0.035)
         edge = bar.top if direction > 0 else bar.bottom
-        pad = pya.DBox(side * (TRUNK[1] - 0.5), edge - direction * 0.36, side * (TRUNK[0] + 0.5), edge + direction * 2.0)
+        pad = pya.DBox(side * (TRUNK[1] - 0.5), edge, side * (TRUNK[0] + 0.5), edge + direction * 2.0)
         stack(pad, M1, TM2)
 nets["vtune"] = (M3, 0.0, y_var + w_var / ng_var / 2)
 block_top = y_var + w_var / ng_var + 2.6 + CLEAR
@@ -469,6 +480,12 @@ def cluster(y0, side, devices, band_strap):
         taps_at["g_" + net_g].append(gate_pad(dev, 0, y0 + GATE_TRACK[net_g]) * side)
         placed.append(dev)
         u += width + 0.6
+
+    # one p+ implant over both PMOS, which stand closer than pSD.b allows
+    pmos = [dev for dev in placed if dev.kind == "pmos"]
+    if len(pmos) > 1:
+        rect((14, 0), min(d.active.left for d in pmos) - 0.18, y0 + SMALL_Y - 0.3,
+             max(d.active.right for d in pmos) + 0.18, y0 + SMALL_Y + 0.9)
 
     # n-well tie and its well
     tie = ntap(-(u + 1.0) if mirror else u, y0 + SMALL_Y)
@@ -531,7 +548,7 @@ for bit in (0, 1, 2):
     # band track from the left gate strap to the inverter gates
     outer = {}
     for side, devices, band_high in ((-1, left_devices, high), (1, right_devices, low)):
-        outer[side] = cluster(y_bit, side, devices, half + 0.3)
+        outer[side] = cluster(y_bit, side, devices, half + 0.45)
         jog = metal(M3, side * u_jog, y_bit + TRACK["inner"] - 0.15, side * (u_jog + 0.4), band_high[1])
         vias(1, pya.DBox(jog.left, y_bit + TRACK["inner"] - 0.15, jog.right, y_bit + TRACK["inner"] + 0.15), 0.05, 0.055)
         vias(2, pya.DBox(jog.left, y_bit + ROUTE[0], jog.right, y_bit + ROUTE[1]))
@@ -572,18 +589,18 @@ tab_x = {}
 
 for side in (-1, 1):
     u = AXIS_GAP / 2
-    cmim(w_fixed, l_fixed, -(u + w_fixed) if side < 0 else u, y_cap)
-    fixed_inner = u
+    plate = cmim(w_fixed, l_fixed, -(u + w_fixed) if side < 0 else u, y_cap)
+    fixed_inner = plate.left if side > 0 else -plate.right
     u += w_fixed + GROUP_GAP
     for bit in (2, 1, 0):
         w_unit, l_unit, units = MIM[f"XCAP{bit}"]
         first = u
+        plates = pya.DBox()
         for _ in range(units):
-            cmim(w_unit, l_unit, -(u + w_unit) if side < 0 else u, y_cap)
+            plates += cmim(w_unit, l_unit, -(u + w_unit) if side < 0 else u, y_cap)
             u += w_unit + GROUP_GAP
-        last = u - GROUP_GAP
         if units > 1:
-            metal(TM1, side * (first + 0.245), y_cap + 2.5, side * (last - 0.245), y_cap + 5.5)
+            metal(TM1, plates.left, y_cap + 2.5, plates.right, y_cap + 5.5)
         centre = side * (first + w_unit / 2)
         tab_x[bit, side] = centre
         metal(TM1, centre - 1.5, y_cap - 3.2, centre + 1.5, y_cap + 1.0)
@@ -594,23 +611,23 @@ for side in (-1, 1):
     metal(M5, side * 0.3, y_cap - 0.6, side * plate_outer, cap_top + 0.6)
 
     # trunk landing under the plate
-    metal(M5, side * (TRUNK[0] + 0.5), y_cap - 3.5, side * (TRUNK[1] - 0.5), y_cap - 0.6)
-    stack(pya.DBox(side * (TRUNK[0] + 0.5), y_cap - 3.5, side * (TRUNK[1] - 0.5), y_cap - 1.5), M5, TM2)
+    metal(M5, side * (TRUNK[0] + 0.5), y_cap - 3.7, side * (TRUNK[1] - 0.5), y_cap - 0.6)
+    stack(pya.DBox(side * (TRUNK[0] + 0.5), y_cap - 3.7, side * (TRUNK[1] - 0.5), y_cap - 1.7), M5, TM2)
 
     # fixed MIM top plate across the axis onto the other side's plate
-    lower, upper = (y_cap + 0.245, y_cap + 4.345) if side > 0 else (y_cap + l_fixed - 4.345, y_cap + l_fixed - 0.245)
-    reach = fixed_inner + 0.245 - 1.645
-    metal(TM1, side * (fixed_inner + 0.3), lower, -side * reach, upper)
+    lower, upper = (plate.bottom, plate.bottom + 4.1) if side > 0 else (plate.top - 4.1, plate.top)
+    reach = fixed_inner - 1.645
+    metal(TM1, side * (fixed_inner + 0.1), lower, -side * reach, upper)
     vias(4, pya.DBox(-side * 0.3, lower, -side * reach, upper))
 
 core_half = plate_outer + 1.0
-nets["tankp"] = (TM2, -(TRUNK[0] + TRUNK[1]) / 2, y_cap - 2.5)
-nets["tankn"] = (TM2, (TRUNK[0] + TRUNK[1]) / 2, y_cap - 2.5)
+nets["tankp"] = (TM2, -(TRUNK[0] + TRUNK[1]) / 2, y_cap - 2.7)
+nets["tankn"] = (TM2, (TRUNK[0] + TRUNK[1]) / 2, y_cap - 2.7)
 
 # trunks
 trunk_bottom = y_pair
 for side in (-1, 1):
-    metal(TM2, side * TRUNK[0], trunk_bottom, side * TRUNK[1], y_cap - 1.5)
+    metal(TM2, side * TRUNK[0], trunk_bottom, side * TRUNK[1], y_cap - 1.7)
 
 # routes from the bank's islands to the switches
 for bit in (0, 1, 2):
