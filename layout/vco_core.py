@@ -192,9 +192,9 @@ def gate_pad(dev, gate, y, via=True):
     return xc
 
 
-def stripes_up(dev, indices):
-    """Metal2 over whole source and drain stripes, through a column of Via1."""
-    bottom, top_ = dev.channel.bottom, dev.channel.top
+def stripes_up(dev, indices, span=None):
+    """Metal2 over source and drain stripes (whole, or over span only), through a column of Via1."""
+    bottom, top_ = span if span else (dev.channel.bottom, dev.channel.top)
     for index in indices:
         xc = dev.centre(index)
         metal(M1, xc - 0.125, bottom, xc + 0.125, top_)
@@ -307,10 +307,12 @@ for y0, order, names in rows:
             continue
         dev = Mos(kind, w_part, l_pair, ng_part, x, y0)
         x += part_width + GAP
+        # Metal2 only under each stripe's own band, to keep the drain to tail coupling low
         count = len(dev.stripes)
-        stripes_up(dev, range(count))
-        taps(dev, range(0, count, 2), pya.DBox(dev.active.left, levels["tail"][0], dev.active.right, levels["tail"][1]))
         d = levels[drain[letter]]
+        stripes_up(dev, range(0, count, 2), (levels["tail"][0] - 0.05, levels["tail"][1] + 0.05))
+        stripes_up(dev, range(1, count, 2), (d[0] - 0.05, d[1] + 0.05))
+        taps(dev, range(0, count, 2), pya.DBox(dev.active.left, levels["tail"][0], dev.active.right, levels["tail"][1]))
         taps(dev, range(1, count, 2), pya.DBox(dev.active.left, d[0], dev.active.right, d[1]))
 
         # gate strap, both gate bars to the other side's drain band
