@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP  := build/signoff/euclevelvco.sim.startup/spec/startup/typical
 
-.PHONY: setup startup test pytest signoff clean
+.PHONY: setup startup layout plot-layout test pytest signoff clean
 
 # ======================================================================
 # Python environment
@@ -31,6 +31,18 @@ startup: setup
 	$(PYTHON) -m euclevelvco.plot $(STARTUP) build/plots/startup_envelope.png
 
 # ======================================================================
+# Drawn core: layout and its picture
+# ======================================================================
+# The kit's PCells need the klayout module, which only $(PYTHON_EXE) has.
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/vco_core.py
+
+plot-layout: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds doc/vco_core.png
+
+# ======================================================================
 # Tests and sign-off
 # ======================================================================
 
@@ -39,7 +51,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -97,3 +97,53 @@ in Table 2.
        in moderate inversion
      - Rset sized to the measured S (2.95 kohm); loop gain, offsets and the
        step's move scale with the lower slope
+
+3. Failures in the layout
+=========================
+
+The failures met while the core cell vco_core was drawn are listed in
+Table 3. Each was found by ``signoff run signoff/vco_core.toml --only
+drc,lvs`` or, for the coupling, by ``signoff extract signoff/vco_core.toml
+vco_core``.
+
+.. list-table:: Table 3. Layout failures
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - V1.a, V1.b and V2.a: vias of the wrong size and vias too close,
+       along the varactor gate bars
+     - Both corners of each cut were snapped to the 5 nm grid on their
+       own, and the trunk pad's via stack overlapped the gate bar's own
+       via row
+     - The array origin is snapped and each cut gets its exact size; the
+       trunk pad abuts the gate bar instead of overlapping it
+   * - pSD.b, 0.24 um between the inverter PMOS and the pull-up PMOS
+     - Each PCell draws its own pSD 0.18 um around its Activ, and the two
+       devices stand 0.6 um apart
+     - One pSD shape covers both PMOS of a bit
+   * - M2.b beside each bank switch
+     - The code track ran to 0.125 um of the switch's outer Metal2 stripe
+     - The track ends 0.275 um from it, under the gate strap's via
+   * - TM1.b between the fixed MIMs' crossing tabs and the plates
+     - The tabs were placed for the unit MIM's top-plate inset (0.245 um),
+       but the 12.84 um MIM's top plate is inset 0.12 um
+     - The script reads every top plate from the PCell; the trunk landing
+       moved 0.2 um down
+   * - LVS: 33 NMOS against 19, tankp and tankn lacking a gate and a
+       drain; M3.c1 and V3.c1 at every pair drain via
+     - The pair's drain bands were drawn only from the trunk to the row's
+       end, so no Metal3 lay over the drain vias
+     - Each drain band runs from its trunk across the whole row
+   * - V3.a and V3.b on the regulated leg's tail strap
+     - The leg's tail band overlaps a pair row's tail band in height, and
+       each got its own Via3 array
+     - Overlapping bands are merged before the vias are placed
+   * - tail to tankp and to tankn 49 fF each in the extraction
+       (wiring 549.6 fF)
+     - Source and drain Metal2 stripes ran side by side over the whole
+       7.5 um finger
+     - Metal2 lies only under each stripe's own Metal3 band: 22.4 fF each,
+       wiring 493.6 fF
