@@ -71,6 +71,10 @@ The tests run pytest on the measurement code and then `signoff run` on every con
 
     make test
 
+The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core.gds, which `make test` builds first. The script needs a Python with the klayout module, named by `$PYTHON_EXE`:
+
+    make layout
+
 CI runs .ci/run, which installs the system packages, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
 
 ## 4 Files
@@ -81,5 +85,6 @@ CI runs .ci/run, which installs the system packages, runs `make setup` and `make
 | bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
 | euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing and the fixedtail command |
 | tests/ | pytest cases, with written inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| layout/ | the core's layout script on the kit's PCells, and the script that draws its picture |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
 | doc/ | design review table, design failures and plots |
