@@ -2,7 +2,6 @@
 # vco_core.py    layout of the drawn VCO core
 # ----------------------------------------------------------------------
 
-import math
 import os
 import sys
 
@@ -15,6 +14,8 @@ import sg13g2_pycell_lib   # noqa: E402,F401
 # ======================================================================
 # Sizes, equal to circuit/vco_core.sp
 # ======================================================================
+# XM stands for XM1 and XM2, XVAR for both varactors, and the bank's
+# small devices for those of every bit.
 # name        model   W (um)  L (um)  fingers
 
 MOS = {
@@ -352,8 +353,7 @@ pair_top = rows[1][0] + w_dummy
 kind, w_fl, l_fl, ng_fl = split("XMfixl")
 kind, w_fx, l_fx, ng_fx = split("XMfix")
 lower = Mos(kind, w_fl, l_fl, ng_fl, -LEG_X - width_of(kind, w_fl, l_fl, ng_fl), y_pair)
-upper_y = y_pair + w_fl / ng_fl + ROW_GAP
-upper = Mos(kind, w_fx, l_fx, ng_fx, -LEG_X - width_of(kind, w_fx, l_fx, ng_fx), upper_y)
+upper = Mos(kind, w_fx, l_fx, ng_fx, -LEG_X - width_of(kind, w_fx, l_fx, ng_fx), y_pair + w_fl / ng_fl + ROW_GAP)
 outer = min(lower.active.left, upper.active.left) - 0.9
 
 for dev, names in ((upper, ("fixmid", "tail")), (lower, ("vss", "fixmid"))):
@@ -455,7 +455,6 @@ u_jog = widest + 0.9
 u_bandb = u_jog + 0.8
 u_small = u_bandb + 1.1
 vdd_rails = {}
-routes = {}
 
 
 def track(level, y, points):
@@ -522,7 +521,6 @@ def cluster(y0, side, devices, band_strap):
             continue
         y = GATE_TRACK[net[2:]] if net.startswith("g_") else TRACK[net]
         track(M2, y0 + y, [side * p for p in points])
-    return u_vss + 0.3
 
 
 small = {"XDOWN": ("bandb", "inner", "vdd"), "XINVN": ("vss", "bandb", "band"),
@@ -547,10 +545,9 @@ for bit in (0, 1, 2):
     for side in (1, -1):
         metal(M1, side * (half + 0.25), sw.channel.bottom - 0.57, side * (half + 0.55), sw.channel.top + 0.57)
 
-    # band track from the left gate strap to the inverter gates
-    outer = {}
+    # plate bias beside the switch, inner jogs and the inverted code across it
     for side, devices, band_high in ((-1, left_devices, high), (1, right_devices, low)):
-        outer[side] = cluster(y_bit, side, devices, half + 0.45)
+        cluster(y_bit, side, devices, half + 0.45)
         jog = metal(M3, side * u_jog, y_bit + TRACK["inner"] - 0.15, side * (u_jog + 0.4), band_high[1])
         vias(1, pya.DBox(jog.left, y_bit + TRACK["inner"] - 0.15, jog.right, y_bit + TRACK["inner"] + 0.15), 0.05, 0.055)
         vias(2, pya.DBox(jog.left, y_bit + ROUTE[0], jog.right, y_bit + ROUTE[1]))
@@ -559,7 +556,6 @@ for bit in (0, 1, 2):
     metal(M4, -(u_bandb + 0.5), y_bit + TRACK["bandb"] - 0.15, u_bandb + 0.5, y_bit + TRACK["bandb"] + 0.15)
     nets[f"band{bit}"] = (M2, -(half + 0.4), y_bit + GATE_TRACK["band"])
     bit_rows[bit] = y_bit
-    cluster_edge = max(outer.values())
     y_bit += sw.channel.height() + 2 * (0.61 + CLEAR) + STRIP
     strips.append(y_bit - 0.61 - CLEAR - STRIP)
 
@@ -617,7 +613,8 @@ for side in (-1, 1):
     stack(pya.DBox(side * (TRUNK[0] + 0.5), y_cap - 3.7, side * (TRUNK[1] - 0.5), y_cap - 1.7), M5, TM2)
 
     # fixed MIM top plate across the axis onto the other side's plate
-    lower, upper = (plate.bottom, plate.bottom + 4.1) if side > 0 else (plate.top - 4.1, plate.top)
+    tab = min(4.1, (plate.height() - 1.7) / 2)
+    lower, upper = (plate.bottom, plate.bottom + tab) if side > 0 else (plate.top - tab, plate.top)
     reach = fixed_inner - 1.645
     metal(TM1, side * (fixed_inner + 0.1), lower, -side * reach, upper)
     vias(4, pya.DBox(-side * 0.3, lower, -side * reach, upper))
