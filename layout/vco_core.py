@@ -53,6 +53,7 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 
 # via layer, size, space, enclosure; from the metal below to the one above
+# Every array keeps the larger space that big via arrays need (V1.b1).
 VIAS = [((19, 0), 0.19, 0.29, 0.05),
         ((29, 0), 0.19, 0.29, 0.05),
         ((49, 0), 0.19, 0.29, 0.05),
@@ -90,6 +91,7 @@ def fill(layer, box, size, space, ex, ey=None):
     pitch = size + space
     x0 = box.center().x - (count[0] * pitch - space) / 2
     y0 = box.center().y - (count[1] * pitch - space) / 2
+    # Only the origin is snapped: snapping both edges of each cut changed its size (V1.a).
     x0, y0 = snap(x0), snap(y0)
     for i in range(count[0]):
         for j in range(count[1]):
@@ -105,7 +107,6 @@ def vias(level, box, ex=None, ey=None):
 
 def stack(box, low, high, ex=None, ey=None):
     """Metal on every level from low to high over box, with vias between."""
-
     for level in range(low, high + 1):
         metal(level, box.left, box.bottom, box.right, box.top)
     for level in range(low, high):
