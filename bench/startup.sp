@@ -18,7 +18,8 @@ Bheadroom  headroom 0  v = v(xdut.xota.common) - v(xdut.ctrl) - 4*8.617e-5*(temp
 
 .control
 save v(tankp) v(tankn) v(outp) v(outn) v(xdut.ctrl) v(headroom)
-tran 3p 162n 0 3p uic
+* steps up to 6 ps, as in osc.sp
+tran 3p 162n 0 6p uic
 let vdiff = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames

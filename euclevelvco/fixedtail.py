@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """Command bench: bisects the fixed tail, with ctrl held at 0 V, for the least current that holds 250 mV.
 
-The fixed leg mirrors ibias 44 times, so ibias is the knob. Each point is one transient of the
+The fixed leg mirrors ibias, so ibias is the knob. Each point is one transient of the
 whole circuit; the figure is the measured mean tail current at the least passing point.
 """
 
@@ -36,7 +36,7 @@ Ikick      0  tankp  pulse(0 2m 0.2n 20p 20p 80p 1)
 
 .control
 save v(tankp) v(tankn) i(Vtap)
-tran 3p {stop:.4e} 0 3p
+tran 3p {stop:.4e} 0 6p
 let vdiff = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames

@@ -19,9 +19,9 @@ import sg13g2_pycell_lib   # noqa: E402,F401
 # name        model   W (um)  L (um)  fingers
 
 MOS = {
-    "XM":     ("nmos",  120,    0.13,   16),
-    "XMfix":  ("nmos",   88,    0.25,    8),
-    "XMfixl": ("nmos",   22,    1.0,     4),
+    "XM":     ("nmos",  240,    0.13,   24),
+    "XMfix":  ("nmos",   66,    0.25,    8),
+    "XMfixl": ("nmos",   16.5,  1.0,     4),
     "XMreg":  ("nmos",   60,    2.0,     6),
     "XVAR":   ("nmos",  200,    0.2,    40),
     "XSW0":   ("nmos",   28,    0.13,    4),
@@ -38,7 +38,7 @@ MIM = {
     "XCAP0":  (8.05,  8.05,   1),
     "XCAP1":  (8.05,  8.05,   2),
     "XCAP2":  (8.05,  8.05,   4),
-    "XFIXED": (12.84, 12.84,  1),
+    "XFIXED": (8.7,   8.7,    1),
 }
 
 PAIR_PARTS = 4          # instances per pair device, ABBA in two rows
