@@ -9,8 +9,9 @@ euclevelvco: design review
 The plan was reviewed before any circuit was designed, by reviewers who
 had only the requirements and the plan and worked concrete cases through
 it. A second review of the plan and the specification added two cases
-(R7 and R8). Each finding that holds is kept below with its fix and the
-bench or row that covers it.
+(R7 and R8), and a review of the first cut of the whole circuit added four
+more (R9 to R12). Each finding that holds is kept below with its fix and
+the bench or row that covers it.
 
 1. Findings
 ===========
@@ -75,10 +76,10 @@ Table 1.
        the tank trunk that joins them is never drawn, checked or
        extracted.
      - would hide a band miss after layout
-     - Not built yet: the drawn core will be one cell, vco_core, holding
-       the pair, the tails, the varactors, the bank and the trunk, with
-       its own DRC, LVS and extraction.
-     - pending item drawn_core
+     - One drawn cell, vco_core, holds the pair, the tails, the
+       varactors, the bank, the fixed MIM and the TopMetal2 trunk.
+     - configuration vco_core (drc, lvs, row core_band); every
+       whole-circuit row simulates the core's extraction
    * - R8
      - The step rows pass when the loop has run out of range, because
        they are judged against the step actually reached.
@@ -88,6 +89,44 @@ Table 1.
        10% step at typical and the finite loop gain a little less, while
        a loop out of range moves 2% or less, so the row asks for 4%.
      - step bench, row step_moves (printed for each direction)
+   * - R9
+     - The self-biased buffer has no gain at the slow corners: 0.19 V peak
+       to peak at slow_cold, 0.62 V at slow_hot, because Vtn + |Vtp| is
+       close to 1.08 V at ss and -40 C.
+     - misses buffer_start
+     - A bias-current gain stage fed from biasn ahead of the AC-coupled
+       self-biased inverter. Its topology was reviewed before design
+       (Table 3).
+     - startup bench, row buffer_start at every corner; buffer_run at the
+       corners and at the crossings (make crossings)
+   * - R10
+     - Thirty samples of osc at typical gave a sigma of 20.6 mV, so mean
+       +- 3 sigma leaves 250 to 350 mV.
+     - misses amplitude_mismatch in production
+     - Larger followers and replica with the gate network kept fast, and
+       a steeper detector.
+     - project row amplitude_mismatch_30 (30 samples, mean +- 3 sigma);
+       loop_offset bench; make mismatch records slow_hot and fast_cold
+   * - R11
+     - fixed_leg_growth was 5.58 ns at slow_hot against 5.6 ns, and the
+       wider fingers of the drawn core raised the fixed leg alone to
+       264 mV at fast_cold.
+     - misses a project row after extraction
+     - Pair widened to 240u (10u fingers) with the fixed MIM cut to keep
+       the tank capacitance, and the fixed leg scaled to 66u over 16.5u.
+     - fixedleg bench on the extracted core, rows fixed_leg_growth and
+       fixed_leg_alone
+   * - R12
+     - Extracted transistors are simulated finger by finger: the first
+       cut's fingers would give about 454 devices and a CI near 90
+       minutes, and single fingers tune about 4% lower.
+     - misses the CI time aim, shifts the band
+     - The core is drawn in wide fingers (pair 10u, varactors 5u,
+       switches 7u): 212 extracted devices, 187 of them NMOS fingers. The fixed MIM was
+       re-trimmed on the extraction. Magic's extraction is signed off,
+       not a folded netlist of the project's own.
+     - core_ac prints the Q of one RF-model finger of the varactor and
+       of the pair; .ci/run prints the time of each stage
 
 2. Results at typical
 =====================
