@@ -16,6 +16,17 @@ buffer_run: vco_buffer start-up and steady state on a tank node
 * ----------------------------------------------------------------------
 vsupply_nominal  vdd_nominal  0  pwl(0 0 10n {vdd})
 vsupply_low      vdd_low      0  pwl(0 0 10n {vdd})
+vsupply_bias     vdd_bias     0  pwl(0 0 10n {vdd})
+
+* ----------------------------------------------------------------------
+* Bias line
+* ----------------------------------------------------------------------
+* One biasn diode unit fed from a current source. The current reaches
+* 10 uA 3 ns after the ramp, as biasn settles in the top cell.
+ireference  vdd_bias  biasn  pwl(0 0 10n 8u 13n 10u)
+xmunit      biasn  biasn  unitmid  0  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmunitl     unitmid  biasn  0  0      sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwbiasn     biasn  0  cparasitic  c=10f
 
 * ----------------------------------------------------------------------
 * Tank nodes
@@ -33,8 +44,8 @@ rtank_low      tank_low       in_low       {rtank}
 * ----------------------------------------------------------------------
 * The second buffer runs at the lowest regulated swing (125 mV). Each
 * buffer has its own supply so that its current can be read alone.
-xnominal  in_nominal  out_nominal  vdd_nominal  0  vco_buffer
-xlow      in_low      out_low      vdd_low      0  vco_buffer
+xnominal  in_nominal  out_nominal  biasn  vdd_nominal  0  vco_buffer
+xlow      in_low      out_low      biasn  vdd_low      0  vco_buffer
 cnext_nominal  out_nominal  0  20f
 cnext_low      out_low      0  20f
 
@@ -109,7 +120,7 @@ let supply_ma     = -1e3*mean(i(vsupply_nominal)[window,last])
 let supply_low_ma = -1e3*mean(i(vsupply_low)[window,last])
 
 * ----------------------------------------------------------------------
-* Input capacitance from the fundamental of the current into in
+* Input admittance from the fundamental of the current into in
 * ----------------------------------------------------------------------
 let omega = 2*pi*freq
 let vcos = mean((v(in_nominal)*cos(omega*time))[window,last])
@@ -117,8 +128,9 @@ let vsin = mean((v(in_nominal)*sin(omega*time))[window,last])
 let icos = mean((i(vsense)*cos(omega*time))[window,last])
 let isin = mean((i(vsense)*sin(omega*time))[window,last])
 let cin_ff = 1e15*(icos*vsin - isin*vcos)/(vcos^2 + vsin^2)/omega
+let rin_kohm = 1e-3*(vcos^2 + vsin^2)/(icos*vcos + isin*vsin)
 
-print swing_v duty_pct supply_ma start_ns powerup_ns cin_ff
+print swing_v duty_pct supply_ma start_ns powerup_ns cin_ff rin_kohm
 print swing_low_v duty_low_pct supply_low_ma start_low_ns powerup_low_ns
 .endc
 

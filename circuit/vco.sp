@@ -13,8 +13,8 @@ Xdetector  tankp tankn iset ibias det rep biasn vdd vss        vco_detector
 Xota       rep det ctrl biasn vdd vss                          vco_ota
 
 * clock outputs
-Xbufferp   tankp outp vdd vss                                  vco_buffer
-Xbuffern   tankn outn vdd vss                                  vco_buffer
+Xbufferp   tankp outp biasn vdd vss                            vco_buffer
+Xbuffern   tankn outn biasn vdd vss                            vco_buffer
 
 * estimated wire loads
 * tank trunk between pair, tuning, detector and buffers: 20 fF differential

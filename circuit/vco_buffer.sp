@@ -1,29 +1,64 @@
 * ----------------------------------------------------------------------
-* vco_buffer.sp    self-biased inverter buffer for one tank node
+* vco_buffer.sp    clock buffer for one tank node
 * ----------------------------------------------------------------------
 
-.subckt vco_buffer in out vdd vss
+.subckt vco_buffer in out biasn vdd vss
 
 * ----------------------------------------------------------------------
-* Input coupling and bias
+* Replica bias
 * ----------------------------------------------------------------------
-* The top plate faces the tank, so the bottom plate's substrate
-* capacitance loads the gate instead of the tank.
-xcouple  in    gate  cap_cmim  w=5.75u l=5.75u                 ; 50 fF, the gate sees 0.8 of the tank swing
-xbias    gate  mid   vss       rppd w=0.5u l=40u b=0           ; 20 kohm gives 1.3 ns with the gate node, longer costs gain
-xwgate   gate  vss   cparasitic c=1f                           ; bottom plate and gate wiring
-xwmid    mid   vss   cparasitic c=1f                           ; local wiring
+* A trip-point inverter has almost no current at ss, 1.08 V and -40 C,
+* so both gain stages take their current from biasn instead.
+XMunit   pbias    biasn    unitmid  vss  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; biasn unit copy, 10 uA
+XMunitl  unitmid  biasn    vss      vss  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd     pbias    pbias    vdd      vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; two 2u fingers
+XMpm     replica  pbias    vdd      vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=5  as=2.2p  ad=2.2p  ps=14.2u pd=14.2u   ; five fingers, 25 uA
+XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; one finger of XMn1 and XMn2, so each stage carries 4 x 25 uA
 
 * ----------------------------------------------------------------------
-* Gain inverter, held at its trip point
+* Gain stage 1, split-gate push-pull
 * ----------------------------------------------------------------------
-xn1  mid  gate  vss  vss  sg13_lv_nmos  w=2.5u l=0.13u ng=2  as=0.85p ad=0.475p ps=6.36u  pd=3.26u   ; drive is bought with Miller input capacitance, 12 fF here
-xp1  mid  gate  vdd  vdd  sg13_lv_pmos  w=5u   l=0.13u ng=2  as=1.7p  ad=0.95p  ps=11.36u pd=5.76u   ; twice the NMOS, trip point near vdd/2
+* Both gates are coupled from the input. The NMOS gate sits on the
+* replica and the PMOS gate on its own drain through XRp1, so the PMOS
+* carries the NMOS current and the stage has gm of both devices for one
+* current, with no stack under vdd.
+XCn1   in      gaten1  cap_cmim  w=4.47u l=4.47u                      ; 30 fF, 0.8 of the tank swing on the gate
+XRn1   gaten1  replica vss  rppd w=0.5u l=40u b=0                     ; 20 kohm, short to keep its substrate capacitance off the tank
+XCp1   in      gatep1  cap_cmim  w=4.47u l=4.47u                      ; 30 fF
+XRp1   gatep1  drain1  vss  rppd w=0.5u l=60u b=0                     ; 30 kohm, sets the input resistance with the stage gain
+XMn1   drain1  gaten1  vss  vss  sg13_lv_nmos  w=2u l=0.13u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; narrow, the Miller capacitance loads the tank
+XMp1   drain1  gatep1  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; twice the NMOS, drain1 near vdd - 0.7 V at slow_cold
 
 * ----------------------------------------------------------------------
-* Output inverter
+* Gain stage 2, same as stage 1
 * ----------------------------------------------------------------------
-xn2  out  mid   vss  vss  sg13_lv_nmos  w=3u   l=0.13u ng=2  as=1.02p ad=0.57p  ps=7.36u  pd=3.76u   ; full swing into 20 fF, wider loads the gain stage
-xp2  out  mid   vdd  vdd  sg13_lv_pmos  w=6u   l=0.13u ng=2  as=2.04p ad=1.14p  ps=13.36u pd=6.76u   ; same ratio as the gain stage, trip points track for a 50% duty cycle
+XCn2   drain1  gaten2  cap_cmim  w=4.47u l=4.47u
+XRn2   gaten2  replica vss  rppd w=0.5u l=40u b=0
+XCp2   drain1  gatep2  cap_cmim  w=4.47u l=4.47u
+XRp2   gatep2  drain2  vss  rppd w=0.5u l=60u b=0
+XMn2   drain2  gaten2  vss  vss  sg13_lv_nmos  w=2u l=0.13u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XMp2   drain2  gatep2  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* ----------------------------------------------------------------------
+* Output inverter, self-biased
+* ----------------------------------------------------------------------
+* The feedback resistor holds the gate at the average of the output, so
+* the duty cycle stays near 50% at every corner. No DC-coupled inverter
+* follows, because it would amplify the offset of this trip point.
+XCo    drain2  gateo   cap_cmim  w=5.75u l=5.75u                      ; 50 fF
+XRo    gateo   out     vss  rppd w=0.5u l=84u b=0                     ; 42 kohm
+XMno   out     gateo   vss  vss  sg13_lv_nmos  w=3u l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; 20 fF in well under a half period at slow_cold
+XMpo   out     gateo   vdd  vdd  sg13_lv_pmos  w=6u l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u   ; twice the NMOS, trip point near vdd/2
+
+* ----------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------
+XWgaten1  gaten1  vss  cparasitic  c=1f
+XWgatep1  gatep1  vss  cparasitic  c=1f
+XWdrain1  drain1  vss  cparasitic  c=1f
+XWgaten2  gaten2  vss  cparasitic  c=1f
+XWgatep2  gatep2  vss  cparasitic  c=1f
+XWdrain2  drain2  vss  cparasitic  c=1f
+XWgateo   gateo   vss  cparasitic  c=1f
 
 .ends vco_buffer
