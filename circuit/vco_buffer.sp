@@ -8,7 +8,9 @@
 * Replica bias
 * ----------------------------------------------------------------------
 * A trip-point inverter has almost no current at ss, 1.08 V and -40 C,
-* so both gain stages take their current from biasn instead.
+* so both gain stages take their current from biasn instead. Note that
+* the stage drains sit near 0.35 V at slow_cold against 0.79 V on the
+* replica, so the stages carry about 75 uA there rather than 100 uA.
 XMunit   pbias    biasn    unitmid  vss  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; biasn unit copy, 10 uA
 XMunitl  unitmid  biasn    vss      vss  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd     pbias    pbias    vdd      vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; two 2u fingers
