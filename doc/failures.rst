@@ -62,6 +62,29 @@ in Table 2.
      - Input capacitance 17 fF, over the 15 fF budget
      - Miller capacitance of a 3u/6u gain inverter
      - Gain inverter kept at 2.5u/5u, 10.8 fF
+   * - vco_buffer
+     - Output 0.19 V peak to peak at slow_cold and 0.62 V at slow_hot,
+       buffer_start 152 ns at both (startup bench)
+     - The gain inverter sat at its trip point, where it draws 10.7 uA at
+       slow_cold against 125 uA at typical, because Vtn + abs(Vtp) is
+       close to 1.08 V at ss and -40 C. Its gain at 2.44 GHz fell under one.
+     - Gain stages that take their current from biasn through a replica,
+       ahead of the self-biased inverter
+   * - vco_buffer
+     - One biasn-fed split-gate stage ahead of the two inverters: 0.72 V
+       peak to peak at 125 mV and 0.95 V at 150 mV at slow_cold, input
+       capacitance 17.5 fF (buffer_run, slow_cold)
+     - Stage gain near 3.7 at 2.44 GHz with about 20 fF on its drain, and
+       the self-biased inverter still has a gain under one at slow_cold
+     - A second split-gate stage
+   * - vco_buffer
+     - With two stages and both inverters the swing was full, but the input
+       capacitance read 16.2 to 16.7 fF and the supply 0.38 mA at typical
+     - The 40 and 60 kohm bias resistors put their substrate capacitance on
+       the gates, and the 2u/4u inverter drew its trip-point current
+     - Bias resistors cut to 20 and 30 kohm (bias corners still under
+       1 ns), couplings to 30 fF, and the 2u/4u inverter removed, so the
+       self-biased 3u/6u inverter drives the load. 13.0 fF, 0.31 mA
    * - vco_tune
      - Bank bit Q of 41 to 42
      - Switch on-resistance, about 700 ohm um
@@ -97,3 +120,11 @@ in Table 2.
        in moderate inversion
      - Rset sized to the measured S (2.95 kohm); loop gain, offsets and the
        step's move scale with the lower slope
+
+The buffer's gain stages are split-gate push-pull stages rather than the
+common-source stage with a resistor load that the design review sketched.
+That sketch gave 0.48 V peak to peak at slow_cold with 125 mV per side,
+and widening its device or its load raised the Miller capacitance on the
+tank faster than the gain. A split-gate stage gets the gm of both devices
+from one bias current without stacking them under 1.08 V, and two such
+stages reach full swing at slow_cold within 13 fF of input capacitance.
