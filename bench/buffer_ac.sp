@@ -22,7 +22,7 @@ xbuffer     in       out      biasn    vdd  0  vco_buffer
 cnext       out      0        20f
 
 .control
-save v(in) v(xbuffer.gaten1) v(xbuffer.gatep1) v(xbuffer.drain2) v(xbuffer.gateo) i(vsense)
+save v(in) v(xbuffer.gaten1) v(xbuffer.gatep1) v(xbuffer.drain3) v(xbuffer.gateo) i(vsense)
 
 * ----------------------------------------------------------------------
 * Input admittance at the carrier
@@ -33,7 +33,7 @@ let cin_ff   = 1e15*imag(admittance)/(2*pi*freq)
 let rin_kohm = 1e-3/real(admittance)
 let carrier_n = mag(v(xbuffer.gaten1)/v(in))
 let carrier_p = mag(v(xbuffer.gatep1)/v(in))
-let carrier_o = mag(v(xbuffer.gateo)/v(xbuffer.drain2))
+let carrier_o = mag(v(xbuffer.gateo)/v(xbuffer.drain3))
 print cin_ff rin_kohm
 
 * ----------------------------------------------------------------------
@@ -46,7 +46,7 @@ print cin_ff rin_kohm
 ac dec 50 1meg 1g
 let relative_n = mag(v(xbuffer.gaten1)/v(in))/ac1.carrier_n
 let relative_p = mag(v(xbuffer.gatep1)/v(in))/ac1.carrier_p
-let relative_o = mag(v(xbuffer.gateo)/v(xbuffer.drain2))/ac1.carrier_o
+let relative_o = mag(v(xbuffer.gateo)/v(xbuffer.drain3))/ac1.carrier_o
 meas ac corner_n when relative_n = 0.7071 rise=1
 meas ac corner_p when relative_p = 0.7071 rise=1
 meas ac corner_o when relative_o = 0.7071 rise=1

@@ -8,14 +8,14 @@
 * Replica bias
 * ----------------------------------------------------------------------
 * A trip-point inverter has almost no current at ss, 1.08 V and -40 C,
-* so both gain stages take their current from biasn instead. Note that
+* so the gain stages take their current from biasn instead. Note that
 * the stage drains sit near 0.35 V at slow_cold against 0.79 V on the
-* replica, so the stages carry about 75 uA there rather than 100 uA.
+* replica, so the stages carry about 80% of their replica current there.
 XMunit   pbias    biasn    unitmid  vss  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; biasn unit copy, 10 uA
 XMunitl  unitmid  biasn    vss      vss  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd     pbias    pbias    vdd      vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; two 2u fingers
 XMpm     replica  pbias    vdd      vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=5  as=2.2p  ad=2.2p  ps=14.2u pd=14.2u   ; five fingers, 25 uA
-XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; one finger of XMn1 and XMn2, so each stage carries 4 x 25 uA
+XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; one finger of every gain NMOS, 25 uA a finger
 
 * ----------------------------------------------------------------------
 * Gain stage 1, split-gate push-pull
@@ -23,23 +23,38 @@ XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0
 * Both gates are coupled from the input. The NMOS gate sits on the
 * replica and the PMOS gate on its own drain through XRp1, so the PMOS
 * carries the NMOS current and the stage has gm of both devices for one
-* current, with no stack under vdd.
-XCn1   in      gaten1  cap_cmim  w=4.47u l=4.47u                      ; 30 fF, 0.8 of the tank swing on the gate
-XRn1   gaten1  replica vss  rppd w=0.5u l=40u b=0                     ; 20 kohm, short to keep its substrate capacitance off the tank
-XCp1   in      gatep1  cap_cmim  w=4.47u l=4.47u                      ; 30 fF
-XRp1   gatep1  drain1  vss  rppd w=0.5u l=60u b=0                     ; 30 kohm, sets the input resistance with the stage gain
-XMn1   drain1  gaten1  vss  vss  sg13_lv_nmos  w=2u l=0.13u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; narrow, the Miller capacitance loads the tank
-XMp1   drain1  gatep1  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; twice the NMOS, drain1 near vdd - 0.7 V at slow_cold
+* current, with no stack under vdd. XRp1 carries the drain swing, so its
+* loss on the tank grows with the stage gain. Stage 1 is kept small and
+* its gain near 2 to hold the tank load at the first cut's, and stages 2
+* and 3 give the rest.
+XCn1   in      gaten1  cap_cmim  w=4.08u l=4.08u                      ; 25 fF
+XRn1   gaten1  replica vss  rppd w=0.5u l=80u b=0                     ; 40 kohm
+XCp1   in      gatep1  cap_cmim  w=4.08u l=4.08u                      ; 25 fF
+XRp1   gatep1  drain1  vss  rppd w=0.5u l=80u b=0                     ; 40 kohm
+XMn1   drain1  gaten1  vss  vss  sg13_lv_nmos  w=1.5u l=0.13u ng=3  as=0.36p ad=0.36p ps=3.44u pd=3.44u   ; three replica fingers, 75 uA
+XMp1   drain1  gatep1  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u ng=3  as=0.72p ad=0.72p ps=5.44u pd=5.44u   ; twice the NMOS, drain1 near vdd - 0.7 V at slow_cold
 
 * ----------------------------------------------------------------------
-* Gain stage 2, same as stage 1
+* Gain stage 2, as stage 1
 * ----------------------------------------------------------------------
-XCn2   drain1  gaten2  cap_cmim  w=4.47u l=4.47u
-XRn2   gaten2  replica vss  rppd w=0.5u l=40u b=0
-XCp2   drain1  gatep2  cap_cmim  w=4.47u l=4.47u
-XRp2   gatep2  drain2  vss  rppd w=0.5u l=60u b=0
-XMn2   drain2  gaten2  vss  vss  sg13_lv_nmos  w=2u l=0.13u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u
-XMp2   drain2  gatep2  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* Shorter bias resistors, because this stage does not load the tank and
+* their substrate capacitance costs gain.
+XCn2   drain1  gaten2  cap_cmim  w=4.08u l=4.08u                      ; 25 fF
+XRn2   gaten2  replica vss  rppd w=0.5u l=40u b=0                     ; 20 kohm
+XCp2   drain1  gatep2  cap_cmim  w=4.08u l=4.08u                      ; 25 fF
+XRp2   gatep2  drain2  vss  rppd w=0.5u l=60u b=0                     ; 30 kohm
+XMn2   drain2  gaten2  vss  vss  sg13_lv_nmos  w=1.5u l=0.13u ng=3  as=0.36p ad=0.36p ps=3.44u pd=3.44u   ; 75 uA
+XMp2   drain2  gatep2  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u ng=3  as=0.72p ad=0.72p ps=5.44u pd=5.44u
+
+* ----------------------------------------------------------------------
+* Gain stage 3, drives the output inverter
+* ----------------------------------------------------------------------
+XCn3   drain2  gaten3  cap_cmim  w=4.47u l=4.47u                      ; 30 fF
+XRn3   gaten3  replica vss  rppd w=0.5u l=40u b=0                     ; 20 kohm
+XCp3   drain2  gatep3  cap_cmim  w=4.47u l=4.47u                      ; 30 fF
+XRp3   gatep3  drain3  vss  rppd w=0.5u l=60u b=0                     ; 30 kohm
+XMn3   drain3  gaten3  vss  vss  sg13_lv_nmos  w=2u l=0.13u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; four replica fingers, 100 uA
+XMp3   drain3  gatep3  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * ----------------------------------------------------------------------
 * Output inverter, self-biased
@@ -47,7 +62,7 @@ XMp2   drain2  gatep2  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.
 * The feedback resistor holds the gate at the average of the output, so
 * the duty cycle stays near 50% at every corner. No DC-coupled inverter
 * follows, because it would amplify the offset of this trip point.
-XCo    drain2  gateo   cap_cmim  w=5.75u l=5.75u                      ; 50 fF
+XCo    drain3  gateo   cap_cmim  w=5.75u l=5.75u                      ; 50 fF
 XRo    gateo   out     vss  rppd w=0.5u l=84u b=0                     ; 42 kohm
 XMno   out     gateo   vss  vss  sg13_lv_nmos  w=3u l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; 20 fF in well under a half period at slow_cold
 XMpo   out     gateo   vdd  vdd  sg13_lv_pmos  w=6u l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u   ; twice the NMOS, trip point near vdd/2
@@ -61,6 +76,9 @@ XWdrain1  drain1  vss  cparasitic  c=1f
 XWgaten2  gaten2  vss  cparasitic  c=1f
 XWgatep2  gatep2  vss  cparasitic  c=1f
 XWdrain2  drain2  vss  cparasitic  c=1f
+XWgaten3  gaten3  vss  cparasitic  c=1f
+XWgatep3  gatep3  vss  cparasitic  c=1f
+XWdrain3  drain3  vss  cparasitic  c=1f
 XWgateo   gateo   vss  cparasitic  c=1f
 
 .ends vco_buffer
