@@ -23,10 +23,14 @@ XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0
 * Both gates are coupled from the input. The NMOS gate sits on the
 * replica and the PMOS gate on its own drain through XRp1, so the PMOS
 * carries the NMOS current and the stage has gm of both devices for one
-* current, with no stack under vdd. XRp1 carries the drain swing, so its
-* loss on the tank grows with the stage gain. Stage 1 is kept small and
-* its gain near 2 to hold the tank load at the first cut's, and stages 2
-* and 3 give the rest.
+* current, with no stack under vdd. A common-source stage with a
+* resistor load, as the design review sketched, gave 0.48 V peak to peak
+* at slow_cold, and widening it raised the Miller load on the tank faster
+* than the gain.
+*
+* XRp1 carries the drain swing, so its loss on the tank grows with the
+* stage gain. Stage 1 is kept small and its gain near 2 to hold the tank
+* load at the first cut's, and stages 2 and 3 give the rest.
 XCn1   in      gaten1  cap_cmim  w=4.08u l=4.08u                      ; 25 fF
 XRn1   gaten1  replica vss  rppd w=0.5u l=80u b=0                     ; 40 kohm
 XCp1   in      gatep1  cap_cmim  w=4.08u l=4.08u                      ; 25 fF

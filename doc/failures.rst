@@ -85,6 +85,15 @@ in Table 2.
      - Bias resistors cut to 20 and 30 kohm (bias corners still under
        1 ns), couplings to 30 fF, and the 2u/4u inverter removed, so the
        self-biased 3u/6u inverter drives the load. 13.0 fF, 0.31 mA
+   * - vco_buffer
+     - With two stages, fixed_leg_growth read 5.91 ns at slow_hot against
+       5.58 ns with the first cut (fixedleg bench, slow_hot)
+     - The input resistance at the carrier fell from 10.9 to 7.5 kohm at
+       slow_hot. Most of the loss is in the PMOS bias resistor of stage 1,
+       which carries the drain swing, so it grows with the stage gain.
+     - A small first stage (1.5u/3u, 75 uA, gain near 2) with 25 fF
+       couplings and 40 kohm bias resistors, and a third stage for the
+       gain. 12.1 kohm and 5.54 ns
    * - vco_tune
      - Bank bit Q of 41 to 42
      - Switch on-resistance, about 700 ohm um
@@ -120,11 +129,3 @@ in Table 2.
        in moderate inversion
      - Rset sized to the measured S (2.95 kohm); loop gain, offsets and the
        step's move scale with the lower slope
-
-The buffer's gain stages are split-gate push-pull stages rather than the
-common-source stage with a resistor load that the design review sketched.
-That sketch gave 0.48 V peak to peak at slow_cold with 125 mV per side,
-and widening its device or its load raised the Miller capacitance on the
-tank faster than the gain. A split-gate stage gets the gm of both devices
-from one bias current without stacking them under 1.08 V, and two such
-stages reach full swing at slow_cold within 13 fF of input capacitance.
