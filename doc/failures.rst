@@ -77,6 +77,38 @@ in Table 2.
      - Input capacitance 17 fF, over the 15 fF budget
      - Miller capacitance of a 3u/6u gain inverter
      - Gain inverter kept at 2.5u/5u, 10.8 fF
+   * - vco_buffer
+     - Output 0.19 V peak to peak at slow_cold and 0.62 V at slow_hot,
+       buffer_start 152 ns at both (startup bench)
+     - The gain inverter sat at its trip point, where it draws 10.7 uA at
+       slow_cold against 125 uA at typical, because Vtn + abs(Vtp) is
+       close to 1.08 V at ss and -40 C. Its gain at 2.44 GHz fell under one.
+     - Gain stages that take their current from biasn through a replica,
+       ahead of the self-biased inverter
+   * - vco_buffer
+     - One biasn-fed split-gate stage ahead of the two inverters: 0.72 V
+       peak to peak at 125 mV and 0.95 V at 150 mV at slow_cold, input
+       capacitance 17.5 fF (buffer_run, slow_cold)
+     - Stage gain near 3.7 at 2.44 GHz with about 20 fF on its drain, and
+       the self-biased inverter still has a gain under one at slow_cold
+     - A second split-gate stage
+   * - vco_buffer
+     - With two stages and both inverters the swing was full, but the input
+       capacitance read 16.2 to 16.7 fF and the supply 0.38 mA at typical
+     - The 40 and 60 kohm bias resistors put their substrate capacitance on
+       the gates, and the 2u/4u inverter drew its trip-point current
+     - Bias resistors cut to 20 and 30 kohm (bias corners still under
+       1 ns), couplings to 30 fF, and the 2u/4u inverter removed, so the
+       self-biased 3u/6u inverter drives the load. 13.0 fF, 0.31 mA
+   * - vco_buffer
+     - With two stages, fixed_leg_growth read 5.91 ns at slow_hot against
+       5.58 ns with the first cut (fixedleg bench, slow_hot)
+     - The input resistance at the carrier fell from 10.9 to 7.5 kohm at
+       slow_hot. Most of the loss is in the PMOS bias resistor of stage 1,
+       which carries the drain swing, so it grows with the stage gain.
+     - A small first stage (1.5u/3u, 75 uA, gain near 2) with 25 fF
+       couplings and 40 kohm bias resistors, and a third stage for the
+       gain. 12.1 kohm and 5.54 ns
    * - vco_tune
      - Bank bit Q of 41 to 42
      - Switch on-resistance, about 700 ohm um
