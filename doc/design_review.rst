@@ -166,3 +166,69 @@ step figures also from its ``signoff run``. The corner work follows.
      - amplitude move, up and down step (5.2 to 6.3% over the four
        corners in the signoff run)
      - 5.5%, 5.7%
+
+3. Review of the buffer topology
+================================
+
+Before the buffer was redesigned (R9), its proposed topology was reviewed
+at the slow corners by a reviewer who had no part in it, with small
+ngspice runs of single devices and of a sketch of the buffer on the kit's
+models. The sketch was an AC-coupled NMOS common-source stage, biased from
+a replica at a biasn-mirrored current with an rppd load, ahead of the
+AC-coupled self-biased inverter and an output inverter. The findings and
+what the design did with them are listed in Table 3.
+
+.. list-table:: Table 3. Findings on the buffer topology
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Run that covers it
+   * - B1
+     - The sketch swings 0.48 V peak to peak at slow_cold from 125 mV
+       and 0.72 V from 150 mV against 0.864 V. Tank to output is 0.76 at
+       2.44 GHz, and the output inverters need about 0.6 V at their
+       input, so stage 1 is short of gain by about 1.4 times. Wider
+       devices or a larger load did not close it.
+     - blocks the design
+     - Three split-gate push-pull stages, each with both gates coupled
+       from the previous node, the NMOS gate biased from a replica at a
+       biasn-mirrored current and the PMOS gate from its own drain, so
+       each stage has gm of both devices for one current.
+     - buffer_run at the four corners; startup, row buffer_start
+   * - B2
+     - DC-coupled inverters after the self-biased one break the duty
+       cycle (64% and 88.5%, or stuck at a rail, at slow_cold).
+     - misses a row if adopted
+     - No DC-coupled inverter follows the self-biased output inverter.
+     - buffer_run prints the duty cycle
+   * - B3
+     - Duty cycle 38% and 33.5% at slow_cold with too small a swing.
+     - misses the duty aim
+     - Full swing at the output inverter's input, duty 50 to 52.5%.
+     - buffer_run prints the duty cycle
+   * - B4
+     - Tank load 15.0 to 17.3 fF, mostly the Miller capacitance of the
+       common-source device.
+     - misses the 15 fF aim
+     - Stage 1 is small (1.5u and 3u) with 25 fF couplings, 12.2 to
+       13.5 fF at every corner and crossing.
+     - buffer_run and buffer_ac print the input capacitance
+   * - B5
+     - The mirror was off by 25 to 50% because the replica did not match
+       the gain device's fingers or drain voltage.
+     - degrades margin
+     - The replica is one finger of the gain devices. At slow_cold the
+       stages still carry about 80% of the replica current, noted in the
+       circuit.
+     - buffer_run prints the supply current
+   * - B6
+     - fast_cold margin thin (82% of vdd), and ss with bcs passives the
+       lowest small-signal gain.
+     - degrades margin
+     - Covered by the gain of B1; ss with bcs swings 1.055 V of 1.08 V
+       at 125 mV.
+     - make crossings (buffer_run at the crossed corners)
