@@ -8,15 +8,15 @@
 * Setpoint string
 * ----------------------------------------------------------------------
 * iset is the replica tap, tapf the follower tap, Rset below it.
-XRset   iset   tapf  vss  rppd w=1u   l=11.24u b=0     $ 2.95k, iset*Rset equals S(150 mV) at the tank
-XRbot   tapf   vss   vss  rppd w=1u   l=120u   b=0     $ 30.9k, puts det and rep near 0.25 V in regulation
+XRset   iset   tapf  vss  rppd w=1u   l=13.9u  b=0     $ 3.64k, iset*Rset equals S(150 mV) at the tank
+XRbot   tapf   vss   vss  rppd w=1u   l=93u    b=0     $ 24k, puts det and rep near 0.25 V in regulation
 
 * ----------------------------------------------------------------------
 * Follower gate network
 * ----------------------------------------------------------------------
-XCcp    gatep  tankp      cap_cmim w=7.5u l=7.5u       $ 86 fF, ten times the gate, 7 fF on the tank
-XCcn    gaten  tankn      cap_cmim w=7.5u l=7.5u       $ as XCcp
-XRgp    gatep  tapf  vss  rppd w=0.5u l=45u    b=0     $ 23k, Rg(Cc+Cg) about 2.2 ns
+XCcp    gatep  tankp      cap_cmim w=16u  l=16u        $ 0.39 pF, twenty times the gate, 18 fF on the tank
+XCcn    gaten  tankn      cap_cmim w=16u  l=16u        $ as XCcp
+XRgp    gatep  tapf  vss  rppd w=0.5u l=45u    b=0     $ 23k keeps 30k across the tank, Rg(Cc+Cg) about 9.5 ns
 XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 
 * ----------------------------------------------------------------------
@@ -26,26 +26,26 @@ XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 * tapf as the follower gates do. With the full Rg the gate charging
 * current through Rset stretches the 2% settling of rep - det after an
 * iset step from 11 ns to about 30 ns.
-XRgr    gater  iset  vss  rppd w=0.5u l=39.2u  b=0     $ 20.0k, Rg less Rset
-XCr     gater  vdd        cap_cmim w=8.1u l=8.1u       $ 100 fF, Cc plus the follower gate at 150 mV
+XRgr    gater  iset  vss  rppd w=0.5u l=37.95u b=0     $ 19.4k, Rg less Rset
+XCr     gater  vdd        cap_cmim w=16u  l=16u        $ 0.39 pF, with the replica gate Rg(Cc+Cg) as the followers
 
 * ----------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------
-XMfp    vdd  gatep  det  vss  sg13_lv_nmos w=4u l=0.13u ng=1
-+       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ gm/Id near 21 at 9 uA, Cg near 5 fF
-XMfn    vdd  gaten  det  vss  sg13_lv_nmos w=4u l=0.13u ng=1
-+       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ as XMfp
-XMfr    vdd  gater  rep  vss  sg13_lv_nmos w=4u l=0.13u ng=1
-+       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ one follower at the same current density
+XMfp    vdd  gatep  det  vss  sg13_lv_nmos w=12u l=0.26u ng=2
++       as=4.08p ad=2.28p ps=25.36u pd=12.76u          $ 3.1 um2 for offset, gm/Id near 26 at 9 uA
+XMfn    vdd  gaten  det  vss  sg13_lv_nmos w=12u l=0.26u ng=2
++       as=4.08p ad=2.28p ps=25.36u pd=12.76u          $ as XMfp
+XMfr    vdd  gater  rep  vss  sg13_lv_nmos w=48u l=0.26u ng=8
++       as=10.92p ad=9.12p ps=63.64u pd=51.04u         $ four followers on four sink units
 
 * ----------------------------------------------------------------------
 * Hold capacitors
 * ----------------------------------------------------------------------
-* Both nodes carry the OTA input (0.1 pF), so rep is sized to
-* (Cdet - 0.1 pF) / 2 for equal time constants, not to Cdet / 2.
+* Both nodes carry the OTA input (0.1 pF), and rep is sunk by twice the
+* current of det, so rep is sized to 2 Cdet + 0.1 pF for equal slew.
 XChd    det    vss        cap_cmim w=18u  l=18u        $ 0.49 pF, attack 3.8 ns, ripple 1.6 mV at 150 mV
-XChr    rep    vss        cap_cmim w=11u  l=11u        $ 0.18 pF, same time constant as det
+XChr    rep    vss        cap_cmim w=26.7u l=26.7u     $ 1.08 pF, same slew as det
 
 * ----------------------------------------------------------------------
 * Bias reference
@@ -81,9 +81,9 @@ XMsd    det    biasn sinkd  vss sg13_lv_nmos w=4u l=0.25u ng=2
 +       as=1.36p ad=0.76p ps=9.36u pd=4.76u            $ two units, one per follower
 XMsdl   sinkd  biasn vss    vss sg13_lv_nmos w=1u l=1u    ng=2
 +       as=0.34p ad=0.19p ps=3.36u pd=1.76u            $ two units
-XMsr    rep    biasn sinkr  vss sg13_lv_nmos w=2u l=0.25u ng=1
-+       as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ one unit
-XMsrl   sinkr  biasn vss    vss sg13_lv_nmos w=0.5u l=1u  ng=1
-+       as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ one unit
+XMsr    rep    biasn sinkr  vss sg13_lv_nmos w=8u l=0.25u ng=4
++       as=2.12p ad=1.52p ps=14.12u pd=9.52u           $ four units
+XMsrl   sinkr  biasn vss    vss sg13_lv_nmos w=2u l=1u  ng=4
++       as=0.53p ad=0.38p ps=5.12u pd=3.52u            $ four units
 
 .ends vco_detector
