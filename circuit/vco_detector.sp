@@ -8,26 +8,27 @@
 * Setpoint string
 * ----------------------------------------------------------------------
 * iset is the replica tap, tapf the follower tap, Rset below it.
-XRset   iset   tapf  vss  rppd w=1u   l=13.9u  b=0     $ 3.64k, iset*Rset equals S(150 mV) at the tank
+XRset   iset   tapf  vss  rppd w=1u   l=12.95u b=0     $ 3.39k, iset*Rset equals S(150 mV) at the tank
 XRbot   tapf   vss   vss  rppd w=1u   l=93u    b=0     $ 24k, puts det and rep near 0.25 V in regulation
 
 * ----------------------------------------------------------------------
 * Follower gate network
 * ----------------------------------------------------------------------
-XCcp    gatep  tankp      cap_cmim w=16u  l=16u        $ 0.39 pF, twenty times the gate, 18 fF on the tank
-XCcn    gaten  tankn      cap_cmim w=16u  l=16u        $ as XCcp
-XRgp    gatep  tapf  vss  rppd w=0.5u l=45u    b=0     $ 23k keeps 30k across the tank, Rg(Cc+Cg) about 9.5 ns
+XCcp    gatep  tankp      cap_cmim w=11u  l=11u        $ 0.19 pF, ten times the gate, 17 fF on the tank
+XCcn    gaten  tankn      cap_cmim w=11u  l=11u        $ as XCcp
+XRgp    gatep  tapf  vss  rppd w=0.5u l=45u    b=0     $ 23k keeps 33k across the tank, Rg(Cc+Cg) about 4.7 ns
 XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 
 * ----------------------------------------------------------------------
 * Replica gate network
 * ----------------------------------------------------------------------
-* The replica resistor is Rg less Rset, so the replica gate sees Rg from
-* tapf as the follower gates do. With the full Rg the gate charging
-* current through Rset stretches the 2% settling of rep - det after an
-* iset step from 11 ns to about 30 ns.
-XRgr    gater  iset  vss  rppd w=0.5u l=37.95u b=0     $ 19.4k, Rg less Rset
-XCr     gater  vdd        cap_cmim w=16u  l=16u        $ 0.39 pF, with the replica gate Rg(Cc+Cg) as the followers
+* The replica is four followers wide, so its gate network is four follower
+* networks in parallel. It sees Rg/4 from tapf through Rset and four times
+* Cc to vdd, which matches the followers' time constant and their share of
+* a supply ramp. Sized like one follower network, the replica gate took
+* about 11% less of the ramp, and det - rep strayed 58 mV after power-up.
+XRgr    gater  iset  vss  rppd w=1u   l=9.0u   b=0     $ 2.4k, Rg/4 less Rset
+XCr     gater  vdd        cap_cmim w=22u  l=22u        $ 0.74 pF, four times Cc
 
 * ----------------------------------------------------------------------
 * Followers
@@ -44,7 +45,7 @@ XMfr    vdd  gater  rep  vss  sg13_lv_nmos w=48u l=0.26u ng=8
 * ----------------------------------------------------------------------
 * Both nodes carry the OTA input (0.1 pF), and rep is sunk by twice the
 * current of det, so rep is sized to 2 Cdet + 0.1 pF for equal slew.
-XChd    det    vss        cap_cmim w=18u  l=18u        $ 0.49 pF, attack 3.8 ns, ripple 1.6 mV at 150 mV
+XChd    det    vss        cap_cmim w=18u  l=18u        $ 0.49 pF, attack 2.6 ns, ripple 2 mV at 150 mV
 XChr    rep    vss        cap_cmim w=26.7u l=26.7u     $ 1.08 pF, same slew as det
 
 * ----------------------------------------------------------------------
