@@ -43,7 +43,9 @@ Cctrl   ctrl   0      1.9p
 * ----------------------------------------------------------------------
 * Each figure is a part of det - rep. The follower figures are taken at
 * the operating point, so the sink ratio and the threshold split are
-* read on the devices themselves.
+* read on the devices themselves. The sink ratio is taken against the
+* drawn one, so a replica run at another current density than the
+* followers leaves its designed Vgs step in rest_mv.
 op
 let vtf   = (@n.x1.xmfp.nsg13_lv_nmos[vth] + @n.x1.xmfn.nsg13_lv_nmos[vth])/2
 let vtr   = @n.x1.xmfr.nsg13_lv_nmos[vth]
@@ -51,14 +53,16 @@ let gmf   = (@n.x1.xmfp.nsg13_lv_nmos[gm] + @n.x1.xmfn.nsg13_lv_nmos[gm])/2
 let idf   = (@n.x1.xmfp.nsg13_lv_nmos[ids] + @n.x1.xmfn.nsg13_lv_nmos[ids])/2
 let idr   = @n.x1.xmfr.nsg13_lv_nmos[ids]
 let units = @n.x1.xmfr.nsg13_lv_nmos[w]/@n.x1.xmfp.nsg13_lv_nmos[w]
+let sinks = 2*@n.x1.xmsr.nsg13_lv_nmos[w]/@n.x1.xmsd.nsg13_lv_nmos[w]
+let ratio = (idr/units)/idf/(sinks/units)
 
 let static_mv       = 1000*(v(det) - v(rep))
 let setpoint_mv     = 1000*(v(iset) - v(x1.tapf))
 let vt_part_mv      = 1000*(vtr - vtf)
-let sink_part_mv    = -1000*(idf - idr/units)/gmf
+let sink_part_mv    = 1000*ln(ratio)*idf/gmf
 let rest_mv         = static_mv + setpoint_mv - vt_part_mv - sink_part_mv
 let split_mv        = 1000*(@n.x1.xmfp.nsg13_lv_nmos[vth] - @n.x1.xmfn.nsg13_lv_nmos[vth])
-let sink_ratio_pct  = 100*(idf*units/idr - 1)
+let sink_ratio_pct  = 100*(1/ratio - 1)
 let follower_gm_id  = gmf/idf
 echo "static_mv = $&static_mv"
 echo "setpoint_mv = $&setpoint_mv"

@@ -8,7 +8,7 @@
 * Setpoint string
 * ----------------------------------------------------------------------
 * iset is the replica tap, tapf the follower tap, Rset below it.
-XRset   iset   tapf  vss  rppd w=1u   l=12.95u b=0     $ 3.39k, iset*Rset equals S(150 mV) at the tank
+XRset   iset   tapf  vss  rppd w=1u   l=18.45u b=0     $ 4.83k, S(150 mV) at the tank plus nVT ln 2
 XRbot   tapf   vss   vss  rppd w=1u   l=93u    b=0     $ 24k, puts det and rep near 0.25 V in regulation
 
 * ----------------------------------------------------------------------
@@ -27,26 +27,30 @@ XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 * Cc to vdd, which matches the followers' time constant and their share of
 * a supply ramp. Sized like one follower network, the replica gate took
 * about 11% less of the ramp, and det - rep strayed 58 mV after power-up.
-XRgr    gater  iset  vss  rppd w=1u   l=9.0u   b=0     $ 2.4k, Rg/4 less Rset
+XRgr    gater  iset  vss  rppd w=1u   l=3.45u  b=0     $ 0.92k, Rg/4 less Rset
 XCr     gater  vdd        cap_cmim w=22u  l=22u        $ 0.74 pF, four times Cc
 
 * ----------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------
+* The replica runs at twice the followers' current density, so its Vgs
+* exceeds theirs by nVT ln 2, about 23 mV at 27 C, and Rset carries that
+* too. The difference rises with temperature and takes up most of the fall
+* of the rectified shift, which is steep in weak inversion.
 XMfp    vdd  gatep  det  vss  sg13_lv_nmos w=12u l=0.26u ng=2
 +       as=4.08p ad=2.28p ps=25.36u pd=12.76u          $ 3.1 um2 for offset, gm/Id near 26 at 9 uA
 XMfn    vdd  gaten  det  vss  sg13_lv_nmos w=12u l=0.26u ng=2
 +       as=4.08p ad=2.28p ps=25.36u pd=12.76u          $ as XMfp
 XMfr    vdd  gater  rep  vss  sg13_lv_nmos w=48u l=0.26u ng=8
-+       as=10.92p ad=9.12p ps=63.64u pd=51.04u         $ four followers on four sink units
++       as=10.92p ad=9.12p ps=63.64u pd=51.04u         $ four followers on eight sink units
 
 * ----------------------------------------------------------------------
 * Hold capacitors
 * ----------------------------------------------------------------------
-* Both nodes carry the OTA input (0.1 pF), and rep is sunk by twice the
-* current of det, so rep is sized to 2 Cdet + 0.1 pF for equal slew.
+* Both nodes carry the OTA input (0.1 pF), and rep is sunk by four times
+* the current of det, so rep is sized to 4 Cdet + 0.3 pF for equal slew.
 XChd    det    vss        cap_cmim w=18u  l=18u        $ 0.49 pF, attack 2.6 ns, ripple 2 mV at 150 mV
-XChr    rep    vss        cap_cmim w=26.7u l=26.7u     $ 1.08 pF, same slew as det
+XChr    rep    vss        cap_cmim w=38.7u l=38.7u     $ 2.26 pF, same slew as det
 
 * ----------------------------------------------------------------------
 * Bias reference
@@ -82,9 +86,9 @@ XMsd    det    biasn sinkd  vss sg13_lv_nmos w=4u l=0.25u ng=2
 +       as=1.36p ad=0.76p ps=9.36u pd=4.76u            $ two units, one per follower
 XMsdl   sinkd  biasn vss    vss sg13_lv_nmos w=1u l=1u    ng=2
 +       as=0.34p ad=0.19p ps=3.36u pd=1.76u            $ two units
-XMsr    rep    biasn sinkr  vss sg13_lv_nmos w=8u l=0.25u ng=4
-+       as=2.12p ad=1.52p ps=14.12u pd=9.52u           $ four units
-XMsrl   sinkr  biasn vss    vss sg13_lv_nmos w=2u l=1u  ng=4
-+       as=0.53p ad=0.38p ps=5.12u pd=3.52u            $ four units
+XMsr    rep    biasn sinkr  vss sg13_lv_nmos w=16u l=0.25u ng=8
++       as=3.64p ad=3.04p ps=23.64u pd=19.04u          $ eight units
+XMsrl   sinkr  biasn vss    vss sg13_lv_nmos w=4u  l=1u    ng=8
++       as=0.91p ad=0.76p ps=8.64u pd=7.04u            $ eight units
 
 .ends vco_detector
