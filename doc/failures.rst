@@ -39,6 +39,25 @@ The failures of the whole circuit are listed in Table 1.
        gate of the regulated leg.
      - The MIM was cut to 0.3 pF, which raises the slew to about 14 mV/ns.
        Step settle 37 ns, overshoot 0.5%.
+   * - Thirty fixed-seed samples of osc spread from 265.9 to 345.2 mV,
+       sigma 20.6 mV, so the mean +- 3 sigma left the window
+     - The loop's input-referred offset had a sigma of 5.9 mV and moved
+       the amplitude by 3.6 times its size. The 4u/0.13u followers and
+       replica carried most of it (5.4 mV of threshold sigma each, and
+       1.65 mV each from the kit's 2 nm length draw at 0.13u)
+     - Followers 12u/0.26u, replica four followers wide, with its gate
+       network and hold capacitor scaled to match. Loop offset sigma
+       2.2 mV at a slope of 0.61, amplitude sigma 7.3 mV over 30 samples
+   * - With the larger followers the nominal amplitude spread from 273.4 mV
+       at fast_cold to 320.9 mV at slow_hot, against 291.2 to 316.8 mV
+     - The followers run deeper in weak inversion (gm/Id 26 against 21.6),
+       so their rectified shift at 150 mV falls with temperature, from
+       64.5 mV at fast_cold to 56.8 mV at slow_hot
+     - The replica runs at twice the followers' current density, and its
+       Vgs step of nVT ln 2 (23 mV at 27 C) rises with temperature. Rset
+       carries the step. 276.6 to 316.6 mV over the corners; the larger
+       setpoint takes more of the rppd corners, so fast_cold kept most of
+       its loss
 
 2. Failures in the blocks
 =========================
@@ -90,6 +109,15 @@ in Table 2.
      - rep - det overshot 11.6% on an iset step
      - Replica gate MIM equal to Cc only
      - MIM equal to Cc plus the follower gate capacitance
+   * - vco_detector
+     - After the followers were enlarged, det - rep strayed 58 mV after
+       the supply ramp (5 mV before), and rep sat above 0.4 V for 50 ns
+     - The coupling MIM had grown to 0.39 pF (gate time constant 9.4 ns),
+       and the four-wide replica's larger gate on one follower's network
+       took about 11% less of the ramp than a follower gate
+     - Coupling MIM 0.19 pF (4.7 ns), and the replica network made four
+       follower networks in parallel (Rg/4 less Rset, four times Cc).
+       Deviation 22 mV, within 5 mV after 8.7 ns
    * - vco_detector
      - Rectified shift S(150 mV) is 50 mV, not the 90 to 100 mV first
        estimated

@@ -26,3 +26,9 @@ mean 297.3 mV and nominal 297.8 mV. The larger setpoint takes a larger
 share of the rppd corners, so fast_cold gained 3.2 mV only, against the
 7 mV expected from the detector alone. Rset was then trimmed to 4.83 kohm
 (and the replica gate resistor to 0.92 kohm) for a mean near 300 mV.
+
+After the trim: 286.8 to 311.2 mV, sigma 7.25 mV, mean 299.2 mV, nominal
+299.7 mV at typical (same command). ``signoff sim signoff/euclevelvco.toml
+detector_steps --corner typical`` gave a ramp deviation of 46.5 mV, up
+from 21.8 mV in attempt 2, still within 5 mV 10.0 ns after the ramp, and
+a setpoint step settling to 2% in 16.8 ns.
