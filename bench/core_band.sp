@@ -5,7 +5,7 @@ euclevelvco core band coverage, core alone with the bench inductor
 
 .include tank_inductor.sp
 
-.param code=4 vt=0.6 cload=60f
+.param code=4 vt=0.6 cload=45f
 
 * supply and tank, centre tap at the supply
 Vsupply    supply 0  {vdd}
@@ -29,7 +29,7 @@ Rband2     band2src band2  1k
 Rband1     band1src band1  1k
 Rband0     band0src band0  1k
 
-* detector, buffers and the trunk outside the core
+* detector (17 fF), buffer (13 fF) and the trunk outside the core (15 fF)
 Cloadp     tankp  0  {cload}
 Cloadn     tankn  0  {cload}
 
