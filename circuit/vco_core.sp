@@ -105,7 +105,7 @@ XUP2N    inner2n  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.
 * ======================================================================
 * Two equal MIMs in antiparallel keep the tank symmetric. Trimmed on the
 * whole circuit so that the span of all codes is centred on the band.
-XFIXEDA  tankp    tankn   cap_cmim w=8.7u l=8.7u
-XFIXEDB  tankn    tankp   cap_cmim w=8.7u l=8.7u
+XFIXEDA  tankp    tankn   cap_cmim w=8.1u l=8.1u
+XFIXEDB  tankn    tankp   cap_cmim w=8.1u l=8.1u
 
 .ends vco_core

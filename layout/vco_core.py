@@ -38,7 +38,7 @@ MIM = {
     "XCAP0":  (8.05,  8.05,   1),
     "XCAP1":  (8.05,  8.05,   2),
     "XCAP2":  (8.05,  8.05,   4),
-    "XFIXED": (8.7,   8.7,    1),
+    "XFIXED": (8.1,   8.1,    1),
 }
 
 PAIR_PARTS = 4          # instances per pair device, ABBA in two rows

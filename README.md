@@ -4,7 +4,7 @@
 
 # euclevelvco
 
-euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of a low-power radio, in IHP SG13G2 at 1.2 V. A cross-coupled sg13_lv NMOS pair drives an external 4 nH centre-tapped inductor. Two source followers rectify the tank swing onto a hold capacitor, a replica follower biased at the setpoint gives the reference, and a five-transistor OTA sets the gate of the regulated tail leg. The loop holds GmRp just above one and the differential peak amplitude near 300 mV at every corner, where a fixed tail would have to be sized for the worst tank and the slow corner. MOS varactors tune within a band, a 3-bit cap_cmim bank selects the band, and two AC-coupled self-biased inverter buffers give a full-swing differential clock.
+euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of a low-power radio, in IHP SG13G2 at 1.2 V. A cross-coupled sg13_lv NMOS pair drives an external 4 nH centre-tapped inductor. Two source followers rectify the tank swing onto a hold capacitor, a replica follower biased at the setpoint gives the reference, and a five-transistor OTA sets the gate of the regulated tail leg. The loop holds GmRp just above one and the differential peak amplitude near 300 mV at every corner, where a fixed tail would have to be sized for the worst tank and the slow corner. MOS varactors tune within a band, a 3-bit cap_cmim bank selects the band, and two buffers give a full-swing differential clock. Each buffer has three split-gate push-pull gain stages biased from biasn, so that it keeps its gain at ss, 1.08 V and -40 C, ahead of an AC-coupled self-biased inverter that drives the next stage. The pair, the tail legs, the varactors and the bank are drawn as one cell, vco_core, and every whole-circuit figure is simulated on its extraction.
 
 ## 1 Block diagram
 
@@ -13,26 +13,24 @@ euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of 
                                  |
         +-------------- tank_inductor, 4 nH, Q 12 ---------------+
         |                                                          |
- tankp -+--------+-------------+--------------+------------+-------+- tankn
-        |        |             |              |            |
-        |    vco_tune      vco_pair      vco_detector   vco_buffer x2
- vtune ----> varactors     M1, M2         followers      |       |
- band[2:0] -> MIM bank     fixed leg <--- biasn <- ibias  outp    outn
-                           regulated      replica <- iset
-                           leg <-- ctrl      det   rep
-                                    ^         |     |
-                                    +------ vco_ota -+
+ tankp -+-----------------------------+--------------+------------+- tankn
+        |                             |              |
+        |  vco_core (drawn)       vco_detector   vco_buffer x2
+ vtune ----> varactors  M1, M2       followers      |       |
+ band[2:0] -> MIM bank  fixed leg <-- biasn <- ibias outp    outn
+                        regulated     replica <- iset
+                        leg <-- ctrl     det   rep
+                                 ^        |     |
+                                 +----- vco_ota -+
 ```
-
-The top cell `vco` (circuit/vco.sp) holds the five blocks below, the second buffer and the estimated wire loads. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
+The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buffer and the estimated wire loads outside the core. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
 
 | Block | File | Content |
 |---|---|---|
-| vco_pair | circuit/vco_pair.sp | cross-coupled pair, 44-unit fixed tail leg, long-channel regulated leg |
-| vco_tune | circuit/vco_tune.sp | NMOS inversion varactors, 3-bit binary MIM bank with switches, fixed MIM |
-| vco_detector | circuit/vco_detector.sp | followers, replica, setpoint string, bias reference with a x8 mirror |
+| vco_core | circuit/vco_core.sp, layout/vco_core.py | cross-coupled pair (240u), self-cascode fixed tail leg, long-channel regulated leg, NMOS inversion varactors, 3-bit binary MIM bank with switches and plate bias, fixed MIM, tank trunk |
+| vco_detector | circuit/vco_detector.sp | followers, replica at twice their density, setpoint string, bias reference with a x8 mirror |
 | vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl |
-| vco_buffer | circuit/vco_buffer.sp | AC-coupled self-biased inverter and a driver for 20 fF |
+| vco_buffer | circuit/vco_buffer.sp | three split-gate gain stages on a biasn replica, AC-coupled self-biased output inverter for 20 fF |
 
 ## 2 Results
 
@@ -61,21 +59,23 @@ Open rows and parts not built yet are listed in signoff/pending, which CI prints
 
 ## 3 Running it
 
-The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (with its OSDI models), GNU make and Python 3 with venv. The Python packages (numpy, matplotlib, pytest) are installed by `make setup` into build/venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (with its OSDI models), KLayout, Magic and Netgen, GNU make, Python 3 with venv, and a Python with the klayout module named by `$PYTHON_EXE` for the kit's PCells. The Python packages (numpy, matplotlib, pytest, klayout) are installed by `make setup` into build/venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 The main job runs the start-up bench at typical and plots its envelope to build/plots/startup_envelope.png (doc/startup_envelope.png is a copy):
 
     make startup
 
-The tests run pytest on the measurement code and then `signoff run` on every configuration in signoff/:
-
-    make test
-
-The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core.gds, which `make test` builds first. The script needs a Python with the klayout module, named by `$PYTHON_EXE`:
+The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core.gds, which is never committed. The same target measures the latch-up tie reach (LU.b) and the wide-metal spacing on the drawn cell with layout/rules.py and fails on a violation; signoff's DRC and LVS remain the sign-off. `make plot-layout` redraws doc/vco_core.png.
 
     make layout
 
-CI runs .ci/run, which installs the system packages, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
+The tests run pytest on the measurement and rule code, build the layout and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, and vco_core, the drawn core):
+
+    make test
+
+Records too long for CI are make targets whose output is committed in doc/, failures included. `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
+
+CI runs .ci/run, which installs the system packages, checks the tools, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
 
 ## 4 Files
 
@@ -83,8 +83,9 @@ CI runs .ci/run, which installs the system packages, runs `make setup` and `make
 |---|---|
 | circuit/ | the top cell and one hand-written subcircuit per block |
 | bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
+| layout/ | the core's layout script on the kit's PCells, its rule measurements and the script that draws its picture |
 | euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing and the fixedtail command |
-| tests/ | pytest cases, with written inputs in tests/cases/ |
-| layout/ | the core's layout script on the kit's PCells, and the script that draws its picture |
+| tests/ | pytest cases, with written inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
-| doc/ | design review table, design failures and plots |
+| crossings/ | the configuration of the crossed corners, run by make crossings and not by CI |
+| doc/ | design review, design failures, mismatch and crossing records, attempts at missed limits, plots |
