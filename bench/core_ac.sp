@@ -32,9 +32,12 @@ Ccouplen couplen   tankn  100p
 Vsensep  tankp     blockp  dc 0
 Vsensen  tankn     blockn  dc 0
 
-* tails off, so the pair adds its capacitance and no negative resistance
-XCORE blockp blockn vtune band2 band1 band0 0 0 vdd 0 vco_core
-Rtailhold xcore.tail 0 10meg
+* Tails all but off, so the pair adds its capacitance and no negative
+* resistance. biasn at 0.2 V keeps nanoamperes in the tail devices, which
+* gives the tail and the self-cascode node a DC path in the extraction.
+Vbiasoff biasoff 0  dc 0.2
+Rbiasoff biasoff biasn  100k
+XCORE blockp blockn vtune band2 band1 band0 0 biasn vdd 0 vco_core
 
 * ----------------------------------------------------------------------
 * Single fingers on the kit's RF model

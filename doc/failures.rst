@@ -172,6 +172,14 @@ in Table 2.
        in moderate inversion
      - Rset sized to the measured S (2.95 kohm); loop gain, offsets and the
        step's move scale with the lower slope
+   * - vco_core
+     - On the extracted core, core_ac's large-signal run stopped at its
+       first step (timestep too small, ``signoff sim
+       signoff/euclevelvco.toml core_ac --corner typical``)
+     - With biasn and ctrl at 0 V the self-cascode node and the tail have
+       no DC path, and the extraction couples them to the tank
+     - biasn is held at 0.2 V through 100 kohm, which leaves nanoamperes
+       in the tail devices
 
 3. Failures in the layout
 =========================
