@@ -19,10 +19,10 @@ XM2     tankn  tankp  tail    vss  sg13_lv_nmos  w=240u  l=0.13u  ng=24  as=48.6
 * fixed leg, self-cascode copy of the biasn unit (2u/0.25u over 0.5u/1u)
 * There is no second bias line, and the self-cascode holds the leg within
 * a few percent from 0.3 V of headroom upward. The wide fingers carry
-* about 15% more than 33 units at fast_cold against slow_hot, which the
+* about 15% more than 32 units at fast_cold against slow_hot, which the
 * fixed_leg rows include.
-XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=66u    l=0.25u  ng=8   as=15.02p ad=12.54p ps=86.14u pd=69.04u
-XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=16.5u  l=1u     ng=4   as=4.373p ad=3.135p ps=26.87u pd=18.02u
+XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=64u    l=0.25u  ng=8   as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=16u    l=1u     ng=4   as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * regulated leg, long channel for a low threshold and a large gate
 * 0.46 mA near 0.4 V of ctrl at typical, the slow_hot current after a +10% step below 0.55 V

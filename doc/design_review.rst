@@ -113,7 +113,7 @@ Table 1.
        264 mV at fast_cold.
      - misses a project row after extraction
      - Pair widened to 240u (10u fingers) with the fixed MIM cut to keep
-       the tank capacitance, and the fixed leg scaled to 66u over 16.5u.
+       the tank capacitance, and the fixed leg scaled to 64u over 16u.
      - fixedleg bench on the extracted core, rows fixed_leg_growth and
        fixed_leg_alone
    * - R12

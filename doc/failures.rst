@@ -54,6 +54,14 @@ The failures of the whole circuit are listed in Table 1.
      - Pair widened to 240u with the fixed MIM cut from 12.84u to 10.9u a
        side, so the tank capacitance is unchanged and the pair sits near
        weak inversion.
+   * - With the detector and buffer resized and the fixed MIM re-trimmed
+       on the extraction, the fixed leg alone reached 218.4 mV at
+       fast_cold (CI sign-off run), 3% under its limit; a leg of 62u over
+       15.5u then slowed growth at slow_hot to 5.74 ns against 5.6 ns
+     - The higher tank frequency after the re-trim raises Rp at fast_cold,
+       and growth at slow_hot rises steeply as GmRp nears 1.2
+     - Fixed leg 64u over 16u: 208.6 mV at fast_cold and 4.96 ns at
+       slow_hot (``signoff sim signoff/euclevelvco.toml fixedleg``)
    * - Thirty fixed-seed samples of osc spread from 265.9 to 345.2 mV,
        sigma 20.6 mV, so the mean +- 3 sigma left the window
      - The loop's input-referred offset had a sigma of 5.9 mV and moved

@@ -20,8 +20,8 @@ import sg13g2_pycell_lib   # noqa: E402,F401
 
 MOS = {
     "XM":     ("nmos",  240,    0.13,   24),
-    "XMfix":  ("nmos",   66,    0.25,    8),
-    "XMfixl": ("nmos",   16.5,  1.0,     4),
+    "XMfix":  ("nmos",   64,    0.25,    8),
+    "XMfixl": ("nmos",   16,    1.0,     4),
     "XMreg":  ("nmos",   60,    2.0,     6),
     "XVAR":   ("nmos",  200,    0.2,    40),
     "XSW0":   ("nmos",   28,    0.13,    4),

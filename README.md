@@ -23,6 +23,7 @@ euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of 
                                  ^        |     |
                                  +----- vco_ota -+
 ```
+
 The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buffer and the estimated wire loads outside the core. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
 
 | Block | File | Content |
