@@ -58,10 +58,6 @@ Ipairsource pairsource  0  15u
 Cpairsource pairsource  0  1n
 XPAIRFINGER pairdrain pairgate pairsource 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u rfmode=1
 
-* A 1 Tohm shunt on every node keeps the plate and self-cascode nodes of
-* the extraction defined when the large-signal run starts.
-.option rshunt=1e12
-
 .control
 set numdgt = 7
 save vdd blockp blockn vsensep#branch vsensen#branch vfingergate#branch vpairgate#branch

@@ -232,3 +232,39 @@ what the design did with them are listed in Table 3.
      - Covered by the gain of B1; ss with bcs swings 1.055 V of 1.08 V
        at 125 mV.
      - make crossings (buffer_run at the crossed corners)
+
+4. Results on the extracted core
+================================
+
+The figures that cover R9 to R12 are given in Table 4. Unless a line says
+otherwise they are from the ``signoff run`` of both configurations that
+.ci/run made on commit 386aaaa, with the core simulated from its
+extraction at every corner.
+
+.. list-table:: Table 4. Covering figures on the extracted core
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Figure
+     - Value
+   * - R9
+     - buffer_start over the four corners; buffer_run at slow_cold and
+       at ss with bcs passives (swing at 125 mV per side, input
+       capacitance)
+     - 8 to 33 ns (slow_hot); 1.08 V of 1.08 V and 1.055 V, 12.2 to
+       13.5 fF (``signoff sim ... buffer_run`` and make crossings)
+   * - R10
+     - amplitude_mismatch_30 at typical, mean +- 3 sigma; 30 samples at
+       slow_hot and fast_cold (make mismatch)
+     - 284.5 to 320.5 mV; see doc/mismatch.rst, section 6
+   * - R11
+     - fixed_leg_growth at slow_hot, fixed_leg_alone at fast_cold
+     - 4.96 ns against 5.6 ns, 208.6 mV against 225 mV
+   * - R12
+     - extracted devices; one extracted osc run at typical with 3 ps
+       steps against the schematic; band margin on the whole circuit
+       and on the core alone
+     - 212 devices; 158 s against about 40 s before the osc bench took
+       6 ps steps (92 s); band 16.8 to 27.5 MHz, core_band 19.9 to
+       24.4 MHz, worst at slow_hot

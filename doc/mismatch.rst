@@ -15,10 +15,12 @@ amplitude by 3.6 mV, and its sigma of 20.6 mV over 30 samples left the
 250 to 350 mV window at mean +- 3 sigma. The target is a sigma of at most
 10 mV at typical.
 
-Figures here are from ``signoff sim`` on schematics. The printed reports
-of the 30-sample runs are kept beside this document, mismatch_typical.txt
-for typical and mismatch_corners.txt (written by ``make mismatch``) for
-slow_hot and fast_cold.
+Sections 1 to 5 give the detector work, whose figures are from ``signoff
+sim`` on schematics with the first cut's pair, tuning and buffer. Section 6
+gives the same figures on the finished circuit, with the core drawn and
+extracted. The printed report of the 30-sample runs at slow_hot and
+fast_cold is kept beside this document in mismatch_corners.txt, written by
+``make mismatch``.
 
 1. Sizes
 ========
@@ -356,5 +358,5 @@ settled in 31.5 and 49.3 ns after start-up and in 37.8 and 51.0 ns after a
 step, at typical and slow_hot. A step now moves the amplitude by about
 8%. Rset carries the replica's Vgs step, so a 10% change of iset moves a
 setpoint of about 98 mV. The step ceiling margin is 223 mV
-at slow_hot, its lowest. buffer_start still misses at slow_hot (152 ns),
-as in the first cut, and belongs to the buffer.
+at slow_hot, its lowest. buffer_start still missed at slow_hot (152 ns)
+with the first cut's buffer, which was redesigned after this work.

@@ -35,28 +35,42 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 
 ## 2 Results
 
-The figures below are from `signoff run signoff/euclevelvco.toml` on the commit that added this table, with every block as a schematic (no layout is drawn yet). Each row of the specification is judged at the four corners (typical, slow_hot, slow_cold, fast_cold) and amplitude_mismatch in ten fixed-seed samples at typical.
+The figures below are from the `signoff run` of both configurations that .ci/run made in a fresh clone of commit 386aaaa. The commits after it change only documents, records and the core_ac block bench, which no CI row runs. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
-| oscillation_typical | 250 to 350 mV | 305.1 mV | | osc |
-| oscillation | 250 to 350 mV | 305.1 mV | 291.2 mV (fast_cold) to 316.8 mV (slow_hot) | osc |
-| amplitude | 250 to 350 mV | 304.7 mV | 291.2 mV (fast_cold) to 312.4 mV (slow_hot) | startup |
-| amplitude_mismatch | 250 to 350 mV | 265.9 to 329.7 mV in 10 samples | | osc |
-| band | at least 0 MHz | 33.0 MHz (code 4) | 33.0 MHz (typical) | band |
-| startup_settle | at most 100 ns | 31.5 ns | 49.3 ns (slow_hot) | startup |
-| startup_overshoot | at most 20% | 0.12% | 1.43% (fast_cold) | startup |
-| startup_ripple | at most 5% | 0.07% | 0.72% (slow_hot) | startup |
-| buffer_start | at most 100 ns | 22 ns | 152 ns (slow_hot, slow_cold), open | startup |
-| step_settle | at most 100 ns | 37.8 ns | 51.0 ns (slow_hot) | step |
-| step_overshoot | at most 20% | 0.54% | 1.68% (slow_hot) | step |
-| step_ripple | at most 5% | 0.03% | 0.07% (slow_hot) | step |
-| supply_current | at most 2.4 mA | 1.19 mA | | osc |
-| model_agreement | at most 10% | not built | | |
-| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -111.9 dBc/Hz | -111.7 dBc/Hz (fast_cold) | noise |
-| tail_ratio (stretch aim 0.6) | | 1.08 | 0.655 mA over 0.607 mA | osc, fixedtail |
+| oscillation_typical | 250 to 350 mV | 303.4 mV |  | osc |
+| oscillation | 250 to 350 mV | 303.4 mV | 283.0 mV (fast_cold) to 319.9 mV (slow_hot) | osc |
+| amplitude | 250 to 350 mV | 302.0 mV | 281.9 mV (fast_cold) to 316.6 mV (slow_hot) | startup |
+| amplitude_mismatch | 250 to 350 mV | 291.1 to 317.0 mV in 10 samples |  | osc |
+| amplitude_mismatch_30 (project) | mean ± 3σ in 250 to 350 mV | 284.5 to 320.5 mV |  | osc, 30 samples |
+| band | at least 0 MHz | 23.1 MHz | 16.8 MHz (slow_hot) | band |
+| startup_settle | at most 100 ns | 29.0 ns | 50.6 ns (slow_hot) | startup |
+| startup_overshoot | at most 20% | 0.44% | 2.10% (fast_cold) | startup |
+| startup_ripple | at most 5% | 0.36% | 0.53% (slow_hot) | startup |
+| buffer_start | at most 100 ns | 17 ns | 33 ns (slow_hot) | startup |
+| step_settle | at most 100 ns | 33.0 ns | 44.3 ns (slow_hot) | step |
+| step_overshoot | at most 20% | 1.23% | 1.83% (slow_cold) | step |
+| step_ripple | at most 5% | 0.13% | 0.13% (typical) | step |
+| supply_current | at most 2.4 mA | 1.59 mA |  | osc |
+| model_agreement | at most 10% | not built |  |  |
+| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -111.0 dBc/Hz | -110.5 dBc/Hz (fast_cold) | noise |
+| tail_ratio (stretch aim 0.6) |  | 1.02 | 0.528 mA over 0.517 mA | osc, fixedtail |
+| step_moves (project) | at least 4% | 7.6% | 7.4% (fast_cold) | step |
+| step_ceiling (project) | at least 0 mV | 341 mV | 273 mV (slow_hot) | step |
+| fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.6 mV | fixedleg |
+| fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.96 ns | fixedleg |
+| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band |
 
-Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF). It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
+
+![vco_core](doc/vco_core.png)
+
+Both planted faults were caught in the same run: swapped OTA inputs fail step_moves, and a missing TopVia2 under the tank trunks fails LVS. That .ci/run took 2294 s (38 minutes) of wall time on 8 cores while the make mismatch and make crossings records ran on the same machine, against the 30 minutes CI aims at; signoff's two runs took 153 and 34 CPU minutes in an earlier run of the same benches, about 24 minutes of 8 cores.
+
+Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst.
+
+The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt), on the same design with the core extracted. The regulated amplitude stays within 273.9 mV (ss with bcs passives) and 319.3 mV (ff with wcs passives), and 305.7 mV at ff, 1.08 V and 85 C. The buffers swing 1.055 V or more at 1.08 V from 125 mV per side, the OTA keeps at least 30 dB of gain, and the detector's tank load stays between 16.3 and 17.8 fF. At ff, 1.08 V and 85 C the bank bits' Q reads 35 against the plan's 40, which no row judges, and the large-signal point of core_ac stops at its first step (timestep too small), which stays in the pending list. Band coverage was not run at the crossings. Open rows and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## 3 Running it
 
