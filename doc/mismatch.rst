@@ -360,3 +360,44 @@ step, at typical and slow_hot. A step now moves the amplitude by about
 setpoint of about 98 mV. The step ceiling margin is 223 mV
 at slow_hot, its lowest. buffer_start still missed at slow_hot (152 ns)
 with the first cut's buffer, which was redesigned after this work.
+
+6. On the extracted core
+========================
+
+With the core drawn and extracted, the buffer redesigned and the fixed
+MIM re-trimmed, the regulated amplitude over 30 fixed-seed samples is
+given in Table 8. typical is from the row amplitude_mismatch_30 in the
+``signoff run`` that .ci/run made on commit 386aaaa, which prints mean
++- 3 sigma. slow_hot and fast_cold are from ``make mismatch`` on the same
+circuit (mismatch_corners.txt). Every sample and every mean +- 3 sigma
+lies inside 250 to 350 mV, and fast_cold keeps the least margin, 13.6 mV
+at mean - 3 sigma.
+
+.. list-table:: Table 8. Regulated amplitude, 30 samples, extracted core
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Nominal
+     - Mean
+     - Sigma
+     - Range
+     - Mean +- 3 sigma
+   * - typical
+     - 303.4 mV
+     - 302.5 mV
+     - 6.0 mV
+     -
+     - 284.5 to 320.5 mV
+   * - slow_hot
+     - 319.9 mV
+     - 319.1 mV
+     - 5.69 mV
+     - 308.4 to 332.8 mV
+     - 302.0 to 336.2 mV
+   * - fast_cold
+     - 283.0 mV
+     - 282.1 mV
+     - 6.15 mV
+     - 270.2 to 296.9 mV
+     - 263.6 to 300.5 mV
