@@ -2,10 +2,14 @@ euclevelvco phase noise, Leeson estimate from .noise
 * ----------------------------------------------------------------------
 * noise.sp    phase noise at 1 MHz offset, estimate from .noise
 * ----------------------------------------------------------------------
-* ngspice has no periodic noise analysis, so this is an estimate: the
-* noise current across the tank is taken from .noise and .ac at the
+* ngspice has no periodic noise analysis, so this is a Leeson estimate:
+* the noise current across the tank is taken from .noise and .ac at the
 * operating point, 2% above resonance, and the amplitude and frequency
 * from a regulated transient.  L(df) = in^2 / (A 4 pi df C)^2.
+* A fresh operating point has the amplitude loop open, with ctrl near
+* 0.74 V and about 1.9 mA in the tail at typical, so ctrl is held at
+* its regulated mean for .ac and .noise.  The hold shorts the OTA's
+* noise on ctrl, so that noise is not in the estimate.
 
 .include vco_fixture.sp
 
@@ -18,8 +22,12 @@ Ibias      vdd  ibias  10u
 Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
 Iprobe     tankn  tankp  dc 0 ac 1
 
+* ctrl hold, open during the transient
+Vhold      hold  0          0
+Rhold      hold  xdut.ctrl  1e12
+
 .control
-save v(tankp) v(tankn)
+save v(tankp) v(tankn) v(xdut.ctrl)
 * Steps up to 6 ps: the amplitude is within 0.1 mV of 3 ps steps (osc, typical),
 * the frequency 0.2% low, which only the band benches judge.
 tran 3p 150n 0 6p
@@ -27,14 +35,26 @@ let vdiff = v(tankp) - v(tankn)
 meas tran amplitude max vdiff from=130n to=150n
 meas tran first when vdiff=0 rise=1 td=130n
 meas tran last when vdiff=0 rise=31 td=130n
+meas tran ctrl_mean avg v(xdut.ctrl) from=130n to=150n
 let f0 = 30 / (last - first)
 let fprobe = 1.02 * f0
 set carrier = "$&amplitude"
 set resonance = "$&f0"
 set probe = "$&fprobe"
+set regulated = "$&ctrl_mean"
 
-* impedance and noise at the operating point, every vector saved
+* operating point with ctrl held, every vector saved
 delete all
+alter vhold dc = $regulated
+alter rhold resistance = 1m
+show vhold : dc
+show rhold : resistance
+op
+let ctrl_op_v = v(xdut.ctrl)
+let tail_op_ma = i(vtap) * 1000
+print ctrl_op_v tail_op_ma
+
+* impedance and noise at the operating point
 ac lin 1 $probe $probe
 let zmag = abs(v(tankp) - v(tankn))
 set impedance = "$&zmag"

@@ -10,8 +10,8 @@ The plan was reviewed before any circuit was designed, by reviewers who
 had only the requirements and the plan and worked concrete cases through
 it. A second review of the plan and the specification added two cases
 (R7 and R8), and a review of the first cut of the whole circuit added four
-more (R9 to R12). Each finding that holds is kept below with its fix and
-the bench or row that covers it.
+more (R9 to R12). A later review of the noise bench added R13. Each finding
+that holds is kept below with its fix and the bench or row that covers it.
 
 1. Findings
 ===========
@@ -127,6 +127,19 @@ Table 1.
        not a folded netlist of the project's own.
      - core_ac prints the Q of one RF-model finger of the varactor and
        of the pair; .ci/run prints the time of each stage
+   * - R13
+     - The noise bench took .ac and .noise at a fresh operating point, where
+       the amplitude loop is open. At typical ctrl sat at 0.74 V and the
+       tail drew 1.90 mA there, against 0.38 V and 0.58 mA in regulation.
+     - misstates phase_noise
+     - The mean of ctrl over the last 20 ns of the regulated transient is
+       measured, and ctrl is held at exactly that value for .op, .ac and
+       .noise by a source behind 1e12 ohm during the transient, altered to
+       1 mohm afterwards. The hold shorts the OTA's noise on ctrl, so that
+       noise is not in the estimate.
+     - noise bench prints ctrl and the tail at the operating point
+       (ctrl_op_v, tail_op_ma), to be compared with tail_ma of osc; row
+       phase_noise
 
 2. Results at typical
 =====================
@@ -236,7 +249,7 @@ what the design did with them are listed in Table 3.
 4. Results on the extracted core
 ================================
 
-The figures that cover R9 to R12 are given in Table 4. Unless a line says
+The figures that cover R9 to R13 are given in Table 4. Unless a line says
 otherwise they are from the ``signoff run`` of both configurations that
 .ci/run made on commit 386aaaa, with the core simulated from its
 extraction at every corner.
@@ -268,3 +281,13 @@ extraction at every corner.
      - 212 devices; 158 s against about 40 s before the osc bench took
        6 ps steps (92 s); band 16.8 to 27.5 MHz, core_band 19.9 to
        24.4 MHz, worst at slow_hot
+   * - R13
+     - ctrl and tail at the noise operating point, tail_ma of osc, and
+       pn_1mhz_dbc, at typical and at slow_hot (``signoff sim
+       signoff/euclevelvco.toml noise --corner typical``, the same with
+       ``--corner slow_hot``, and osc likewise, on the commit that added
+       this line)
+     - typical 0.381 V, 0.575 mA against 0.580 mA, -114.4 dBc/Hz;
+       slow_hot 0.458 V, 0.615 mA against 0.619 mA, -114.0 dBc/Hz.
+       Before the hold, the same typical run on commit 584702a gave
+       0.740 V, 1.90 mA and -111.0 dBc/Hz

@@ -35,7 +35,7 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 
 ## 2 Results
 
-The figures below are from the `signoff run` of both configurations that .ci/run made in a fresh clone of commit 386aaaa. The commits after it change only documents, records and the core_ac block bench, which no CI row runs. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
+The figures below are from the `signoff run` of both configurations that .ci/run made in a fresh clone of commit 386aaaa. The commits after it change only documents, records and two benches. The core_ac block bench is run by no CI row. The noise bench now holds ctrl at its regulated mean for its operating point (R13 in doc/design_review.rst), which gives -114.4 dBc/Hz at typical and -114.0 dBc/Hz at slow_hot in `signoff sim` runs, so the phase_noise row below is from the earlier bench. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
