@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------
+# records.py    records too long for CI, on the fitted model
+# ----------------------------------------------------------------------
+"""Command bench at one corner: fits the model from its block benches, then runs one record.
+
+tuning     frequency over eight codes and 21 vtune points
+envelopes  start-up and setpoint steps of +10% and -10%
+modes      bank code 0 to 7 and back, vtune steps of 1 V
+
+With --transistors, envelopes and modes run the transistors in the same deck too.
+Each record writes its table into the run folder and prints its figures.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, measure, modelbench, waveform
+from .modelbench import MODEL, NANO, BenchError, Runner, environment, show
+
+TUNES = [round(0.1 + 0.05 * step, 2) for step in range(21)]
+STEPS = ((120e-9, True, "up"), (270e-9, False, "down"))
+
+# times of the mode changes in model/modes.sp
+EVENTS = ((150e-9, "code_0_to_7"), (300e-9, "vtune_up"), (450e-9, "vtune_down"), (600e-9, "code_7_to_0"))
+RECOVERY = 150e-9
+
+
+def write_table(path, header, rows):
+    lines = ["  ".join(f"{name:>14}" for name in header)]
+    lines += ["  ".join(f"{value:14.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ======================================================================
+# Records
+# ======================================================================
+
+def tuning(runner, transistors):
+    if transistors:
+        raise BenchError("the tuning record runs the model alone; the band bench gives the transistor points")
+    runner.whole("tuning_model", MODEL / "tuning.sp", True)
+    rows = []
+    for code in range(8):
+        paths = {round(float(path.stem.split("_")[2]), 3): path for path in runner.folder.glob(f"tuning_{code}_*.txt")}
+        if sorted(paths) != TUNES:
+            raise BenchError(f"code {code}: tuning points {sorted(paths)}, not the 21 of the deck")
+        for tune in TUNES:
+            path = paths[tune]
+            table = waveform.read(path, ["vdiff"])
+            time, vdiff = table["scale"], table["vdiff"]
+            frequency = measure.frequency(time, vdiff, time[-1] - 5 * NANO, time[-1])
+            rows.append((code, tune, frequency / 1e6, measure.final_amplitude(time, vdiff, 5 * NANO) * 1e3))
+            path.unlink()
+    write_table(runner.folder / "tuning.txt", ("code", "vtune_v", "frequency_mhz", "amplitude_mv"), rows)
+    ends = {code: (row_low[2] * 1e6, row_high[2] * 1e6)
+            for code in range(8)
+            for row_low in rows if row_low[0] == code and row_low[1] == TUNES[0]
+            for row_high in rows if row_high[0] == code and row_high[1] == TUNES[-1]}
+    margin, best = measure.band_margin(ends)
+    show("model_band_margin_mhz", margin / 1e6)
+    show("model_best_code", best)
+
+
+def envelope_table(runner, label):
+    table = waveform.read(runner.folder / "steps.txt", ["vdiff"])
+    (runner.folder / "steps.txt").rename(runner.folder / f"steps_{label}.txt")
+    times, peaks = measure.envelope(table["scale"], table["vdiff"])
+    figures = {}
+    startup = measure.startup_figures(table["scale"], table["vdiff"], modelbench.RAMP_END)
+    figures["startup_settle_ns"] = startup["settle"] / NANO
+    figures["startup_overshoot_pct"] = startup["overshoot"]
+    figures["amplitude_mv"] = startup["amplitude"] * 1e3
+    for edge, rising, label_step in STEPS:
+        step = measure.step_figures(table["scale"], table["vdiff"], edge, rising)
+        figures[f"step_{label_step}_settle_ns"] = step["settle"] / NANO
+        figures[f"step_{label_step}_overshoot_pct"] = step["overshoot"]
+        figures[f"step_{label_step}_amplitude_mv"] = step["after"] * 1e3
+    return times, peaks, figures
+
+
+def envelopes(runner, transistors):
+    labels = ["model"] + (["transistors"] if transistors else [])
+    results = {}
+    for label in labels:
+        runner.whole(f"steps_{label}", MODEL / "steps.sp", label == "model")
+        results[label] = envelope_table(runner, label)
+    grid = np.arange(0, 422e-9, 0.5e-9)
+    columns = [grid / NANO] + [np.interp(grid, *results[label][:2]) * 1e3 for label in labels]
+    write_table(runner.folder / "envelopes.txt", ["time_ns"] + [f"{label}_mv" for label in labels],
+                np.column_stack(columns))
+    for label in labels:
+        for name, value in results[label][2].items():
+            show(f"{label}_{name}", value)
+
+
+def mode_sources(supply):
+    """PWL stand-ins for the fixture's vtune and band sources."""
+    bank = f"pwl(0 0 150n 0 151n {supply} 600n {supply} 601n 0)"
+    return {
+        "Vtune      tunesrc  0  {vt}": "Vtune      tunesrc  0  pwl(0 0.1 300n 0.1 301n 1.1 450n 1.1 451n 0.1)",
+        "Vband2     band2src 0  {vdd*floor(code/4)}": f"Vband2     band2src 0  {bank}",
+        "Vband1     band1src 0  {vdd*(floor(code/2)-2*floor(code/4))}": f"Vband1     band1src 0  {bank}",
+        "Vband0     band0src 0  {vdd*(code-2*floor(code/2))}": f"Vband0     band0src 0  {bank}",
+    }
+
+
+def modes(runner, transistors):
+    supply = float(environment("SIGNOFF_VDD"))
+    labels = ["model"] + (["transistors"] if transistors else [])
+    grid = np.arange(0, 750e-9, 0.5e-9)
+    columns = [grid / NANO]
+    for label in labels:
+        runner.whole(f"modes_{label}", MODEL / "modes.sp", label == "model", mode_sources(supply))
+        path = runner.folder / f"modes_{label}.txt"
+        (runner.folder / "modes.txt").rename(path)
+        table = waveform.read(path, ["vdiff"])
+        times, peaks = measure.envelope(table["scale"], table["vdiff"])
+        columns.append(np.interp(grid, times, peaks) * 1e3)
+        for edge, name in EVENTS:
+            final = measure.mean_over(times, peaks, edge + RECOVERY - 20e-9, edge + RECOVERY)
+            window = (times >= edge) & (times <= edge + RECOVERY)
+            show(f"{label}_{name}_lowest_mv", peaks[window].min() * 1e3)
+            show(f"{label}_{name}_highest_mv", peaks[window].max() * 1e3)
+            show(f"{label}_{name}_final_mv", final * 1e3)
+            show(f"{label}_{name}_recovery_ns",
+                 measure.settle_time(times, peaks, final, 0.1 * final, edge, edge + RECOVERY) / NANO)
+    write_table(runner.folder / "modes.txt", ["time_ns"] + [f"{label}_mv" for label in labels],
+                np.column_stack(columns))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m euclevelvco.records")
+    parser.add_argument("record", choices=("tuning", "envelopes", "modes"))
+    parser.add_argument("--transistors", action="store_true", help="run the transistors in the same deck too")
+    arguments = parser.parse_args(argv)
+    try:
+        if not modelbench.OSDI.is_file():
+            raise BenchError(f"{modelbench.OSDI} is missing: build it with make model")
+        runner = Runner(Path(environment("SIGNOFF_DIR")))
+        values, _ = modelbench.parameters(runner)
+        (runner.folder / "model.card").write_text(fit.card(values))
+        {"tuning": tuning, "envelopes": envelopes, "modes": modes}[arguments.record](runner, arguments.transistors)
+    except (BenchError, fit.FitError, waveform.WaveformError, measure.MeasureError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+euclevelvco model bench: OTA transfer, gain, slew and ceiling
+* ----------------------------------------------------------------------
+* ota.sp    OTA on the core's regulated gate
+* ----------------------------------------------------------------------
+
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+
+* supply and one biasn unit
+Vsupply  vdd   0  {vdd}
+Ibias    vdd   biasn  10u
+Rbias    vdd   biasn  1meg
+XMref    biasn biasn refmid 0  sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrefl   refmid biasn 0     0  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* inputs through the detector's source impedance
+* The model bench sets vrep to the detector's rep level in regulation.
+.param vrep=0.25
+Vrep     repsrc  0  {vrep}
+Vdet     detsrc  0  dc {vrep} ac 1 pulse({vrep-0.1} {vrep+0.1} 20n 1n 1n 60n 200n)
+Rrep     repsrc  rep  10k
+Rdet     detsrc  det  10k
+Crep     rep  0  0.1p
+Cdet     det  0  0.1p
+
+* amplifier on the core's regulated leg
+Vtune    vtune 0  0.6
+XOTA     rep det ctrl biasn vdd 0 vco_ota
+XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
+
+* a second amplifier with its output held, for its output current
+.param vheld=0.4
+Vrepheld repheld  0  {vrep}
+Vdetheld detheld  0  {vrep}
+Vheld    held     0  {vheld}
+XHELD    repheld detheld held biasn vdd 0 vco_ota
+XCOREHELD vdd vdd vtune 0 0 0 held biasn vdd 0 vco_core
+
+.control
+set numdgt = 7
+set wr_singlescale
+set wr_vecnames
+
+* transfer around the balance point
+dc Vdet 0.05 0.6 0.0005
+meas dc ceiling max v(ctrl)
+meas dc floor min v(ctrl)
+meas dc balance find v(det) when v(ctrl)=0.40
+set balance_v = "$&balance"
+echo ceiling_v = $&ceiling
+echo floor_v = $&floor
+echo balance_v = $&balance
+
+* output current into ctrl against the input, and against ctrl at balance
+dc Vdetheld 0.0 0.6 0.002
+let current = i(vheld)
+wrdata ota_transfer.txt current
+destroy all
+alter Vdetheld dc = $balance_v
+dc Vheld 0.1 0.8 0.01
+let current = i(vheld)
+wrdata ota_output.txt current
+destroy all
+
+* capacitance on ctrl, the regulated leg's gate with the amplifier's output
+alter Vheld ac = 1
+foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
+  alter Vheld dc = $level
+  ac lin 1 1meg 1meg
+  let held_c = -imag(i(vheld))/(2*pi*1e6)
+  echo held_c_{$level} = $&held_c
+  destroy all
+end
+alter Vheld ac = 0
+alter Vheld dc = 0.4
+
+* tail current and small signal at ctrl = 0.40 V
+alter Vdet dc = $balance_v
+op
+let tail = @n.xota.xmtail.nsg13_lv_pmos[ids]
+echo tail_a = $&tail
+ac dec 20 1k 1g
+let mag = abs(v(ctrl))
+meas ac gain find mag at=1k
+meas ac unity when mag=1 fall=1
+echo dc_gain = $&gain
+echo unity_hz = $&unity
+
+* slew of ctrl for a 200 mV input step
+tran 50p 150n
+meas tran fall_start when v(ctrl)=0.55 fall=1
+meas tran fall_stop when v(ctrl)=0.35 fall=1
+meas tran rise_start when v(ctrl)=0.35 rise=1
+meas tran rise_stop when v(ctrl)=0.55 rise=1
+let slew_down = 0.2/(fall_stop - fall_start)
+let slew_up = 0.2/(rise_stop - rise_start)
+echo slew_down_v_s = $&slew_down
+echo slew_up_v_s = $&slew_up
+
+.endc
+.end

@@ -1,0 +1,212 @@
+// ----------------------------------------------------------------------
+// vco.va    behavioural model of the regulated VCO
+// ----------------------------------------------------------------------
+// Continuous time only: OpenVAF compiles event functions but gives wrong
+// results with them, so every state is a capacitor charge.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn);
+    inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
+    electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
+    electrical tapf, gatep, gaten, gater, det, rep, ctrl, bias, tail;
+
+    // ==================================================================
+    // Parameters
+    // ==================================================================
+    // Default values are the typical corner; the model bench fits every
+    // corner from its block benches.
+
+    // tank, differential, from the tank AC bench (extracted core, buffers, detector, wiring)
+    (* units = "F" *)   parameter real cfix   = 0.80e-12  from (0:inf);    // code 0, varactors at their minimum
+    (* units = "F" *)   parameter real cvar   = 0.20e-12  from [0:inf);    // varactor swing, differential
+    (* units = "V" *)   parameter real vvar   = 0.40      from (-2:2);     // varactor knee, tank less vtune
+    (* units = "V" *)   parameter real wvar   = 0.20      from (0:2);      // varactor knee width
+    (* units = "F" *)   parameter real cbit0  = 40e-15    from [0:inf);    // bank bit 0
+    (* units = "F" *)   parameter real cbit1  = 80e-15    from [0:inf);    // bank bit 1
+    (* units = "F" *)   parameter real cbit2  = 160e-15   from [0:inf);    // bank bit 2
+    (* units = "S" *)   parameter real gfix   = 0.2e-3    from [0:inf);    // loss at code 0, away from the knee
+    (* units = "S" *)   parameter real gvar   = 0.1e-3    from [0:inf);    // varactor loss at its knee
+    (* units = "S" *)   parameter real gbit0  = 20e-6     from [0:inf);    // bank bit 0 loss
+    (* units = "S" *)   parameter real gbit1  = 40e-6     from [0:inf);    // bank bit 1 loss
+    (* units = "S" *)   parameter real gbit2  = 80e-6     from [0:inf);    // bank bit 2 loss
+
+    // pair and tail legs, from the DC law bench (top cell, tank held)
+    (* units = "" *)    parameter real npair  = 1.4       from (0:5);      // pair device slope factor
+    (* units = "V" *)   parameter real vpair  = 0.3       from (-1:2);     // pair device threshold
+    (* units = "A" *)   parameter real ipair  = 2e-3      from (0:inf);    // pair device specific current
+    (* units = "F" *)   parameter real ctail  = 0.5e-12   from (0:inf);    // tail node to vss
+    (* units = "" *)    parameter real kfix   = 40        from [0:inf);    // fixed leg over ibias
+    (* units = "A" *)   parameter real ireg   = 1e-3      from (0:inf);    // regulated leg specific current
+    (* units = "V" *)   parameter real vreg   = 0.3       from (-1:2);     // regulated leg threshold
+    (* units = "" *)    parameter real nreg   = 1.3       from (0:5);      // regulated leg slope factor
+    (* units = "V" *)   parameter real vbias  = 0.6       from (0:2);      // ibias pin at 10 uA
+    (* units = "A" *)   parameter real istat  = 0.2e-3    from [0:inf);    // static supply current besides the tail
+
+    // detector, from the detector transient bench
+    (* units = "Ohm" *) parameter real rset   = 4.8e3     from (0:inf);    // setpoint resistor
+    (* units = "Ohm" *) parameter real rbot   = 24e3      from (0:inf);    // string below the follower tap
+    (* units = "F" *)   parameter real ccouple = 0.19e-12 from (0:inf);    // follower coupling
+    (* units = "F" *)   parameter real cgate  = 20e-15    from (0:inf);    // follower gate load
+    (* units = "Ohm" *) parameter real rgate  = 23e3      from (0:inf);    // follower gate resistor
+    (* units = "Ohm" *) parameter real rgrep  = 0.9e3     from (0:inf);    // replica gate resistor
+    (* units = "F" *)   parameter real crep   = 0.8e-12   from (0:inf);    // replica gate to vdd
+    (* units = "" *)    parameter real kfol   = 0.8       from (0:2);      // follower source over gate
+    (* units = "" *)    parameter real krep   = 0.8       from (0:2);      // replica source over gate
+    (* units = "" *)    parameter real mslope = 1.3       from (0:10);     // follower exponential slope factor
+    (* units = "V" *)   parameter real vfol   = 0.1       from (-2:2);     // follower threshold at 1 uA
+    (* units = "V" *)   parameter real vrep   = 0.1       from (-2:2);     // replica threshold at 1 uA
+    (* units = "A" *)   parameter real isdet  = 18e-6     from [0:inf);    // det sink
+    (* units = "A" *)   parameter real isrep  = 72e-6     from [0:inf);    // rep sink
+    (* units = "F" *)   parameter real chdet  = 0.6e-12   from (0:inf);    // det hold
+    (* units = "F" *)   parameter real chrep  = 2.4e-12   from (0:inf);    // rep hold
+
+    // OTA and dominant pole, from the OTA AC bench (core's regulated gate on ctrl)
+    (* units = "A" *)   parameter real iota   = 30e-6     from (0:inf);    // tail
+    (* units = "S" *)   parameter real gmota  = 0.2e-3    from (0:inf);    // transconductance
+    (* units = "Ohm" *) parameter real rota   = 1e6       from (0:inf);    // output resistance
+    (* units = "V" *)   parameter real vos    = 0         from (-1:1);     // det less rep at balance
+    (* units = "V" *)   parameter real vctrl  = 0.4       from (0:2);      // balance point of ctrl
+    (* units = "V" *)   parameter real vceil  = 0.7       from (0:2);      // output ceiling
+    (* units = "V" *)   parameter real vfloor = 0.0       from (-1:1);     // output floor
+    (* units = "F" *)   parameter real cdom   = 0.55e-12  from (0:inf);    // ctrl to vss, regulated leg off
+    (* units = "F" *)   parameter real cdomon = 0.75e-12  from [0:inf);    // added as the leg's channel forms
+    (* units = "V" *)   parameter real vdom   = 0.25      from (-1:2);     // middle of that step
+    (* units = "V" *)   parameter real wdom   = 0.1       from (0:1);      // its width
+
+    // buffers, from the buffer bench
+    (* units = "" *)    parameter real abuf   = 10        from (0:inf);    // small-signal gain
+    (* units = "Ohm" *) parameter real rbuf   = 1e3       from (0:inf);    // output resistance
+    (* units = "A" *)   parameter real ibuf   = 0.35e-3   from [0:inf);    // supply current, one buffer
+
+    // fixed by design
+    (* units = "s" *)   parameter real tbias  = 2e-9      from (0:inf);    // bias chain settling after power-up
+    (* units = "V" *)   parameter real vddon  = 0.7       from (0:2);      // supply at which the bias starts
+    (* units = "V" *)   parameter real vlogic = 0.05      from (0:1);      // bank input transition width
+    (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width
+    (* units = "V" *)   parameter real vsink  = 0.05      from (0:1);      // sink turn-off below this
+    (* units = "V" *)   parameter real vleg   = 0.1       from (0:1);      // tail legs leave saturation below this
+
+    // ==================================================================
+    // Variables
+    // ==================================================================
+    real supply, enable, unit, vt, vtm, v, ireference;
+    real bit0, bit1, bit2, cbank, ctank, gtank;
+    real ifix, iregulated, itail;
+    real vin, swing, iup, idown;
+    real ifollowp, ifollown, ireplica;
+    real inputp, inputn;
+
+    analog begin
+        supply = V(vdd, vss);
+        vt     = $vt;
+        vtm    = mslope * vt;
+        enable = 0.5 * (1 + tanh((supply - vddon) / 0.05));
+
+        // ==============================================================
+        // Bias reference
+        // ==============================================================
+        // ibias is sunk by a diode; bias carries its current as 1 V per
+        // 10 uA, lagging by the chain's settling time.
+        ireference = 10e-6 * limexp((V(ibias, vss) - vbias) / (1.5 * vt));
+        I(ibias, vss) <+ ireference;
+        I(bias, vss)  <+ V(bias, vss) - enable * ireference / 10e-6;
+        I(bias, vss)  <+ ddt(tbias * V(bias, vss));
+        unit = V(bias, vss);
+
+        // ==============================================================
+        // Tank capacitance and loss
+        // ==============================================================
+        bit0  = 0.5 * (1 + tanh((V(band0, vss) - 0.5 * supply) / vlogic));
+        bit1  = 0.5 * (1 + tanh((V(band1, vss) - 0.5 * supply) / vlogic));
+        bit2  = 0.5 * (1 + tanh((V(band2, vss) - 0.5 * supply) / vlogic));
+        cbank = cbit0 * bit0 + cbit1 * bit1 + cbit2 * bit2;
+        ctank = cfix + cbank;
+
+        v     = (V(vdd, vtune) - vvar) / wvar;
+        gtank = gfix + gbit0 * bit0 + gbit1 * bit1 + gbit2 * bit2
+              + gvar / pow(cosh(v), 2);
+
+        I(tankp, tankn) <+ ddt(ctank * V(tankp, tankn)) + gtank * V(tankp, tankn);
+
+        // varactors, one a side from tank to vtune, twice the differential swing
+        // Charge of C = cvar (1 + tanh(x)), with ln cosh written so that it
+        // cannot overflow.
+        v = (V(tankp, vtune) - vvar) / wvar;
+        I(tankp, vtune) <+ ddt(cvar * (V(tankp, vtune) + wvar * (abs(v) + ln(1 + exp(-2 * abs(v))))));
+        v = (V(tankn, vtune) - vvar) / wvar;
+        I(tankn, vtune) <+ ddt(cvar * (V(tankn, vtune) + wvar * (abs(v) + ln(1 + exp(-2 * abs(v))))));
+
+        // ==============================================================
+        // Tail legs and cross-coupled pair
+        // ==============================================================
+        // The pair shares the tail node and its capacitance, so it is the
+        // tanh transconductor of its DC law and still draws its current
+        // in pulses at large swing.
+        ifix       = kfix * 10e-6 * unit;
+        iregulated = ireg * pow(ln(1 + exp((V(ctrl, vss) - vreg) / (2 * nreg * vt))), 2);
+        itail      = enable * (ifix + iregulated);
+        I(tail, vss) <+ itail * tanh(V(tail, vss) / vleg) + ddt(ctail * V(tail, vss));
+
+        I(tankp, tail) <+ ipair * pow(ln(1 + limexp((V(tankn, vss) - vpair - npair * V(tail, vss)) / (2 * npair * vt))), 2);
+        I(tankn, tail) <+ ipair * pow(ln(1 + limexp((V(tankp, vss) - vpair - npair * V(tail, vss)) / (2 * npair * vt))), 2);
+
+        // ==============================================================
+        // Setpoint string and gate networks
+        // ==============================================================
+        I(iset, tapf)  <+ V(iset, tapf) / rset;
+        I(tapf, vss)   <+ V(tapf, vss) / rbot;
+
+        I(tapf, gatep)  <+ V(tapf, gatep) / rgate;
+        I(tankp, gatep) <+ ddt(ccouple * V(tankp, gatep));
+        I(gatep, vss)   <+ ddt(cgate * V(gatep, vss));
+        I(tapf, gaten)  <+ V(tapf, gaten) / rgate;
+        I(tankn, gaten) <+ ddt(ccouple * V(tankn, gaten));
+        I(gaten, vss)   <+ ddt(cgate * V(gaten, vss));
+
+        I(iset, gater)  <+ V(iset, gater) / rgrep;
+        I(gater, vdd)   <+ ddt(crep * V(gater, vdd));
+
+        // ==============================================================
+        // Followers, replica, sinks and hold capacitors
+        // ==============================================================
+        ifollowp = 1e-6 * limexp((kfol * V(gatep, vss) - V(det, vss) - vfol) / vtm);
+        ifollown = 1e-6 * limexp((kfol * V(gaten, vss) - V(det, vss) - vfol) / vtm);
+        ireplica = 1e-6 * limexp((krep * V(gater, vss) - V(rep, vss) - vrep) / vtm);
+        I(vdd, det) <+ enable * (ifollowp + ifollown);
+        I(vdd, rep) <+ enable * ireplica;
+
+        I(det, vss) <+ isdet * unit * tanh(V(det, vss) / vsink) + ddt(chdet * V(det, vss));
+        I(rep, vss) <+ isrep * unit * tanh(V(rep, vss) / vsink) + ddt(chrep * V(rep, vss));
+
+        // ==============================================================
+        // OTA onto the dominant pole
+        // ==============================================================
+        // Each output device fades within vrail of its rail.
+        vin   = gmota * (V(rep, det) + vos) / (iota * unit + 1e-9);
+        iup   = 0.5 * iota * unit * (1 + tanh(vin)) * 0.5 * (1 + tanh((vceil - V(ctrl, vss)) / vrail));
+        idown = 0.5 * iota * unit * (1 - tanh(vin)) * 0.5 * (1 + tanh((V(ctrl, vss) - vfloor) / vrail));
+        I(vss, ctrl) <+ iup - idown;
+        I(ctrl, vss) <+ (V(ctrl, vss) - vctrl) / rota * unit;
+
+        // dominant pole: the MIM, and the regulated leg's gate, which
+        // gains its channel capacitance as ctrl passes its threshold
+        v = (V(ctrl, vss) - vdom) / wdom;
+        I(ctrl, vss) <+ ddt(cdom * V(ctrl, vss)
+                            + 0.5 * cdomon * (V(ctrl, vss) + wdom * (abs(v) + ln(1 + exp(-2 * abs(v))))));
+
+        // ==============================================================
+        // Buffers and supply current
+        // ==============================================================
+        // AC-coupled in the circuit, so the input is taken about vdd,
+        // the tank's mean.
+        swing  = max(supply, 1e-3);
+        inputp = abuf * V(tankp, vdd) / swing;
+        inputn = abuf * V(tankn, vdd) / swing;
+        I(outp, vss) <+ (V(outp, vss) - 0.5 * supply * (1 + tanh(2 * inputp))) / rbuf;
+        I(outn, vss) <+ (V(outn, vss) - 0.5 * supply * (1 + tanh(2 * inputn))) / rbuf;
+
+        I(vdd, vss) <+ (istat + 2 * ibuf) * unit;
+    end
+endmodule
