@@ -352,36 +352,50 @@ def fit_detector(figures, levels, coupling, vt):
 # OTA and buffer
 # ======================================================================
 
-def fit_ota(figures, transfer, output, reference, balance=0.4):
-    """OTA parameters: transfer is (det, current into ctrl) with ctrl held at the balance
-    point and rep at reference, output is (ctrl, current) at the balanced input."""
+def fit_ota(figures, transfer, output, common, reference, balance=0.4):
+    """OTA parameters from the amplifier bench with rep at reference.
+
+    transfer is (det less rep, current into ctrl) with ctrl held at the balance
+    point, output is (ctrl, current) at the balanced input, common is (rep,
+    current) with det 0.1 V below rep.
+    """
     ceiling, floor, balanced = need(figures, "ceiling_v", "floor_v", "balance_v")
     offset = balanced - reference
-    det, current = (np.asarray(values, float) for values in transfer)
-    inside = np.abs(det - reference) <= 0.2
-    det, current = det[inside], current[inside]
-    if len(det) < 10:
-        raise FitError("OTA transfer holds too few points within 0.2 V of rep")
+    difference, current = (np.asarray(values, float) for values in transfer)
+    inside = np.abs(difference) <= 0.2
+    difference, current = difference[inside], current[inside]
+    if len(difference) < 10:
+        raise FitError("OTA transfer holds too few points within 0.2 V")
     saturation = np.max(np.abs(current))
     if saturation <= 0:
         raise FitError("OTA transfer carries no current")
 
     # slope at the balance point, then the limit that the swing reaches
-    near = np.abs(det - balanced) <= 0.02
+    near = np.abs(difference - offset) <= 0.02
     if near.sum() < 5:
         raise FitError("OTA transfer holds too few points near its balance point")
-    gm = -np.polyfit(det[near], current[near], 1)[0]
+    gm = -np.polyfit(difference[near], current[near], 1)[0]
     if gm <= 0:
         raise FitError("OTA transfer falls the wrong way: det must lower the current into ctrl")
 
     def law(limit):
-        return limit * np.tanh(gm * (balanced - det) / limit)
+        return limit * np.tanh(gm * (offset - difference) / limit)
 
     result = least_squares(lambda values: (law(values[0]) - current) / saturation, [saturation],
                            bounds=([1e-7], [1e-3]))
     if not result.success:
         raise FitError(f"OTA transfer fit failed: {result.message}")
     limit = result.x[0]
+
+    # input common-mode ceiling, where the tail runs out of headroom
+    level, flowing = (np.asarray(values, float) for values in common)
+    share = flowing / np.max(flowing)
+    if np.max(flowing) <= 0 or share[-1] > 0.5:
+        raise FitError("OTA common-mode sweep does not reach the input ceiling")
+    edge = least_squares(lambda values: 0.5 * (1 + np.tanh((values[0] - level) / values[1])) - share,
+                         [float(level[np.argmin(np.abs(share - 0.5))]), 0.05], bounds=([0, 0.005], [1.5, 0.5]))
+    if not edge.success:
+        raise FitError(f"OTA common-mode fit failed: {edge.message}")
 
     level, flowing = (np.asarray(values, float) for values in output)
     near = np.abs(level - balance) <= 0.1
@@ -410,6 +424,7 @@ def fit_ota(figures, transfer, output, reference, balance=0.4):
         raise FitError(f"ctrl capacitance fit failed: {shape.message}")
     low, step, middle, width = shape.x
     return {"iota": limit, "gmota": gm, "rota": -1 / slope, "vos": offset, "vctrl": balance,
+            "vcmota": edge.x[0], "wcmota": edge.x[1],
             "vceil": ceiling, "vfloor": floor, "cdom": low * 1e-12, "cdomon": step * 1e-12,
             "vdom": middle, "wdom": width}, {
         "ota_fit_error_pct": 100 * float(np.max(np.abs(result.fun))),
@@ -424,6 +439,58 @@ def fit_buffer(figures):
     pole = abs(1 + 2j * math.pi * CARRIER * resistance * OUTPUT_LOAD)
     return {"abuf": gain * pole, "rbuf": resistance, "ibuf": running}, {
         "buffer_standing_a": standing}
+
+
+# ======================================================================
+# Bias settling
+# ======================================================================
+
+RAMP = 10e-9
+
+
+def lag_settle(time_constant, source, step=10e-12, stop=60e-9, level=0.9):
+    """Time at which a first-order lag of source(t) last rises through level."""
+    times = np.arange(0, stop, step)
+    share = 1 - math.exp(-step / time_constant)
+    value, previous, crossed = 0.0, 0.0, None
+    for moment in times:
+        value += (source(moment) - value) * share
+        if value >= level > previous:
+            crossed = moment
+        previous = value
+    if crossed is None:
+        raise FitError("the lag never reaches its level")
+    return crossed
+
+
+def solve_lag(target, source):
+    """Time constant whose lag of source reaches 90% at target."""
+    low, high = 1e-12, 50e-9
+    if lag_settle(low, source) > target:
+        raise FitError(f"bias settles at {target * 1e9:.3g} ns, before the ramp allows")
+    for _ in range(40):
+        middle = (low * high) ** 0.5
+        if lag_settle(middle, source) < target:
+            low = middle
+        else:
+            high = middle
+    return (low * high) ** 0.5
+
+
+def fit_bias(figures, supply, turn_on=0.7):
+    """tbias and tota from the settling of biasn and the OTA's bias after the ramp."""
+    biasn, pbias = need(figures, "biasn_settle_s", "pbias_settle_s")
+    enable = lambda moment: 0.5 * (1 + math.tanh((supply * min(moment / RAMP, 1) - turn_on) / 0.05))
+    reference = lambda moment: enable(moment) * min(moment / RAMP, 1)
+    tbias = solve_lag(biasn, reference)
+    step = 10e-12
+    times = np.arange(0, 60e-9, step)
+    unit = np.zeros_like(times)
+    share = 1 - math.exp(-step / tbias)
+    for index in range(1, len(times)):
+        unit[index] = unit[index - 1] + (reference(times[index]) - unit[index - 1]) * share
+    lagged = lambda moment: float(np.interp(moment, times, unit))
+    return {"tbias": tbias, "tota": solve_lag(pbias, lagged)}, {}
 
 
 # ======================================================================

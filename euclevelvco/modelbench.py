@@ -165,10 +165,12 @@ def parameters(runner):
     figures = fit.read_figures(runner.block("ota", {"vrep": reference}))
     transfer = waveform.read(runner.folder / "ota_transfer.txt", ["current"])
     output = waveform.read(runner.folder / "ota_output.txt", ["current"])
-    ota = fit.fit_ota(figures, (transfer["scale"], transfer["current"]), (output["scale"], output["current"]),
+    common = waveform.read(runner.folder / "ota_common.txt", ["current"])
+    ota = fit.fit_ota(figures, *((table["scale"], table["current"]) for table in (transfer, output, common)),
                       reference)
+    bias = fit.fit_bias(fit.read_figures(runner.block("powerup")), supply)
     for part in (tank(runner, supply), laws(runner, buffer_notes["buffer_standing_a"], supply, vt),
-                 (sensed, sensed_notes), ota):
+                 (sensed, sensed_notes), ota, bias):
         values.update(part[0])
         notes.update(part[1])
     return fit.assemble(values), notes

@@ -31,7 +31,7 @@ XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
 * a second amplifier with its output held, for its output current
 .param vheld=0.4
 Vrepheld repheld  0  {vrep}
-Vdetheld detheld  0  {vrep}
+Vdetheld detheld  repheld  0
 Vheld    held     0  {vheld}
 XHELD    repheld detheld held biasn vdd 0 vco_ota
 XCOREHELD vdd vdd vtune 0 0 0 held biasn vdd 0 vco_core
@@ -40,6 +40,9 @@ XCOREHELD vdd vdd vtune 0 0 0 held biasn vdd 0 vco_core
 set numdgt = 7
 set wr_singlescale
 set wr_vecnames
+op
+let rep_now = v(repsrc)
+set rep_level = "$&rep_now"
 
 * transfer around the balance point
 dc Vdet 0.05 0.6 0.0005
@@ -51,16 +54,25 @@ echo ceiling_v = $&ceiling
 echo floor_v = $&floor
 echo balance_v = $&balance
 
-* output current into ctrl against the input, and against ctrl at balance
-dc Vdetheld 0.0 0.6 0.002
+* output current into ctrl against det less rep, and against ctrl at balance
+dc Vdetheld -0.3 0.3 0.002
 let current = i(vheld)
 wrdata ota_transfer.txt current
 destroy all
-alter Vdetheld dc = $balance_v
+let offset = $balance_v - $rep_level
+alter Vdetheld dc = $&offset
 dc Vheld 0.1 0.8 0.01
 let current = i(vheld)
 wrdata ota_output.txt current
 destroy all
+
+* output current against the input common mode, det 0.1 V below rep
+alter Vdetheld dc = -0.1
+dc Vrepheld 0.05 0.9 0.01
+let current = i(vheld)
+wrdata ota_common.txt current
+destroy all
+alter Vrepheld dc = $rep_level
 
 * capacitance on ctrl, the regulated leg's gate with the amplifier's output
 alter Vheld ac = 1

@@ -10,7 +10,7 @@
 module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn);
     inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
     electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
-    electrical tapf, gatep, gaten, gater, det, rep, ctrl, bias, tail;
+    electrical tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
 
     // ==================================================================
     // Parameters
@@ -68,6 +68,8 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "Ohm" *) parameter real rota   = 1e6       from (0:inf);    // output resistance
     (* units = "V" *)   parameter real vos    = 0         from (-1:1);     // det less rep at balance
     (* units = "V" *)   parameter real vctrl  = 0.4       from (0:2);      // balance point of ctrl
+    (* units = "V" *)   parameter real vcmota = 0.55      from (0:2);      // input common mode where the tail halves
+    (* units = "V" *)   parameter real wcmota = 0.05      from (0:1);      // width of that fall
     (* units = "V" *)   parameter real vceil  = 0.7       from (0:2);      // output ceiling
     (* units = "V" *)   parameter real vfloor = 0.0       from (-1:1);     // output floor
     (* units = "F" *)   parameter real cdom   = 0.55e-12  from (0:inf);    // ctrl to vss, regulated leg off
@@ -81,7 +83,8 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "A" *)   parameter real ibuf   = 0.35e-3   from [0:inf);    // supply current, one buffer
 
     // fixed by design
-    (* units = "s" *)   parameter real tbias  = 2e-9      from (0:inf);    // bias chain settling after power-up
+    (* units = "s" *)   parameter real tbias  = 2e-9      from (0:inf);    // biasn settling, from the power-up bench
+    (* units = "s" *)   parameter real tota   = 2e-9      from (0:inf);    // OTA bias settling after biasn, same bench
     (* units = "V" *)   parameter real vddon  = 0.7       from (0:2);      // supply at which the bias starts
     (* units = "V" *)   parameter real vlogic = 0.05      from (0:1);      // bank input transition width
     (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width
@@ -91,10 +94,10 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     // ==================================================================
     // Variables
     // ==================================================================
-    real supply, enable, unit, vt, vtm, v, ireference;
+    real supply, enable, unit, unitota, vt, vtm, v, ireference;
     real bit0, bit1, bit2, cbank, ctank, gtank;
     real ifix, iregulated, itail;
-    real vin, swing, iup, idown;
+    real vin, swing, iup, idown, headroom;
     real ifollowp, ifollown, ireplica;
     real inputp, inputn;
 
@@ -114,6 +117,8 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         I(bias, vss)  <+ V(bias, vss) - enable * ireference / 10e-6;
         I(bias, vss)  <+ ddt(tbias * V(bias, vss));
         unit = V(bias, vss);
+        I(biasota, vss) <+ V(biasota, vss) - unit + ddt(tota * V(biasota, vss));
+        unitota = V(biasota, vss);
 
         // ==============================================================
         // Tank capacitance and loss
@@ -183,12 +188,14 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         // ==============================================================
         // OTA onto the dominant pole
         // ==============================================================
-        // Each output device fades within vrail of its rail.
-        vin   = gmota * (V(rep, det) + vos) / (iota * unit + 1e-9);
-        iup   = 0.5 * iota * unit * (1 + tanh(vin)) * 0.5 * (1 + tanh((vceil - V(ctrl, vss)) / vrail));
-        idown = 0.5 * iota * unit * (1 - tanh(vin)) * 0.5 * (1 + tanh((V(ctrl, vss) - vfloor) / vrail));
+        // Each output device fades within vrail of its rail, and the tail
+        // fades as the inputs rise towards vdd less its headroom.
+        headroom = 0.5 * (1 + tanh((vcmota - 0.5 * (V(det, vss) + V(rep, vss))) / wcmota));
+        vin   = gmota * (V(rep, det) + vos) / (iota * unitota + 1e-9);
+        iup   = 0.5 * iota * unitota * headroom * (1 + tanh(vin)) * 0.5 * (1 + tanh((vceil - V(ctrl, vss)) / vrail));
+        idown = 0.5 * iota * unitota * headroom * (1 - tanh(vin)) * 0.5 * (1 + tanh((V(ctrl, vss) - vfloor) / vrail));
         I(vss, ctrl) <+ iup - idown;
-        I(ctrl, vss) <+ (V(ctrl, vss) - vctrl) / rota * unit;
+        I(ctrl, vss) <+ (V(ctrl, vss) - vctrl) / rota * unitota;
 
         // dominant pole: the MIM, and the regulated leg's gate, which
         // gains its channel capacitance as ctrl passes its threshold
