@@ -235,35 +235,59 @@ def test_fit_detector_needs_two_setpoints():
 # ======================================================================
 
 def ota_case(limit=37e-6, gm=0.186e-3, shift=0.0037, reference=0.3):
-    det = np.arange(0.0, 0.6, 0.002)
-    current = limit * np.tanh(gm * (reference - det + shift) / limit)
+    difference = np.arange(-0.3, 0.3, 0.002)
+    current = limit * np.tanh(gm * (shift - difference) / limit)
     level = np.arange(0.1, 0.8, 0.01)
     flowing = -(level - 0.4) / 200e3
+    common = np.arange(0.05, 0.9, 0.01)
+    falling = 17e-6 * 0.5 * (1 + np.tanh((0.78 - common) / 0.06))
     figures = {"ceiling_v": [0.75], "floor_v": [0.05], "balance_v": [reference + shift]}
     for voltage in np.arange(0, 0.76, 0.05):
         figures[f"held_c_{voltage:.2g}"] = [0.5e-12 + 0.8e-12 * 0.5 * (1 + math.tanh((voltage - 0.23) / 0.15))]
-    return figures, (det, current), (level, flowing)
+    return figures, (difference, current), (level, flowing), (common, falling)
 
 
 def test_fit_ota_recovers_amplifier():
     fitted, notes = fit.fit_ota(*ota_case(), 0.3)
     assert fitted["iota"] == pytest.approx(37e-6, rel=0.01)
     assert fitted["gmota"] == pytest.approx(0.186e-3, rel=0.01)
-    assert fitted["vos"] == pytest.approx(0.0037, abs=2e-4)
+    assert fitted["vos"] == pytest.approx(0.0037, abs=1e-9)
     assert fitted["rota"] == pytest.approx(200e3, rel=0.01)
+    assert fitted["vcmota"] == pytest.approx(0.78, abs=0.005)
     assert fitted["cdom"] == pytest.approx(0.5e-12, rel=0.02)
     assert fitted["cdomon"] == pytest.approx(0.8e-12, rel=0.02)
 
 
 def test_fit_ota_sign_of_transfer_matters():
-    figures, (det, current), output = ota_case()
+    figures, (difference, current), output, common = ota_case()
     with pytest.raises(fit.FitError, match="wrong way"):
-        fit.fit_ota(figures, (det, -current), output, 0.3)
+        fit.fit_ota(figures, (difference, -current), output, common, 0.3)
 
 
 def test_fit_ota_offset_is_taken_against_rep():
     fitted, notes = fit.fit_ota(*ota_case(shift=-0.002, reference=0.25), 0.25)
     assert fitted["vos"] == pytest.approx(-0.002, abs=1e-9)
+
+
+def test_fit_ota_common_mode_must_reach_the_ceiling():
+    figures, transfer, output, (common, falling) = ota_case()
+    with pytest.raises(fit.FitError, match="common-mode"):
+        fit.fit_ota(figures, transfer, output, (common[:40], falling[:40]), 0.3)
+
+
+def test_fit_bias_known_lags():
+    supply = 1.2
+    enable = lambda moment: 0.5 * (1 + math.tanh((supply * min(moment / fit.RAMP, 1) - 0.7) / 0.05))
+    source = lambda moment: enable(moment) * min(moment / fit.RAMP, 1)
+    biasn = fit.lag_settle(2e-9, source)
+    fitted, _ = fit.fit_bias({"biasn_settle_s": [biasn], "pbias_settle_s": [biasn + 5e-9]}, supply)
+    assert fitted["tbias"] == pytest.approx(2e-9, rel=0.02)
+    assert fitted["tota"] > 2e-9
+
+
+def test_fit_bias_before_the_ramp_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_bias({"biasn_settle_s": [3e-9], "pbias_settle_s": [20e-9]}, 1.2)
 
 
 def test_fit_buffer_known_edge():
