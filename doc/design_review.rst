@@ -91,7 +91,7 @@ Table 1.
      - step bench, row step_moves (printed for each direction)
    * - R9
      - The self-biased buffer has no gain at the slow corners: 0.19 V peak
-       to peak at slow_cold, 0.62 V at slow_hot, because Vtn + |Vtp| is
+       to peak at slow_cold, 0.62 V at slow_hot, because Vtn + \|Vtp\| is
        close to 1.08 V at ss and -40 C.
      - misses buffer_start
      - A bias-current gain stage fed from biasn ahead of the AC-coupled

@@ -68,7 +68,7 @@ destroy all
 
 * output current against the input common mode, det 0.1 V below rep
 alter Vdetheld dc = -0.1
-dc Vrepheld 0.05 0.9 0.01
+dc Vrepheld 0.05 1.3 0.01
 let current = i(vheld)
 wrdata ota_common.txt current
 destroy all

@@ -74,7 +74,7 @@ The shortest bench of each block and the whole circuit's osc bench were run once
 
 ## 3 Running it
 
-The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (with its OSDI models), KLayout, Magic and Netgen, GNU make, Python 3 with venv, and a Python with the klayout module named by `$PYTHON_EXE` for the kit's PCells. The Python packages (numpy, matplotlib, pytest, klayout) are installed by `make setup` into build/venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (with its OSDI models), OpenVAF for the Verilog-A model, KLayout, Magic and Netgen, GNU make, Python 3 with venv, and a Python with the klayout module named by `$PYTHON_EXE` for the kit's PCells. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are installed by `make setup` into build/venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 The main job runs the start-up bench at typical and plots its envelope to build/plots/startup_envelope.png (doc/startup_envelope.png is a copy):
 
@@ -84,11 +84,15 @@ The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core
 
     make layout
 
-The tests run pytest on the measurement and rule code, build the layout and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, and vco_core, the drawn core):
+The Verilog-A model model/vco.va is compiled by OpenVAF into build/model/vco.osdi:
+
+    make model
+
+The tests run pytest on the measurement, fit and rule code, build the layout and the model, and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, and vco_core, the drawn core):
 
     make test
 
-Records too long for CI are make targets whose output is committed in doc/, failures included. `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
+Records too long for CI are make targets whose output is committed in doc/, failures included. `make records` fits the model at each corner and runs its tuning curves over all eight codes at 21 vtune points, the start-up and setpoint-step envelopes and the bank-code and vtune changes, with the transistors beside it (doc/records.txt and the plots of doc/datasheet.rst). `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
 
 CI runs .ci/run, which installs the system packages, checks the tools, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
 
@@ -99,8 +103,10 @@ CI runs .ci/run, which installs the system packages, checks the tools, runs `mak
 | circuit/ | the top cell and one hand-written subcircuit per block |
 | bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
 | layout/ | the core's layout script on the kit's PCells, its rule measurements and the script that draws its picture |
-| euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing and the fixedtail command |
+| model/ | the Verilog-A model, the top cell on it, its block benches and the decks of its records |
+| euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing, the fixedtail command, the model's fit, its bench and its records |
 | tests/ | pytest cases, with written inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners, run by make crossings and not by CI |
+| records/ | the configuration of the model's records, run by make records and not by CI |
 | doc/ | design review, design failures, mismatch and crossing records, attempts at missed limits, plots |
