@@ -209,16 +209,25 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
+FAILURES = (BenchError, fit.FitError, waveform.WaveformError, measure.MeasureError, OSError)
+
+
+def fitted():
+    """Runner in the run folder, with the model fitted and its card written there; notes of the fit."""
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing: build it with make model")
+    runner = Runner(Path(environment("SIGNOFF_DIR")))
+    values, notes = parameters(runner)
+    (runner.folder / "model.card").write_text(fit.card(values))
+    return runner, notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m euclevelvco.modelbench")
     parser.add_argument("--compare", action="store_true", help="run the transistors too")
     arguments = parser.parse_args(argv)
     try:
-        if not OSDI.is_file():
-            raise BenchError(f"{OSDI} is missing: build it with make model")
-        runner = Runner(Path(environment("SIGNOFF_DIR")))
-        values, notes = parameters(runner)
-        (runner.folder / "model.card").write_text(fit.card(values))
+        runner, notes = fitted()
         model = {**oscillation(runner, "model", True), **dynamics(runner, "model", True)}
         for name, value in notes.items():
             show(name, value)
@@ -230,11 +239,9 @@ def main(argv=None):
         for name in model:
             show(f"model_{name}", model[name])
             show(f"transistor_{name}", transistors[name])
-        show("amplitude_error_pct", error_pct(model["amplitude_mv"], transistors["amplitude_mv"]))
-        show("frequency_error_pct", error_pct(model["frequency_mhz"], transistors["frequency_mhz"]))
-        show("startup_settle_error_pct", error_pct(model["startup_settle_ns"], transistors["startup_settle_ns"]))
-        show("step_settle_error_pct", error_pct(model["step_settle_ns"], transistors["step_settle_ns"]))
-    except (BenchError, fit.FitError, waveform.WaveformError, measure.MeasureError, OSError) as error:
+        for name in ("amplitude_mv", "frequency_mhz", "startup_settle_ns", "step_settle_ns"):
+            show(f"{name.rsplit('_', 1)[0]}_error_pct", error_pct(model[name], transistors[name]))
+    except FAILURES as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,12 +13,11 @@ Each record writes its table into the run folder and prints its figures.
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import fit, measure, modelbench, waveform
-from .modelbench import MODEL, NANO, BenchError, Runner, environment, show
+from . import measure, modelbench, waveform
+from .modelbench import MODEL, NANO, BenchError, environment, show
 
 TUNES = [round(0.1 + 0.05 * step, 2) for step in range(21)]
 STEPS = ((120e-9, True, "up"), (270e-9, False, "down"))
@@ -137,13 +136,9 @@ def main(argv=None):
     parser.add_argument("--transistors", action="store_true", help="run the transistors in the same deck too")
     arguments = parser.parse_args(argv)
     try:
-        if not modelbench.OSDI.is_file():
-            raise BenchError(f"{modelbench.OSDI} is missing: build it with make model")
-        runner = Runner(Path(environment("SIGNOFF_DIR")))
-        values, _ = modelbench.parameters(runner)
-        (runner.folder / "model.card").write_text(fit.card(values))
+        runner, _ = modelbench.fitted()
         {"tuning": tuning, "envelopes": envelopes, "modes": modes}[arguments.record](runner, arguments.transistors)
-    except (BenchError, fit.FitError, waveform.WaveformError, measure.MeasureError, OSError) as error:
+    except modelbench.FAILURES as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     return 0

@@ -62,7 +62,7 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "F" *)   parameter real chdet  = 0.6e-12   from (0:inf);    // det hold
     (* units = "F" *)   parameter real chrep  = 2.4e-12   from (0:inf);    // rep hold
 
-    // OTA and dominant pole, from the OTA AC bench (core's regulated gate on ctrl)
+    // OTA and ctrl, from the OTA bench (held output, core's regulated gate on ctrl)
     (* units = "A" *)   parameter real iota   = 30e-6     from (0:inf);    // tail
     (* units = "S" *)   parameter real gmota  = 0.2e-3    from (0:inf);    // transconductance
     (* units = "Ohm" *) parameter real rota   = 1e6       from (0:inf);    // output resistance
@@ -82,9 +82,11 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "Ohm" *) parameter real rbuf   = 1e3       from (0:inf);    // output resistance
     (* units = "A" *)   parameter real ibuf   = 0.35e-3   from [0:inf);    // supply current, one buffer
 
-    // fixed by design
-    (* units = "s" *)   parameter real tbias  = 2e-9      from (0:inf);    // biasn settling, from the power-up bench
-    (* units = "s" *)   parameter real tota   = 2e-9      from (0:inf);    // OTA bias settling after biasn, same bench
+    // bias settling, from the power-up bench
+    (* units = "s" *)   parameter real tbias  = 2e-9      from (0:inf);    // biasn after ibias
+    (* units = "s" *)   parameter real tota   = 2e-9      from (0:inf);    // OTA bias after biasn
+
+    // design values, not fitted
     (* units = "V" *)   parameter real vddon  = 0.7       from (0:2);      // supply at which the bias starts
     (* units = "V" *)   parameter real vlogic = 0.05      from (0:1);      // bank input transition width
     (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width

@@ -129,29 +129,26 @@ def test_fit_tail_needs_ctrl_from_zero():
         fit.fit_tail(ctrl, np.ones_like(ctrl) * 1e-3, np.ones_like(ctrl) * 2e-3, 0.3e-3, 0.6, VT)
 
 
-def test_fit_pair_recovers_device():
-    specific, threshold, slope, supply = 4.5e-4, 0.21, 1.3, 1.2
+def pair_sweeps(swapped=False, specific=4.5e-4, threshold=0.21, slope=1.3, supply=1.2):
     sweeps = {}
     for hold, source in ((0.0, 0.76), (0.45, 0.737)):
         vdiff = np.linspace(-0.6, 0.6, 61)
         first = fit.ekv(supply - vdiff / 2, source, specific, threshold, slope, VT)
         second = fit.ekv(supply + vdiff / 2, source, specific, threshold, slope, VT)
-        sweeps[hold] = (vdiff, first + second, second - first, np.full_like(vdiff, source))
-    fitted, notes = fit.fit_pair(sweeps, supply, VT)
-    assert fitted["npair"] == pytest.approx(slope, rel=0.01)
-    assert fitted["vpair"] == pytest.approx(threshold, abs=0.005)
+        split = first - second if swapped else second - first
+        sweeps[hold] = (vdiff, first + second, split, np.full_like(vdiff, source))
+    return sweeps
+
+
+def test_fit_pair_recovers_device():
+    fitted, notes = fit.fit_pair(pair_sweeps(), 1.2, VT)
+    assert fitted["npair"] == pytest.approx(1.3, rel=0.01)
+    assert fitted["vpair"] == pytest.approx(0.21, abs=0.005)
     assert notes["pair_fit_error_pct"] < 0.1
 
 
 def test_fit_pair_swapped_difference_fails_to_fit():
-    specific, threshold, slope, supply = 4.5e-4, 0.21, 1.3, 1.2
-    sweeps = {}
-    for hold, source in ((0.0, 0.76), (0.45, 0.737)):
-        vdiff = np.linspace(-0.6, 0.6, 61)
-        first = fit.ekv(supply - vdiff / 2, source, specific, threshold, slope, VT)
-        second = fit.ekv(supply + vdiff / 2, source, specific, threshold, slope, VT)
-        sweeps[hold] = (vdiff, first + second, first - second, np.full_like(vdiff, source))
-    fitted, notes = fit.fit_pair(sweeps, supply, VT)
+    fitted, notes = fit.fit_pair(pair_sweeps(swapped=True), 1.2, VT)
     assert notes["pair_fit_error_pct"] > 50
 
 

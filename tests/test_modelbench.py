@@ -2,8 +2,6 @@
 # test_modelbench.py    model bench failures on missing or garbled input
 # ----------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from euclevelvco import fit, modelbench, waveform
@@ -34,20 +32,23 @@ def test_without_compiled_model_the_bench_fails(monkeypatch, tmp_path):
     assert modelbench.main(["--compare"]) == 1
 
 
-def test_block_deck_without_header_token_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(modelbench, "MODEL", tmp_path)
-    (tmp_path / "broken.sp").write_text("title\n.include SIGNOFF_NETLIST\n.end\n")
+def deck_runner(monkeypatch, folder, name, text):
+    """A runner whose model/ folder holds one deck."""
+    monkeypatch.setattr(modelbench, "MODEL", folder)
+    (folder / f"{name}.sp").write_text(text)
     runner = modelbench.Runner.__new__(modelbench.Runner)
-    runner.folder, runner.header, runner.netlist = tmp_path, "h", "n"
+    runner.folder, runner.header, runner.netlist = folder, "h", "n"
+    return runner
+
+
+def test_block_deck_without_header_token_fails(monkeypatch, tmp_path):
+    runner = deck_runner(monkeypatch, tmp_path, "broken", "title\n.include SIGNOFF_NETLIST\n.end\n")
     with pytest.raises(modelbench.BenchError, match="SIGNOFF_HEADER"):
         runner.block("broken")
 
 
 def test_block_deck_without_its_parameter_line_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(modelbench, "MODEL", tmp_path)
-    (tmp_path / "ota.sp").write_text("title\n.include SIGNOFF_HEADER\n.include SIGNOFF_NETLIST\n.end\n")
-    runner = modelbench.Runner.__new__(modelbench.Runner)
-    runner.folder, runner.header, runner.netlist = tmp_path, "h", "n"
+    runner = deck_runner(monkeypatch, tmp_path, "ota", "title\n.include SIGNOFF_HEADER\n.include SIGNOFF_NETLIST\n.end\n")
     with pytest.raises(modelbench.BenchError, match="vrep"):
         runner.block("ota", {"vrep": 0.3})
 
