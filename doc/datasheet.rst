@@ -81,3 +81,792 @@ The pins of the top cell vco are listed in Table 1.
      - output
      - CMOS
      - buffered clocks in phase with tankp and tankn, each for 20 fF
+
+3. Operating conditions
+=======================
+
+The IP is specified and simulated over the conditions of Table 2. The
+corners of Table 3 are run in every sign-off. Slow corners take the kit's
+wcs resistors, capacitors and bipolars, fast corners the bcs ones.
+
+.. list-table:: Table 2. Operating conditions
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Setpoint current iset (source impedance 1 Mohm)
+     -
+     - 20 uA
+     -
+   * - Bias current ibias (source impedance 1 Mohm)
+     -
+     - 10 uA
+     -
+   * - Tuning voltage vtune (source 1 kohm)
+     - 0.1 V
+     - 0.6 V
+     - 1.1 V
+   * - Load on outp and outn
+     -
+     - 20 fF
+     -
+   * - Tank inductor, differential (bench model: two 2 nH halves with
+       2.51 ohm each, Q 12 at 2.4 GHz)
+     -
+     - 4 nH
+     -
+
+.. list-table:: Table 3. Corners
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temperature
+     - Passives
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+4. Electrical characteristics
+=============================
+
+The characteristics in Table 4 are from ``signoff run
+signoff/euclevelvco.toml --release`` on commit 9867568, whose printout is
+kept in release.txt beside this document. In every whole-circuit bench the
+core vco_core is simulated from its Magic extraction (capacitance only),
+and the detector, OTA and buffers from their schematics with estimated wire
+loads; the column Source says so as "extracted core". Rows marked model
+come from the Verilog-A model fitted at the corner. Min and Max are over
+the four corners of Table 3, and Typ is the typical corner.
+
+.. list-table:: Table 4. Electrical characteristics
+   :header-rows: 1
+   :widths: 30 10 10 10 8 14 18
+
+   * - Parameter (row)
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Regulated differential peak amplitude, kicked (oscillation)
+     - 283.0
+     - 303.4
+     - 319.9
+     - mV
+     - 250 to 350
+     - extracted core
+   * - Regulated amplitude after power-up (amplitude)
+     - 281.9
+     - 302.0
+     - 316.6
+     - mV
+     - 250 to 350
+     - extracted core
+   * - Amplitude, 10 fixed-seed mismatch samples (amplitude_mismatch)
+     - 291.1
+     -
+     - 317.0
+     - mV
+     - 250 to 350
+     - extracted core, typical
+   * - Amplitude, mean -+ 3 sigma of 30 samples (amplitude_mismatch_30)
+     - 284.5
+     -
+     - 320.5
+     - mV
+     - 250 to 350
+     - extracted core, typical
+   * - Band margin of the best code (band)
+     - 16.8
+     - 23.1
+     - 27.5
+     - MHz
+     - at least 0
+     - extracted core
+   * - Start-up settling after the ramp (startup_settle)
+     - 16.8
+     - 29.0
+     - 50.6
+     - ns
+     - at most 100
+     - extracted core
+   * - Start-up overshoot (startup_overshoot)
+     - 0.34
+     - 0.44
+     - 2.10
+     - %
+     - at most 20
+     - extracted core
+   * - Start-up ripple (startup_ripple)
+     - 0.30
+     - 0.36
+     - 0.53
+     - %
+     - at most 5
+     - extracted core
+   * - Buffers at 80% of vdd after the ramp (buffer_start)
+     - 8
+     - 17
+     - 33
+     - ns
+     - at most 100
+     - extracted core
+   * - Setpoint step settling, up and down (step_settle)
+     - 26.7
+     - 33.0
+     - 44.3
+     - ns
+     - at most 100
+     - extracted core
+   * - Setpoint step overshoot (step_overshoot)
+     - 0.55
+     - 1.23
+     - 1.83
+     - %
+     - at most 20
+     - extracted core
+   * - Setpoint step ripple (step_ripple)
+     - 0.08
+     - 0.13
+     - 0.13
+     - %
+     - at most 5
+     - extracted core
+   * - Amplitude move for a 10% setpoint step (step_moves)
+     - 7.37
+     - 7.64
+     - 8.08
+     - %
+     - at least 4
+     - extracted core
+   * - OTA headroom after the up step (step_ceiling)
+     - 273
+     - 341
+     - 382
+     - mV
+     - at least 0
+     - extracted core
+   * - Supply current with iset and ibias, 27 C (supply_current)
+     -
+     - 1.59
+     -
+     - mA
+     - at most 2.4
+     - extracted core
+   * - Oscillation frequency, code 4, vtune 0.6 V
+     - 2438.4
+     - 2438.4
+     - 2464.8
+     - MHz
+     -
+     - extracted core
+   * - Fixed leg alone at fast_cold (fixed_leg_alone)
+     -
+     -
+     - 208.6
+     - mV
+     - at most 225
+     - extracted core
+   * - Growth time constant on the fixed leg, slow_hot (fixed_leg_growth)
+     -
+     -
+     - 4.96
+     - ns
+     - at most 5.6
+     - extracted core
+   * - Model against transistors, amplitude (model_agreement)
+     - 0.06
+     - 1.35
+     - 3.67
+     - %
+     - at most 10
+     - model and extracted core
+   * - Model's regulated amplitude (model_window)
+     - 283.2
+     - 307.5
+     - 329.9
+     - mV
+     - 250 to 350
+     - model
+   * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise,
+       stretch)
+     - -114.7
+     - -114.4
+     - -114.0
+     - dBc/Hz
+     - at most -105
+     - extracted core
+   * - Regulated tail at fast_cold (tail_regulated_fast, stretch)
+     -
+     -
+     - 0.528
+     - mA
+     - no bound
+     - extracted core
+   * - Least fixed tail for 250 mV at slow_hot (tail_fixed_slow, stretch)
+     -
+     -
+     - 0.517
+     - mA
+     - no bound
+     - extracted core
+   * - Band margin of the drawn core alone (core_band, configuration
+       vco_core)
+     - 19.9
+     - 24.4
+     - 24.4
+     - MHz
+     - at least 0
+     - extracted core, CI run on 386aaaa
+
+The frequency's lowest value is at typical and its highest at slow_cold
+(2447.5 MHz at slow_hot, 2448.2 MHz at fast_cold). core_band is judged in
+the configuration vco_core, which the release run of euclevelvco does not
+include; its figure is from the CI run on commit 386aaaa, on the same core.
+
+5. Amplitude over corners and mismatch
+======================================
+
+The loop holds the detector's rectified shift at the setpoint, so the
+amplitude follows the rppd setpoint resistor and the followers'
+rectification over temperature. Over the four corners the kicked amplitude
+spans 283.0 mV (fast_cold) to 319.9 mV (slow_hot), 33 mV inside the
+window at each end. The amplitudes at each corner are given in Table 5.
+
+.. list-table:: Table 5. Regulated amplitude by corner (release run)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - osc
+     - startup
+     - tail current
+     - ctrl in regulation
+   * - typical
+     - 303.4 mV
+     - 302.0 mV
+     - 0.580 mA
+     - 0.381 V
+   * - slow_hot
+     - 319.9 mV
+     - 316.6 mV
+     - 0.619 mA
+     - 0.458 V
+   * - slow_cold
+     - 303.2 mV
+     - 302.1 mV
+     - 0.558 mA
+     - 0.419 V
+   * - fast_cold
+     - 283.0 mV
+     - 281.9 mV
+     - 0.528 mA
+     - 0.311 V
+
+ctrl in regulation is the mean over the noise bench's final window. Thirty
+fixed-seed mismatch samples of the osc bench at typical give a mean of
+302.5 mV and a sigma of 6.0 mV, so mean +- 3 sigma is 284.5 to 320.5 mV.
+The same 30 samples at slow_hot and fast_cold are recorded by ``make
+mismatch`` in mismatch_corners.txt and summarised in mismatch.rst: sigma
+5.69 mV at slow_hot (mean +- 3 sigma 302.0 to 336.2 mV) and 6.15 mV at
+fast_cold (263.6 to 300.5 mV).
+
+6. Band coverage and tuning curves
+==================================
+
+Each bank code tunes over about 6.5% with vtune from 0.1 to 1.1 V, and
+code 0 is the highest band. The band bench runs the whole circuit at the
+eight codes and both vtune ends; the best code covers 2.400 to 2.485 GHz
+with the margins of Table 6.
+
+.. list-table:: Table 6. Band coverage (release run, extracted core)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Best code
+     - Margin
+     - Model's margin (make records)
+   * - typical
+     - 5
+     - 23.1 MHz
+     - 21.9 MHz
+   * - slow_hot
+     - 4
+     - 16.8 MHz
+     - 12.5 MHz
+   * - slow_cold
+     - 4
+     - 22.1 MHz
+     - 20.7 MHz
+   * - fast_cold
+     - 6
+     - 27.5 MHz
+     - 30.0 MHz
+
+The tuning curves of all eight codes at 21 vtune points are shown in
+Figure 2, from the model fitted at each corner (``make records``). The
+points are the transistors' frequencies at vtune 0.1 and 1.1 V from the
+band bench at the same corner, run by the same target. The model's
+frequency lies within -0.47% and +0.18% of those 64 points, the largest
+errors being at the top of the fast_cold and slow_cold curves. A margin
+moves by the error at one end of one code, so the model's margins of
+Table 6 differ from the transistors' by up to 4.3 MHz.
+
+.. figure:: tuning.png
+
+   Figure 2. Tuning curves, model (lines) and transistors (points), make records
+
+7. Start-up and setpoint steps
+==============================
+
+From all nodes at zero, the supply and both reference currents ramp in
+10 ns and a 10 uA, 1 ns pulse into tankp starts the core. The fixed leg
+grows the oscillation while the OTA brings ctrl up, and the amplitude then
+settles on the loop. The start-up rows of Table 4 are met with the margins
+given there; a 10% setpoint step settles the same way within 45 ns.
+
+The envelopes of the model and the transistors through start-up, a +10%
+step of iset at 120 ns and a -10% step at 270 ns are shown in Figure 3, and
+their figures are given in Table 7 (``make records``, record envelopes).
+Because the first step falls inside the usual 150 ns start-up window,
+start-up is judged here up to 120 ns, with the final amplitude over 100 to
+120 ns.
+
+.. list-table:: Table 7. Start-up and steps, model / transistors (make records)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Amplitude before the steps
+     - Start-up settle
+     - Up-step settle
+     - Down-step settle
+   * - typical
+     - 305.9 / 302.3 mV
+     - 24.1 / 29.2 ns
+     - 33.3 / 32.2 ns
+     - 33.5 / 33.0 ns
+   * - slow_hot
+     - 326.6 / 318.0 mV
+     - 51.2 / 51.0 ns
+     - 43.4 / 42.3 ns
+     - 43.1 / 44.3 ns
+   * - slow_cold
+     - 313.3 / 302.4 mV
+     - 29.2 / 38.8 ns
+     - 30.0 / 27.6 ns
+     - 30.1 / 28.3 ns
+   * - fast_cold
+     - 281.3 / 282.3 mV
+     - 12.7 / 16.8 ns
+     - 28.4 / 26.7 ns
+     - 27.9 / 27.1 ns
+
+The start-up overshoot up to 120 ns is at most 0.4% for both, except
+4.2% for the model and 2.0% for the transistors at fast_cold.
+
+.. figure:: envelopes.png
+
+   Figure 3. Start-up and setpoint steps, model and transistors, make records
+
+8. Bank-code and tuning changes
+===============================
+
+Bank and tuning changes are not in the specification but happen in use.
+The model and the transistors were run through four changes with 1 ns
+edges, from the operating point at code 0 and vtune 0.1 V: code 0 to 7 at
+150 ns, vtune 0.1 to 1.1 V at 300 ns, back to 0.1 V at 450 ns and code 7 to
+0 at 600 ns (``make records``, record modes). The envelopes are shown in
+Figure 4 and their extremes in Table 8. Recovery is the last time within
+150 ns of the change that the envelope lies outside 10% of its new final
+value.
+
+.. list-table:: Table 8. Envelope extremes after each change, model / transistors
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Code 0 to 7, lowest
+     - vtune up, highest
+     - vtune down, lowest
+     - Code 7 to 0, highest
+   * - typical
+     - 220 / 167 mV
+     - 342 / 343 mV
+     - 267 / 268 mV
+     - 410 / 393 mV
+   * - slow_hot
+     - 215 / 142 mV
+     - 361 / 361 mV
+     - 287 / 290 mV
+     - 471 / 435 mV
+   * - slow_cold
+     - 225 / 158 mV
+     - 342 / 346 mV
+     - 277 / 279 mV
+     - 423 / 410 mV
+   * - fast_cold
+     - 220 / 189 mV
+     - 314 / 323 mV
+     - 249 / 247 mV
+     - 359 / 354 mV
+
+The transistors recover within 30 ns of every change at every corner (the
+longest is code 7 to 0 at slow_hot), and the model within 32 ns. The
+model follows the vtune steps to within 9 mV, but it does not dip as deep
+as the transistors after the change from code 0 to 7: the switched
+capacitance enters the model as a charge-conserving step of ctank, while
+in the circuit the switches' channel charge and the plate bias devices
+take part in the transient, which the model does not hold.
+
+.. figure:: modes.png
+
+   Figure 4. Code and vtune changes, model and transistors, make records
+
+9. Supply current by branch
+===========================
+
+The supply current at typical is split by branch in Table 9. The tail is
+the osc bench's measured mean, and the other branches are from the model
+bench's block benches in the same release run, each block with its own
+bias. Their sum is 6 uA below the whole circuit's measured 1.585 mA.
+
+.. list-table:: Table 9. Supply current at typical, 1.2 V and 27 C
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Branch
+     - Current
+     - Bench
+   * - Tail, fixed and regulated legs
+     - 0.580 mA
+     - osc
+   * - Two buffers, running
+     - 0.739 mA
+     - model/buffer.sp
+   * - Detector with the bias reference and its x8 mirror
+     - 0.189 mA
+     - model/detector.sp
+   * - OTA, tail and its bias diode
+     - 0.041 mA
+     - model/ota.sp
+   * - iset and ibias
+     - 0.030 mA
+     -
+   * - Sum
+     - 1.579 mA
+     -
+   * - Whole circuit, measured (supply_current)
+     - 1.585 mA
+     - osc
+
+10. Phase noise
+===============
+
+ngspice has no periodic noise analysis, so the phase noise is a Leeson
+estimate from .noise and is labelled as such. The noise bench runs the
+regulated transient, holds ctrl at its mean over the final 20 ns, and takes
+the noise current across the tank from .noise and the tank impedance from
+.ac at that operating point, 2% above resonance, with the amplitude and
+frequency of the transient: L(df) = in^2 / (A 4 pi df C)^2. The hold also
+shorts the OTA's own noise on ctrl, which is therefore not in the estimate.
+The operating point's tail current is printed beside the figure, and it is
+within 2% of the regulated tail at every corner, as listed in Table 10.
+
+.. list-table:: Table 10. Phase noise at 1 MHz offset, Leeson estimate from .noise (release run)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Estimate
+     - ctrl held
+     - Tail at the .noise point
+     - Tail in regulation (osc)
+   * - typical
+     - -114.4 dBc/Hz
+     - 0.381 V
+     - 0.575 mA
+     - 0.580 mA
+   * - slow_hot
+     - -114.0 dBc/Hz
+     - 0.458 V
+     - 0.615 mA
+     - 0.619 mA
+   * - slow_cold
+     - -114.7 dBc/Hz
+     - 0.419 V
+     - 0.549 mA
+     - 0.558 mA
+   * - fast_cold
+     - -114.7 dBc/Hz
+     - 0.311 V
+     - 0.525 mA
+     - 0.528 mA
+
+Before the hold (design review, R13) the .noise point had ctrl near 0.74 V
+and 1.9 mA of tail, and the estimate read -111.0 dBc/Hz at typical.
+
+11. Crossed corners
+===================
+
+The shortest bench of each block and the whole circuit's osc bench were
+run once at the crossed corners that the ranges allow, on the design with
+the core extracted (``make crossings``, crossings.txt). The regulated
+amplitude stays in the window at all three, as listed in Table 11.
+
+.. list-table:: Table 11. Crossed corners (make crossings)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Amplitude
+     - Frequency, code 4, 0.6 V
+     - Buffer swing, peak to peak
+   * - ff, 1.08 V, 85 C, typical passives
+     - 305.7 mV
+     - 2441.5 MHz
+     - 1.080 V
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 273.9 mV
+     - 2565.6 MHz
+     - 1.074 V
+   * - ff, 1.32 V, -40 C, wcs passives
+     - 319.3 mV
+     - 2362.2 MHz
+     - 1.320 V
+
+The OTA keeps at least 30 dB of gain and the detector's tank load stays
+between 16.3 and 17.8 fF. Two items did not pass. At ff, 1.08 V and 85 C
+the bank bits' Q reads 35 against the plan's 40, which no row judges, and
+the large-signal point of the core_ac bench stops at its first step
+(timestep too small); that item stays open (Section 14). Band coverage was
+not run at the crossings.
+
+12. Drawn core
+==============
+
+vco_core is drawn by layout/vco_core.py on the kit's PCells and is 169.7 um
+by 89.9 um (15,267 um2, signoff's figure vco_core.area_um2). Its extraction
+holds 516 fF of wiring capacitance (vco_core.wiring_fF) and 212 devices
+(187 NMOS fingers, 9 PMOS and 16 MIMs). The pair is common-centroid, ABBA in
+each row and cross-coupled in two rows, with dummies at both ends. The
+core is DRC- and LVS-clean in the sign-off of configuration vco_core, and
+layout/rules.py finds no LU.b or wide-metal spacing violation. These
+figures are from the CI run on commit 386aaaa; the layout has not changed
+since. The layout is shown in Figure 5.
+
+.. figure:: vco_core.png
+
+   Figure 5. vco_core, drawn by layout/vco_core.py (layout/plot.py)
+
+13. Verilog-A model
+=====================
+
+model/vco.va is a behavioural model of the top cell vco, compiled by
+OpenVAF, with the same pins, so it drops into the same testbenches with the
+same bench inductor. It is written in continuous time with no event
+functions, as the circuit's equations:
+
+* the tank: a differential capacitance of the fixed part and the bank bits,
+  one varactor a side from the tank node to vtune whose charge follows
+  C = cvar (1 + tanh((v - vvar)/wvar)), and a differential loss of the fixed
+  part, the bits and the varactors at their knee;
+* the pair: two EKV devices in saturation with their gates cross-coupled
+  and their sources on a tail node with its capacitance, which gives the
+  tail-limited tanh law at DC and the pair's pulsed current at large swing;
+* the tail legs: the fixed leg, kfix times the bias current, and the
+  regulated leg's EKV law on ctrl;
+* the detector: the setpoint string, the coupling and gate networks, the
+  followers and the replica as exponential devices charging their hold
+  capacitors against their sinks;
+* the OTA: a tanh transconductor with its output resistance, its output
+  rails and its input common-mode headroom, into the ctrl capacitance,
+  which grows as the regulated leg's channel forms;
+* the bias: biasn and the OTA's own bias follow ibias with the settling
+  times of the power-up bench;
+* the buffers: limiters with an output resistance into their load.
+
+Every parameter is fitted at the corner from a block bench that the model
+bench runs through the corner's models and netlists, with the core
+extracted. The benches and what they give are listed in Table
+MODEL_TABLE_BENCHES.
+
+.. list-table:: Table 12. Block benches of the model
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench (model/)
+     - Circuit and stimulus
+     - Parameters
+   * - tank_ac.sp
+     - top cell with both tail legs off, bench inductor, differential AC
+       current, 26 frequencies from 2.0 to 3.0 GHz at each of 8 codes and
+       5 to 11 vtune points; one point with the pair on the fixed leg
+     - cfix, cvar, vvar, wvar, cbit0 to cbit2 from the capacitance at
+       resonance; gfix, gvar, gbit0 to gbit2 from the conductance
+   * - laws_dc.sp
+     - top cell with the tank held about vdd and ctrl held; ctrl swept
+       from 0 to 0.9 V, the tank voltage swept at four ctrl values; AC
+       current into the tail node at 4.88 GHz
+     - kfix, ireg, vreg, nreg; ipair, vpair, npair; ctail; istat, vbias
+   * - detector.sp
+     - detector with the OTA's input load; sines of 0 to 220 mV a side
+       through 360 ohm at iset 20 and 22 uA; AC of the gate networks;
+       current pushed into det and rep
+     - rset, rbot, rgate, ccouple, cgate, rgrep, crep; kfol, krep,
+       mslope, vfol, vrep; isdet, isrep, chdet, chrep
+   * - ota.sp
+     - OTA on the core's regulated gate, inputs through 10 kohm at the
+       detector's rep level; a second OTA with its output held
+     - iota, gmota, rota, vos, vctrl, vceil, vfloor, vcmota, wcmota;
+       cdom, cdomon, vdom, wdom from the ctrl capacitance
+   * - buffer.sp
+     - one buffer with a biasn unit, 150 mV a side through 360 ohm, 20 fF
+     - abuf, rbuf, ibuf
+   * - powerup.sp
+     - top cell with the tank at vdd, supply and references ramped as in
+       start-up
+     - tbias, tota
+
+The tank bench measures the detector's and buffers' loads with the core,
+and the model's own gate network adds the detector's again, so the
+network's load at the carrier is taken off cfix and gfix. The fitting code
+is euclevelvco/fit.py with its tests in tests/test_fit.py.
+
+The model bench (bench model, a command) fits the model at each corner,
+runs it and the transistors in the osc bench and in a start-up and step
+deck (model/dynamics.sp: the ramp and kick of the startup bench, then iset
+up by 10% at 160 ns), and prints the model's error on the regulated
+amplitude, which the row model_agreement holds to 10%. The results of the
+release run are given in Table 13; the start-up and step settling are the
+figures of the startup and step benches on each record.
+
+.. list-table:: Table 13. Model against transistors, extracted core (release run)
+   :header-rows: 1
+   :widths: 16 21 14 14 18 17
+
+   * - Corner
+     - Amplitude, model / transistors
+     - Amplitude error
+     - Frequency error
+     - Start-up settle, model / transistors
+     - Step settle, model / transistors
+   * - typical
+     - 307.5 / 303.4 mV
+     - 1.35%
+     - 0.11%
+     - 24.1 / 29.0 ns
+     - 32.9 / 32.6 ns
+   * - slow_hot
+     - 329.9 / 319.9 mV
+     - 3.13%
+     - 0.15%
+     - 50.2 / 50.6 ns
+     - 42.8 / 42.6 ns
+   * - slow_cold
+     - 314.4 / 303.2 mV
+     - 3.67%
+     - 0.14%
+     - 29.0 / 38.8 ns
+     - 29.3 / 27.3 ns
+   * - fast_cold
+     - 283.2 / 283.0 mV
+     - 0.06%
+     - 0.40%
+     - 12.7 / 16.6 ns
+     - 27.6 / 26.5 ns
+
+The amplitude error is under 5% at every corner and the step settling
+within 8%. The start-up settling is within 20% at typical and slow_hot
+but 25% short at slow_cold and 23% short at fast_cold, where the model
+reaches its final amplitude earlier than the transistors. At slow_cold the
+transistors' ctrl starts to rise about 5 ns after the model's and needs
+more ctrl for the same amplitude, so the last part of the transistors'
+start-up is slower. The model's supply current is within 3.2% of the
+transistors' at every corner.
+
+The row model_window holds the model's own regulated amplitude to the
+window at every corner (bench model_alone, the same fit without the
+transistor runs). The planted fault tests/faults/setpoint_resistor_width.patch
+draws the setpoint resistor at half its width; the detector bench reads
+the doubled resistor, the model's amplitude leaves the window, and the row
+fails, as it did in the release run: under the patch the model's amplitude
+reads 481.5 to 567.6 mV over the corners. A ``signoff sim`` of the osc
+bench on a patched copy at typical gave 517.6 mV from the transistors,
+against 529.8 mV from the model in the fault run.
+
+14. Open items
+==============
+
+Every row of the specification is met at every corner in the release run.
+The items that stay open are listed in signoff/pending, which CI prints,
+and in Table 14.
+
+.. list-table:: Table 14. Open items
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Item
+     - Best figure
+     - Reason
+   * - tail_ratio (stretch goal, aim 0.6)
+     - 1.02: 0.528 mA regulated at fast_cold over 0.517 mA of least fixed
+       tail at slow_hot (release run)
+     - The tank's Rp rises with f squared at fast_cold, so the regulated
+       tail there cannot fall far below the fixed tail that slow_hot
+       needs; the design review (R5) puts the ratio at 0.68 or more with
+       this inductor model. The locked goal has no bound, so signoff
+       records the ratio without judging it.
+   * - crossing_core_ac
+     - Small-signal figures of core_ac at the crossing ff, 1.08 V, 85 C
+       and every other bench at the three crossings ran
+     - The large-signal point of the core_ac bench stops at its first
+       step (timestep too small) on the extracted core at that crossing.
+       Three attempts are recorded in doc/attempts/core_ac_*.
+
+The model's start-up settling differs from the transistors' by more than
+20% at slow_cold and fast_cold (Table 13). No row judges it, and it is
+listed here as a known limit of the model.
+
+15. Release run
+===============
+
+``signoff run signoff/euclevelvco.toml --release`` was run once, on commit
+9867568, in the working tree, beside other simulations. It ended with
+SIGNOFF PASS: 20 of 20 specification items and 2 of 2 planted faults
+passed, the lock check passed, and it printed tail_ratio = 1.0206. Its
+printout is kept in release.txt. The configuration vco_core was not part of
+that run; it is signed off by CI.

@@ -238,3 +238,53 @@ vco_core``.
        7.5 um finger
      - Metal2 lies only under each stripe's own Metal3 band: 22.4 fF each,
        wiring 493.6 fF
+
+4. Failures in the model
+========================
+
+The failures of the Verilog-A model against the transistors are listed in
+Table 4. Their figures are from the model bench (``signoff sim ... model``)
+on the extracted core; the first two rows at typical are from an older
+extraction than the release run's.
+
+.. list-table:: Table 4. Model failures
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The model oscillated at 1.2 GHz with the fitted card
+     - The tank fit ran in farads, where the solver's steps were far too
+       small for the capacitances beside the varactor's knee in volts, and
+       it returned nonsense with a fit error of 840%
+     - The capacitances are fitted in fF; the fit error is 1.0 to 1.4%
+   * - The model needed 0.76 mA of tail for the amplitude that the
+       transistors reach with 0.59 mA, and its start-up took 69 ns against
+       29 ns
+     - The pair was a tanh of a fixed tail current. The drawn tail node
+       carries about 0.55 pF, which lets the pair draw its current in
+       pulses at large swing and gives more fundamental current per
+       milliampere than the tanh law
+     - The pair is two EKV devices on a tail node with its capacitance,
+       fitted to the pair and tail sweeps; the model's tail is now 3.5 to
+       6.3% below the transistors' (release run)
+   * - Model amplitude 5.6% above the transistors at slow_hot
+     - The OTA's offset came from a tanh fitted over +-0.2 V of input,
+       whose centre lay 2.3 mV from the measured balance point, and it was
+       taken with rep at 0.25 V where the detector holds rep near 0.30 V
+     - The offset is the measured balance point, taken at the detector's
+       rep level, and the transconductance is the slope there; the error
+       fell to 3.1%
+   * - ctrl rose at half the transistors' rate in the model's start-up
+     - The dominant pole was one capacitor fitted to the slew between
+       0.35 and 0.55 V, where the OTA gives about 17 uA for the bench's
+       100 mV of input, not its whole tail; below the regulated leg's
+       threshold ctrl carries 0.55 pF against 1.3 pF above it
+     - The OTA is fitted from its output current with the output held,
+       and ctrl's capacitance from an AC sweep over 0 to 0.75 V
+   * - The model's ctrl left 0 V about 6 ns before the transistors'
+     - The OTA's bias (pbias) settles about 18 ns into the start-up, 6 ns
+       after biasn, and its tail falls at a high input common mode
+     - Lags of biasn and of the OTA's bias, fitted from a power-up bench,
+       and the OTA's common-mode ceiling from a sweep of its inputs

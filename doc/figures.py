@@ -74,14 +74,16 @@ def tuning(records, output):
     figure.savefig(output / "tuning.png")
 
 
-def envelopes(records, output, bench, title, stop):
+def envelopes(records, output, bench, title, start, stop, top=None):
     figure, axes = grid(title)
     for axis, corner in zip(axes, CORNERS):
         data = table(run_folder(records, bench, corner) / f"{bench}.txt")
         for name, style in (("model_mv", "-"), ("transistors_mv", "--")):
             if name in data:
                 axis.plot(data["time_ns"], data[name], style, linewidth=1, label=name.split("_")[0])
-        axis.set_xlim(0, stop)
+        axis.set_xlim(start, stop)
+        if top is not None:
+            axis.set_ylim(0, top)
         axis.set_title(corner, fontsize=9)
         axis.set_ylabel("envelope (mV)", fontsize=8)
         axis.tick_params(labelsize=7)
@@ -97,9 +99,11 @@ def main(argv):
         raise SystemExit(__doc__)
     records, output = Path(argv[1]), Path(argv[2])
     tuning(records, output)
-    envelopes(records, output, "envelopes", "Start-up and setpoint steps of +10% at 120 ns and -10% at 270 ns", 422)
+    envelopes(records, output, "envelopes", "Start-up and setpoint steps of +10% at 120 ns and -10% at 270 ns", 0, 422)
+    # the first 100 ns hold the start from the operating point, with ctrl at its ceiling
     envelopes(records, output, "modes",
-              "Code 0 to 7 at 150 ns, vtune 0.1 to 1.1 V at 300 ns and back at 450 ns, code 7 to 0 at 600 ns", 750)
+              "Code 0 to 7 at 150 ns, vtune 0.1 to 1.1 V at 300 ns and back at 450 ns, code 7 to 0 at 600 ns",
+              100, 750, 500)
     return 0
 
 

@@ -68,10 +68,13 @@ def envelope_table(runner, label):
     (runner.folder / "steps.txt").rename(runner.folder / f"steps_{label}.txt")
     times, peaks = measure.envelope(table["scale"], table["vdiff"])
     figures = {}
-    startup = measure.startup_figures(table["scale"], table["vdiff"], modelbench.RAMP_END)
-    figures["startup_settle_ns"] = startup["settle"] / NANO
-    figures["startup_overshoot_pct"] = startup["overshoot"]
-    figures["amplitude_mv"] = startup["amplitude"] * 1e3
+
+    # start-up up to the first step, which falls inside its usual 150 ns window
+    ramp_end, edge = modelbench.RAMP_END, STEPS[0][0]
+    final = measure.mean_over(times, peaks, edge - 20e-9, edge)
+    figures["amplitude_mv"] = final * 1e3
+    figures["startup_settle_ns"] = measure.settle_time(times, peaks, final, 0.1 * final, ramp_end, edge) / NANO
+    figures["startup_overshoot_pct"] = measure.overshoot_pct(times, peaks, final, ramp_end, edge)
     for edge, rising, label_step in STEPS:
         step = measure.step_figures(table["scale"], table["vdiff"], edge, rising)
         figures[f"step_{label_step}_settle_ns"] = step["settle"] / NANO

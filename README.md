@@ -35,7 +35,7 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 
 ## 2 Results
 
-The figures below are from the `signoff run` of both configurations that .ci/run made in a fresh clone of commit 386aaaa. The commits after it change only documents, records and two benches. The core_ac block bench is run by no CI row. The noise bench now holds ctrl at its regulated mean for its operating point (R13 in doc/design_review.rst), which gives -114.4 dBc/Hz at typical and -114.0 dBc/Hz at slow_hot in `signoff sim` runs, so the phase_noise row below is from the earlier bench. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
+The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The table below is from `signoff run signoff/euclevelvco.toml --release` on commit 9867568 (doc/release.txt), which ended with SIGNOFF PASS; the commits after it change no circuit, bench deck or model equation. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
@@ -53,24 +53,25 @@ The figures below are from the `signoff run` of both configurations that .ci/run
 | step_overshoot | at most 20% | 1.23% | 1.83% (slow_cold) | step |
 | step_ripple | at most 5% | 0.13% | 0.13% (typical) | step |
 | supply_current | at most 2.4 mA | 1.59 mA |  | osc |
-| model_agreement | at most 10% | not built |  |  |
-| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -111.0 dBc/Hz | -110.5 dBc/Hz (fast_cold) | noise |
+| model_agreement | at most 10% | 1.35% | 3.67% (slow_cold) | model |
+| model_window (project) | 250 to 350 mV | 307.5 mV | 283.2 mV (fast_cold) to 329.9 mV (slow_hot) | model_alone |
+| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.0 dBc/Hz (slow_hot) | noise |
 | tail_ratio (stretch aim 0.6) |  | 1.02 | 0.528 mA over 0.517 mA | osc, fixedtail |
 | step_moves (project) | at least 4% | 7.6% | 7.4% (fast_cold) | step |
 | step_ceiling (project) | at least 0 mV | 341 mV | 273 mV (slow_hot) | step |
 | fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.6 mV | fixedleg |
 | fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.96 ns | fixedleg |
-| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band |
+| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band, CI run on 386aaaa |
 
-The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF). It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
+The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. Its regulated amplitude is within 0.06 to 3.67% of theirs, its frequency within 0.4%, and its step settling within 8%; its start-up settling is 17 to 25% shorter than the transistors' at typical, slow_cold and fast_cold (doc/datasheet.rst, section 13).
+
+The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF), in the CI run on commit 386aaaa; the layout has not changed since. It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
 
 ![vco_core](doc/vco_core.png)
 
-Both planted faults were caught in the same run: swapped OTA inputs fail step_moves, and a missing TopVia2 under the tank trunks fails LVS. That .ci/run took 2294 s (38 minutes) of wall time on 8 cores while the make mismatch and make crossings records ran on the same machine, against the 30 minutes CI aims at; signoff's two runs took 153 and 34 CPU minutes in an earlier run of the same benches, about 24 minutes of 8 cores.
+Three planted faults are caught: swapped OTA inputs fail step_moves, a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 481.5 to 567.6 mV), and a missing TopVia2 under the tank trunks fails LVS. CI aims at 30 minutes; the last CI before the model took 35.5 minutes (2127 s), and the model's benches add about 45 CPU minutes.
 
-Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst.
-
-The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt), on the same design with the core extracted. The regulated amplitude stays within 273.9 mV (ss with bcs passives) and 319.3 mV (ff with wcs passives), and 305.7 mV at ff, 1.08 V and 85 C. The buffers swing 1.055 V or more at 1.08 V from 125 mV per side, the OTA keeps at least 30 dB of gain, and the detector's tank load stays between 16.3 and 17.8 fF. At ff, 1.08 V and 85 C the bank bits' Q reads 35 against the plan's 40, which no row judges, and the large-signal point of core_ac stops at its first step (timestep too small), which stays in the pending list. Band coverage was not run at the crossings. Open rows and parts not built yet are listed in signoff/pending, which CI prints.
+Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst. The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt); the amplitude stays within 273.9 to 319.3 mV there. The model's records (tuning curves, start-up and step envelopes, bank and vtune changes) are made by `make records` (doc/records.txt and the plots in doc/). Open items are listed in signoff/pending, which CI prints.
 
 ## 3 Running it
 
