@@ -362,8 +362,8 @@ include; its figure is from the CI run on commit 386aaaa, on the same core.
 The loop holds the detector's rectified shift at the setpoint, so the
 amplitude follows the rppd setpoint resistor and the followers'
 rectification over temperature. Over the four corners the kicked amplitude
-spans 283.0 mV (fast_cold) to 319.9 mV (slow_hot), 33 mV inside the
-window at each end. The amplitudes at each corner are given in Table 5.
+spans 283.0 mV (fast_cold) to 319.9 mV (slow_hot), at least 30 mV inside
+the window at each end. The amplitudes at each corner are given in Table 5.
 
 .. list-table:: Table 5. Regulated amplitude by corner (release run)
    :header-rows: 1
@@ -406,7 +406,7 @@ fast_cold (263.6 to 300.5 mV).
 6. Band coverage and tuning curves
 ==================================
 
-Each bank code tunes over about 6.5% with vtune from 0.1 to 1.1 V, and
+Each bank code tunes over 6 to 7% with vtune from 0.1 to 1.1 V, and
 code 0 is the highest band. The band bench runs the whole circuit at the
 eight codes and both vtune ends; the best code covers 2.400 to 2.485 GHz
 with the margins of Table 6.
@@ -721,8 +721,10 @@ functions, as the circuit's equations:
 
 Every parameter is fitted at the corner from a block bench that the model
 bench runs through the corner's models and netlists, with the core
-extracted. The benches and what they give are listed in Table
-MODEL_TABLE_BENCHES.
+extracted, except the design values at the end of the parameter list (the
+supply at which the bias starts and four transition widths), which shape
+only the edges of the model's ranges. The benches and what they give are
+listed in Table 12.
 
 .. list-table:: Table 12. Block benches of the model
    :header-rows: 1
