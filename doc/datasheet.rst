@@ -349,12 +349,13 @@ the four corners of Table 3, and Typ is the typical corner.
      - 24.4
      - MHz
      - at least 0
-     - extracted core, CI run on 386aaaa
+     - extracted core, CI run on b5d5e53
 
 The frequency's lowest value is at typical and its highest at slow_cold
 (2447.5 MHz at slow_hot, 2448.2 MHz at fast_cold). core_band is judged in
 the configuration vco_core, which the release run of euclevelvco does not
-include; its figure is from the CI run on commit 386aaaa, on the same core.
+include; its figure is from the CI run on commit b5d5e53, on the same core,
+where the euclevelvco figures repeated those of Table 4.
 
 5. Amplitude over corners and mismatch
 ======================================
@@ -685,8 +686,7 @@ holds 516 fF of wiring capacitance (vco_core.wiring_fF) and 212 devices
 each row and cross-coupled in two rows, with dummies at both ends. The
 core is DRC- and LVS-clean in the sign-off of configuration vco_core, and
 layout/rules.py finds no LU.b or wide-metal spacing violation. These
-figures are from the CI run on commit 386aaaa; the layout has not changed
-since. The layout is shown in Figure 5.
+figures are from the CI run on commit b5d5e53. The layout is shown in Figure 5.
 
 .. figure:: vco_core.png
 
@@ -871,4 +871,6 @@ listed here as a known limit of the model.
 SIGNOFF PASS: 20 of 20 specification items and 2 of 2 planted faults
 passed, the lock check passed, and it printed tail_ratio = 1.0206. Its
 printout is kept in release.txt. The configuration vco_core was not part of
-that run; it is signed off by CI.
+that run. CI on commit b5d5e53, in a fresh clone with an empty HOME, gave
+SIGNOFF PASS for both configurations with the same figures, and took 2145 s
+on 8 cores against the 30 minutes that CI aims at.

@@ -61,15 +61,15 @@ The datasheet, doc/datasheet.rst, gives every figure with the run that made it. 
 | step_ceiling (project) | at least 0 mV | 341 mV | 273 mV (slow_hot) | step |
 | fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.6 mV | fixedleg |
 | fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.96 ns | fixedleg |
-| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band, CI run on 386aaaa |
+| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band, CI run on b5d5e53 |
 
 The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. Its regulated amplitude is within 0.06 to 3.67% of theirs, its frequency within 0.4%, and its step settling within 8%; its start-up settling is 17 to 25% shorter than the transistors' at typical, slow_cold and fast_cold (doc/datasheet.rst, section 13).
 
-The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF), in the CI run on commit 386aaaa; the layout has not changed since. It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
+The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF), in the CI run on commit b5d5e53. It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
 
 ![vco_core](doc/vco_core.png)
 
-Three planted faults are caught: swapped OTA inputs fail step_moves, a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 481.5 to 567.6 mV), and a missing TopVia2 under the tank trunks fails LVS. CI aims at 30 minutes; the last CI before the model took 35.5 minutes (2127 s), and the model's benches add about 45 CPU minutes.
+Three planted faults are caught: swapped OTA inputs fail step_moves, a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 481.5 to 567.6 mV), and a missing TopVia2 under the tank trunks fails LVS. CI on commit b5d5e53, in a fresh clone with an empty HOME, gave SIGNOFF PASS for both configurations with the figures above and took 2145 s (35.8 minutes) on 8 cores, against the 30 minutes that CI aims at; the model's three benches (model, model_alone and its fault) take about 40 of its CPU minutes.
 
 Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst. The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt); the amplitude stays within 273.9 to 319.3 mV there. The model's records (tuning curves, start-up and step envelopes, bank and vtune changes) are made by `make records` (doc/records.txt and the plots in doc/). Open items are listed in signoff/pending, which CI prints.
 
