@@ -150,8 +150,17 @@ def fit_tank(points, supply, pair_on=None):
 # Pair and tail legs
 # ======================================================================
 
-def fit_tail(ctrl, tail, supply_current, buffer_standing, vbias, vt, ceiling=0.7):
-    """Tail and static parameters from the ctrl sweep at ibias 10 uA."""
+def ekv(gate, source, specific, threshold, slope, vt):
+    """Forward current of a saturated device, gate and source against its bulk."""
+    return specific * np.log1p(np.exp((gate - threshold - slope * source) / (2 * slope * vt))) ** 2
+
+
+def fit_tail(ctrl, tail, supply_current, elsewhere, vbias, vt, ceiling=0.7):
+    """Tail and static parameters from the ctrl sweep at ibias 10 uA.
+
+    elsewhere is the part of the standing supply current that the model draws
+    in branches of its own (buffers, followers); iset and ibias are the bench's.
+    """
     ctrl, tail, supply_current = (np.asarray(values, float) for values in (ctrl, tail, supply_current))
     if len(ctrl) < 10 or abs(ctrl[0]) > 1e-6:
         raise FitError("the ctrl sweep must start at 0 V and hold at least 10 points")
@@ -163,25 +172,16 @@ def fit_tail(ctrl, tail, supply_current, buffer_standing, vbias, vt, ceiling=0.7
     if use.sum() < 5:
         raise FitError("too few ctrl points between 0.15 V and the ceiling")
 
-    def law(values, at):
-        specific, threshold, slope = values
-        return specific * np.log1p(np.exp((at - threshold) / (2 * slope * vt))) ** 2
-
-    result = least_squares(lambda values: (law(values, ctrl[use]) - regulated[use]) / (regulated[use] + 20e-6),
+    result = least_squares(lambda values: (ekv(ctrl[use], 0, *values, vt) - regulated[use]) / (regulated[use] + 20e-6),
                            [1e-3, 0.3, 1.3], bounds=([1e-6, -1, 0.5], [1, 1.5, 5]))
     if not result.success:
         raise FitError(f"regulated leg fit failed: {result.message}")
     specific, threshold, slope = result.x
-    standing = supply_current[0] - fixed - ISET - IBIAS - 2 * buffer_standing
+    standing = supply_current[0] - fixed - ISET - IBIAS - elsewhere
     return {
         "kfix": fixed / IBIAS, "ireg": specific, "vreg": threshold, "nreg": slope,
         "vbias": vbias, "istat": max(standing, 0.0),
     }, {"fixed_leg_ma": fixed * 1e3}
-
-
-def ekv(gate, source, specific, threshold, slope, vt):
-    """Forward current of a saturated device, gate and source against its bulk."""
-    return specific * np.log1p(np.exp((gate - threshold - slope * source) / (2 * slope * vt))) ** 2
 
 
 def fit_pair(sweeps, supply, vt):
@@ -503,8 +503,7 @@ def assemble(values):
     The tank bench measured the detector's load with the rest of the top
     cell, and the model's own gate network adds it again, so the network's
     load at the carrier (half of one side, differentially) leaves cfix and
-    gfix. The laws bench measured the followers' current within the
-    standing current, and the model draws it through its followers.
+    gfix.
     """
     values = dict(values)
     nodes = network([values[key] for key in ("rgate", "ccouple", "cgate", "rgrep", "crep")],
@@ -512,7 +511,6 @@ def assemble(values):
     side = 1j * 2 * math.pi * CARRIER * values["ccouple"] * (1 - nodes[2])
     values["cfix"] -= side.imag / (2 * math.pi * CARRIER) / 2
     values["gfix"] = max(values["gfix"] - side.real / 2, 0.0)
-    values["istat"] = max(values["istat"] - values["isdet"] - values["isrep"], 0.0)
     if values["cfix"] <= 0:
         raise FitError("the detector's load exceeds the fixed tank capacitance")
     return values

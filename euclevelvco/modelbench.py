@@ -70,12 +70,11 @@ class Runner:
             text, count = re.subn(rf"(?m)^\.param {key}=\S+$", f".param {key}={value:.6g}", text)
             if count != 1:
                 raise BenchError(f"model/{name}.sp has no line '.param {key}=...'")
-        for token, value in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist),
-                             ("ROOT/", f"{ROOT}/")):
-            if token not in text and token != "ROOT/":
+        for token, value in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
+            if token not in text:
                 raise BenchError(f"model/{name}.sp does not include {token}")
             text = text.replace(token, value)
-        return self.run(name, text)
+        return self.run(name, text.replace("ROOT/", f"{ROOT}/"))
 
     def whole(self, name, bench, model, replace=None):
         """A whole-circuit deck on the fixture, with the transistors or the model as the top cell.
@@ -122,11 +121,11 @@ def tank(runner, supply):
     return fit.fit_tank(points, supply, pair_on=on[1])
 
 
-def laws(runner, buffer_standing, supply, vt):
+def laws(runner, elsewhere, supply, vt):
     figures = fit.read_figures(runner.block("laws_dc"))
     vbias, ctail = fit.need(figures, "ibias_v", "tail_c")
     table = waveform.read(runner.folder / "laws_ctrl.txt", ["tail", "supply"])
-    parameters, notes = fit.fit_tail(table["scale"], table["tail"], table["supply"], buffer_standing, vbias, vt)
+    parameters, notes = fit.fit_tail(table["scale"], table["tail"], table["supply"], elsewhere, vbias, vt)
     sweeps = {}
     for path in sorted(runner.folder.glob("laws_pair_*.txt")):
         table = waveform.read(path, ["tail", "difference", "source"])
@@ -169,7 +168,10 @@ def parameters(runner):
     ota = fit.fit_ota(figures, *((table["scale"], table["current"]) for table in (transfer, output, common)),
                       reference)
     bias = fit.fit_bias(fit.read_figures(runner.block("powerup")), supply)
-    for part in (tank(runner, supply), laws(runner, buffer_notes["buffer_standing_a"], supply, vt),
+
+    # standing current that the model draws through its buffers and followers
+    elsewhere = 2 * buffer_notes["buffer_standing_a"] + sensed["isdet"] + sensed["isrep"]
+    for part in (tank(runner, supply), laws(runner, elsewhere, supply, vt),
                  (sensed, sensed_notes), ota, bias):
         values.update(part[0])
         notes.update(part[1])

@@ -54,11 +54,9 @@ def tuning(runner, transistors):
             rows.append((code, tune, frequency / 1e6, measure.final_amplitude(time, vdiff, 5 * NANO) * 1e3))
             path.unlink()
     write_table(runner.folder / "tuning.txt", ("code", "vtune_v", "frequency_mhz", "amplitude_mv"), rows)
-    ends = {code: (row_low[2] * 1e6, row_high[2] * 1e6)
-            for code in range(8)
-            for row_low in rows if row_low[0] == code and row_low[1] == TUNES[0]
-            for row_high in rows if row_high[0] == code and row_high[1] == TUNES[-1]}
-    margin, best = measure.band_margin(ends)
+    frequency = {(code, tune): megahertz * 1e6 for code, tune, megahertz, _ in rows}
+    margin, best = measure.band_margin({code: (frequency[(code, TUNES[0])], frequency[(code, TUNES[-1])])
+                                        for code in range(8)})
     show("model_band_margin_mhz", margin / 1e6)
     show("model_best_code", best)
 

@@ -116,7 +116,7 @@ def test_fit_tail_recovers_regulated_leg():
     regulated = 1e-3 * np.log1p(np.exp((ctrl - 0.2) / (2 * 1.25 * VT))) ** 2
     tail = 0.4e-3 + regulated - regulated[0]
     supply = tail + 1e-3
-    fitted, notes = fit.fit_tail(ctrl, tail + regulated[0] * 0, supply, 0.3e-3, 0.61, VT)
+    fitted, notes = fit.fit_tail(ctrl, tail, supply, 0.6e-3, 0.61, VT)
     assert fitted["kfix"] == pytest.approx(40, rel=0.01)
     assert fitted["vreg"] == pytest.approx(0.2, abs=0.02)
     assert fitted["nreg"] == pytest.approx(1.25, rel=0.05)
@@ -300,13 +300,13 @@ def test_fit_buffer_known_edge():
 # Card
 # ======================================================================
 
-def test_assemble_removes_network_load_and_follower_current():
-    values = {**known_tank(), "istat": 0.3e-3, "isdet": 17.6e-6, "isrep": 77e-6}
+def test_assemble_removes_network_load():
+    values = dict(known_tank())
     values.update(dict(zip(("rgate", "ccouple", "cgate", "rgrep", "crep"), NETWORK)))
     values.update(rset=STRING[0], rbot=STRING[1])
     assembled = fit.assemble(values)
     assert 5e-15 < values["cfix"] - assembled["cfix"] < 12e-15
-    assert assembled["istat"] == pytest.approx(0.3e-3 - 94.6e-6)
+    assert assembled["gfix"] <= values["gfix"]
 
 
 def test_card_lists_every_parameter():
