@@ -5,13 +5,19 @@ euclevelvco fixed tail leg alone, ctrl held at 0 V
 
 .include vco_fixture.sp
 
+* tuning point, as in startup.sp
+.param point=4
+.param code={point} vt={point == 0 ? 1.1 : point == 7 ? 0.1 : 0.6}
+.csparam point={point}
+
 * supply and references
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
 
-* regulated leg off
-Vhold      xdut.ctrl 0  0
+* regulated leg off, ctrl held by 1 S to vss until holding falls to 0
+Bhold      xdut.ctrl 0  i = v(xdut.ctrl) * v(holding)
+Vholding   holding 0  1
 
 * kick, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
@@ -28,5 +34,13 @@ wrdata fixedleg.txt vdiff
 meas tran tail_mean avg i(Vtap) from=130n to=150n
 let tail_ma = tail_mean * 1000
 print tail_ma
+
+* at code 0 and 1.1 V, the regulated amplitude beside it
+if point = 0
+  alter @vholding[dc] = 0
+  tran 3p 150n 0 6p
+  let vdiff = v(tankp) - v(tankn)
+  wrdata regulated.txt vdiff
+end
 .endc
 .end

@@ -5,6 +5,11 @@ euclevelvco start-up from all nodes at zero
 
 .include vco_fixture.sp
 
+* tuning point: code 4 at 0.6 V, or an end of the tuning range, code 0 at
+* 1.1 V (highest tank Rp) and code 7 at 0.1 V (lowest)
+.param point=4
+.param code={point} vt={point == 0 ? 1.1 : point == 7 ? 0.1 : 0.6}
+
 * supply ramp, 10 ns, references ramp with it
 Vsupply    supply 0  pwl(0 0 10n {vdd})
 Iset       vdd  iset   pwl(0 0 10n 20u)

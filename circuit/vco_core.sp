@@ -16,13 +16,24 @@
 XM1     tankp  tankn  tail    vss  sg13_lv_nmos  w=240u  l=0.13u  ng=24  as=48.6p ad=45.6p ps=269.7u pd=249.1u
 XM2     tankn  tankp  tail    vss  sg13_lv_nmos  w=240u  l=0.13u  ng=24  as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
-* fixed leg, self-cascode copy of the biasn unit (2u/0.25u over 0.5u/1u)
+* fixed leg, self-cascode copies of the biasn unit (2u/0.25u over 0.5u/1u)
 * There is no second bias line, and the self-cascode holds the leg within
-* a few percent from 0.3 V of headroom upward. The wide fingers carry
-* about 15% more than 32 units at fast_cold against slow_hot, which the
-* fixed_leg rows include.
-XMfix   tail   biasn  fixmid  vss  sg13_lv_nmos  w=64u    l=0.25u  ng=8   as=14.56p ad=12.16p ps=83.64u pd=67.04u
-XMfixl  fixmid biasn  vss     vss  sg13_lv_nmos  w=16u    l=1u     ng=4   as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* a few percent from 0.3 V of headroom upward. The tank's Rp falls about
+* 1.36 times from code 0 to code 7, so the bank bits switch units in and
+* the fixed leg follows the tank capacitance: 26 units at code 0, 32 at
+* code 4 and 36 at code 7. Alone it then starts the core at code 7 and stays
+* below the loop's setpoint at code 0 at fast_cold.
+XMfix   tail    biasn  fixmid   vss  sg13_lv_nmos  w=52u  l=0.25u  ng=8  as=11.83p ad=9.88p ps=69.74u pd=55.04u   $ 26 units, always on
+XMfixl  fixmid  biasn  vss      vss  sg13_lv_nmos  w=13u  l=1u     ng=2  as=4.42p ad=2.47p ps=27.68u pd=13.76u
+XMfix2  tail    biasn  fixmid2  vss  sg13_lv_nmos  w=12u  l=0.25u  ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ 6 units with band2
+XMfixl2 fixmid2 biasn  fixsrc2  vss  sg13_lv_nmos  w=3u   l=1u     ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMen2   fixsrc2 band2  vss      vss  sg13_lv_nmos  w=12u  l=0.13u  ng=2  as=4.08p ad=2.28p ps=25.36u pd=12.76u    $ about 5 mV at 80 uA, ss and 1.08 V
+XMfix1  tail    biasn  fixmid1  vss  sg13_lv_nmos  w=4u   l=0.25u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 2 units with band1
+XMfixl1 fixmid1 biasn  fixsrc1  vss  sg13_lv_nmos  w=2u   l=2u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ W/L of one unit, long enough for its bands
+XMen1   fixsrc1 band1  vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfix0  tail    biasn  fixmid0  vss  sg13_lv_nmos  w=4u   l=0.25u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 2 units with band0
+XMfixl0 fixmid0 biasn  fixsrc0  vss  sg13_lv_nmos  w=2u   l=2u     ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMen0   fixsrc0 band0  vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * regulated leg, long channel for a low threshold and a large gate
 * 0.46 mA near 0.4 V of ctrl at typical, the slow_hot current after a +10% step below 0.55 V
@@ -101,11 +112,16 @@ XUP2P    inner2p  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.
 XUP2N    inner2n  vss     band2b   vdd  sg13_lv_pmos w=0.15u l=1.5u ng=1   as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 
 * ======================================================================
-* Fixed capacitance
+* Fixed capacitance and common-mode path
 * ======================================================================
-* Two equal MIMs in antiparallel keep the tank symmetric. Trimmed on the
-* whole circuit so that the span of all codes is centred on the band.
-XFIXEDA  tankp    tankn   cap_cmim w=8.1u l=8.1u
-XFIXEDB  tankn    tankp   cap_cmim w=8.1u l=8.1u
+* The pair's current pulses at twice the carrier drive the tank's common
+* mode through the inductor's halves, and the followers rectify each
+* node's positive peak, so that ripple moved the regulated amplitude with
+* the code. The fixed MIM is therefore split to vss: the same differential
+* capacitance, 0.8 pF of common mode that takes the ripple's resonance well
+* below twice the carrier, and rsil in the midpoint that damps it.
+XCMP     cmmid   tankp   cap_cmim w=16.43u l=16.43u
+XCMN     cmmid   tankn   cap_cmim w=16.43u l=16.43u
+XRCM     cmmid   vss  vss  rsil w=2u l=10u                           $ 39 ohm
 
 .ends vco_core

@@ -8,7 +8,7 @@
 * Setpoint string
 * ----------------------------------------------------------------------
 * iset is the replica tap, tapf the follower tap, Rset below it.
-XRset   iset   tapf  vss  rppd w=1u   l=18.45u b=0     $ 4.83k, S(150 mV) at the tank plus nVT ln 2
+XRset   iset   tapf  vss  rppd w=1u   l=17.75u b=0     $ 4.65k, S(150 mV) at the tank plus nVT ln 2
 XRbot   tapf   vss   vss  rppd w=1u   l=93u    b=0     $ 24k, puts det and rep near 0.25 V in regulation
 
 * ----------------------------------------------------------------------
@@ -27,7 +27,7 @@ XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 * Cc to vdd, which matches the followers' time constant and their share of
 * a supply ramp. Sized like one follower network, the replica gate took
 * about 11% less of the ramp, and det - rep strayed 58 mV after power-up.
-XRgr    gater  iset  vss  rppd w=1u   l=3.45u  b=0     $ 0.92k, Rg/4 less Rset
+XRgr    gater  iset  vss  rppd w=1u   l=4.15u  b=0     $ 1.1k, Rg/4 less Rset
 XCr     gater  vdd        cap_cmim w=22u  l=22u        $ 0.74 pF, four times Cc
 
 * ----------------------------------------------------------------------

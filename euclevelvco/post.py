@@ -45,8 +45,18 @@ def osc(arguments):
 def fixedleg(arguments):
     table = waveform.read(folder() / arguments.file, ["vdiff"])
     time, vdiff = table["scale"], table["vdiff"]
-    show("amplitude_mv", measure.final_amplitude(time, vdiff) * 1e3)
+    alone = measure.final_amplitude(time, vdiff)
+    show("amplitude_mv", alone * 1e3)
     show("growth_tau_ns", measure.growth_tau(*measure.envelope(time, vdiff), 0.005, 0.05) / NANO)
+
+    # The deck runs the regulated case only at code 0 and 1.1 V, where the
+    # row that reads codes_margin_pct fails if this figure is missing.
+    regulated = folder() / arguments.regulated
+    if regulated.exists():
+        table = waveform.read(regulated, ["vdiff"])
+        amplitude = measure.final_amplitude(table["scale"], table["vdiff"])
+        show("regulated_mv", amplitude * 1e3)
+        show("codes_margin_pct", (1 - alone / amplitude) * 100)
 
 
 def startup(arguments):
@@ -96,6 +106,7 @@ def main(argv=None):
     one.add_argument("--file", default="osc.txt")
     one = benches.add_parser("fixedleg")
     one.add_argument("--file", default="fixedleg.txt")
+    one.add_argument("--regulated", default="regulated.txt")
     one = benches.add_parser("startup")
     one.add_argument("--file", default="startup.txt")
     one.add_argument("--ramp-end", type=float, required=True, help="ns")

@@ -20,8 +20,17 @@ import sg13g2_pycell_lib   # noqa: E402,F401
 
 MOS = {
     "XM":     ("nmos",  240,    0.13,   24),
-    "XMfix":  ("nmos",   64,    0.25,    8),
-    "XMfixl": ("nmos",   16,    1.0,     4),
+    "XMfix":  ("nmos",   52,    0.25,    8),
+    "XMfixl": ("nmos",   13,    1.0,     2),
+    "XMfix2": ("nmos",   12,    0.25,    2),
+    "XMfixl2": ("nmos",   3,    1.0,     1),
+    "XMen2":  ("nmos",   12,    0.13,    2),
+    "XMfix1": ("nmos",    4,    0.25,    1),
+    "XMfixl1": ("nmos",   2,    2.0,     1),
+    "XMen1":  ("nmos",    4,    0.13,    1),
+    "XMfix0": ("nmos",    4,    0.25,    1),
+    "XMfixl0": ("nmos",   2,    2.0,     1),
+    "XMen0":  ("nmos",    4,    0.13,    1),
     "XMreg":  ("nmos",   60,    2.0,     6),
     "XVAR":   ("nmos",  200,    0.2,    40),
     "XSW0":   ("nmos",   28,    0.13,    4),
@@ -38,8 +47,11 @@ MIM = {
     "XCAP0":  (8.05,  8.05,   1),
     "XCAP1":  (8.05,  8.05,   2),
     "XCAP2":  (8.05,  8.05,   4),
-    "XFIXED": (8.1,   8.1,    1),
+    "XCM":    (16.43, 16.43,  1),
 }
+
+# common-mode damping resistor, rsil
+RCM = (2.0, 10.0)          # W, L (um)
 
 PAIR_PARTS = 4          # instances per pair device, ABBA in two rows
 OUTPUT = "build/layout/vco_core.gds"
@@ -172,6 +184,9 @@ class Mos:
 def gate_bar(dev, side):
     """Poly bar across every gate at one end, contacted to a Metal1 bus."""
     left, right = dev.gates[0].left, dev.gates[-1].right
+    if right - left < 0.5:
+        # a single short gate is too narrow for a contact row
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
     edge = dev.channel.top if side > 0 else dev.channel.bottom
     near, far = edge + side * 0.15, edge + side * 0.61
     rect(POLY, left, near, right, far)
@@ -381,6 +396,78 @@ fix_high = bands(upper.channel.bottom, upper.channel.height(), 2)[0]
 metal(M3, outer, fix_low[0], outer + 0.6, fix_high[1])
 tail_high = bands(upper.channel.bottom, upper.channel.height(), 2)[1]
 
+# switched units of the fixed leg, one column a bank bit: switch, lower and
+# upper from the bottom up, left of the fixed leg
+COLUMN_GAP = 1.2
+BIAS_BUS = pair_top - 1.8  # bottom of the Metal4 biasn bus over the columns
+
+switched = {}              # bit -> gate stack of its switch, for the band route
+tail_bars = []
+edge = outer - COLUMN_GAP
+for bit in (2, 1, 0):
+    parts = {}
+    for name in ("XMen", "XMfixl", "XMfix"):
+        parts[name] = split(f"{name}{bit}")
+    right = edge - 1.0
+    y0 = y_pair
+    devices = {}
+    for name in ("XMen", "XMfixl", "XMfix"):
+        kind, w, l, ng = parts[name]
+        devices[name] = Mos(kind, w, l, ng, right - width_of(kind, w, l, ng), y0)
+        y0 += w / ng + ROW_GAP
+    sw, low_dev, up_dev = devices["XMen"], devices["XMfixl"], devices["XMfix"]
+    left = min(dev.active.left for dev in devices.values())
+    band = {}
+    for name, dev in devices.items():
+        count = len(dev.stripes)
+        stripes_up(dev, range(count))
+        band[name] = bands(dev.channel.bottom, dev.channel.height(), 2)
+
+    # source and drain bands, joined beside the column
+    (sw_low, sw_high), (lo_low, lo_high), (up_low, up_high) = band["XMen"], band["XMfixl"], band["XMfix"]
+    join_left, join_right = left - 0.9, right + 0.4
+    taps(sw, range(0, len(sw.stripes), 2), metal(M3, sw.active.left, sw_low[0], sw.active.right, sw_low[1]))
+    taps(sw, range(1, len(sw.stripes), 2), metal(M3, join_left, sw_high[0], sw.active.right, sw_high[1]))
+    taps(low_dev, range(0, len(low_dev.stripes), 2), metal(M3, join_left, lo_low[0], low_dev.active.right, lo_low[1]))
+    taps(low_dev, range(1, len(low_dev.stripes), 2), metal(M3, low_dev.active.left, lo_high[0], join_right + 0.6, lo_high[1]))
+    taps(up_dev, range(0, len(up_dev.stripes), 2), metal(M3, up_dev.active.left, up_low[0], join_right + 0.6, up_low[1]))
+    tail = metal(M3, up_dev.active.left, up_high[0], up_dev.active.right, up_high[1])
+    taps(up_dev, range(1, len(up_dev.stripes), 2), tail)
+    metal(M3, join_left, sw_high[0], join_left + 0.6, lo_low[1])
+    metal(M3, join_right, lo_high[0], join_right + 0.6, up_low[1])
+
+    # switch source to the strip below
+    xc = sw.active.center().x
+    metal(M3, xc - 0.5, 0.0, xc + 0.5, sw_low[1])
+    stack(pya.DBox(xc - 0.5, 0.0, xc + 0.5, STRIP), M1, M3)
+
+    # upper drain onto a Metal4 bar to the tail strap
+    vias(2, tail)
+    tail_bars.append(metal(M4, tail.left, tail.bottom, -TAIL_X - 0.6, tail.top))
+
+    # gates of the unit on a biasn bar, up to the bus
+    bias_x = left - 1.6
+    for dev in (low_dev, up_dev):
+        for side in (1, -1):
+            bar = gate_bar(dev, side)
+            metal(M1, bias_x, bar.bottom, bar.right, bar.top)
+    metal(M1, bias_x, low_dev.channel.bottom - 0.57, bias_x + 0.3, BIAS_BUS + 0.6)
+    stack(pya.DBox(bias_x, BIAS_BUS, bias_x + 0.6, BIAS_BUS + 0.6), M1, M4)
+
+    # switch gate, one bar, to the stack that the band route lands on
+    bar = gate_bar(sw, -1)
+    route_x = left - 2.7
+    metal(M1, route_x - 0.3, bar.bottom, bar.right, bar.top)
+    switched[bit] = pya.DBox(route_x - 0.3, bar.bottom, route_x + 0.3, bar.top)
+    stack(switched[bit], M1, M5)
+    edge = route_x - 0.3 - COLUMN_GAP
+
+# biasn bus from the fixed leg's gate bar
+metal(M1, -LEG_X + 0.3, upper.channel.top, -LEG_X + 0.6, BIAS_BUS + 0.6)
+stack(pya.DBox(-LEG_X - 0.3, BIAS_BUS, -LEG_X + 0.3, BIAS_BUS + 0.6), M1, M4)
+metal(M4, edge + COLUMN_GAP, BIAS_BUS, -LEG_X + 0.3, BIAS_BUS + 0.6)
+columns_left = edge
+
 # regulated leg
 kind, w_rg, l_rg, ng_rg = split("XMreg")
 reg = Mos(kind, w_rg, l_rg, ng_rg, LEG_X, y_pair)
@@ -402,7 +489,8 @@ nets["ctrl"] = (M1, reg.active.right + 0.45, reg.channel.center().y)
 tail_bands = [band_of[y0]["tail"] for y0, _, _ in rows]
 for side, extra in ((-1, tail_high), (1, high)):
     spans = sorted(tail_bands + [extra])
-    strap = metal(M4, side * TAIL_X, spans[0][0], side * (TAIL_X + 0.6), max(s[1] for s in spans))
+    reach = max([s[1] for s in spans] + ([bar.top for bar in tail_bars] if side < 0 else []))
+    strap = metal(M4, side * TAIL_X, spans[0][0], side * (TAIL_X + 0.6), reach)
     merged = [list(spans[0])]
     for y1, y2 in spans[1:]:
         if y1 <= merged[-1][1]:
@@ -531,6 +619,7 @@ right_devices = [(name, *small[name]) for name in ("XDOWN", "XUP")]
 
 y_bit = block_top + STRIP + CLEAR + 0.61
 bit_rows = {}
+half_of = {}
 for bit in (0, 1, 2):
     kind, w_sw, l_sw, ng_sw = split(f"XSW{bit}")
     half = width_of(kind, w_sw, l_sw, ng_sw) / 2
@@ -556,6 +645,7 @@ for bit in (0, 1, 2):
     rect(VIAS[0][0], -(half + 0.4) - 0.095, y_bit + GATE_TRACK["band"] - 0.095, -(half + 0.4) + 0.095, y_bit + GATE_TRACK["band"] + 0.095)
     metal(M4, -(u_bandb + 0.5), y_bit + TRACK["bandb"] - 0.15, u_bandb + 0.5, y_bit + TRACK["bandb"] + 0.15)
     nets[f"band{bit}"] = (M2, -(half + 0.4), y_bit + GATE_TRACK["band"])
+    half_of[bit] = half
     bit_rows[bit] = y_bit
     y_bit += sw.channel.height() + 2 * (0.61 + CLEAR) + STRIP
     strips.append(y_bit - 0.61 - CLEAR - STRIP)
@@ -570,26 +660,37 @@ for side, (u_vdd, levels) in vdd_rails.items():
 metal(M3, -(vdd_rails[-1][0] + 0.4), bank_top + 0.5, vdd_rails[1][0] + 0.4, bank_top + 1.2)
 nets["vdd"] = (M3, 0.0, bank_top + 0.85)
 
+# band routes down to the fixed leg's switches, on Metal5 left of the rows
+for bit, landing in switched.items():
+    x = landing.center().x
+    rail = vdd_rails[-1][0] + 0.4
+    if -x - 0.3 < rail + 0.6:
+        raise ValueError(f"band{bit} route at {x:.2f} um runs into the bank's vdd rail")
+    y = bit_rows[bit] + GATE_TRACK["band"]
+    metal(M2, x - 0.3, y - 0.15, -(half_of[bit] + 0.45), y + 0.15)
+    stack(pya.DBox(x - 0.3, y - 0.2, x + 0.3, y + 0.2), M2, M5)
+    metal(M5, x - 0.3, landing.bottom, x + 0.3, y + 0.2)
+
 # ======================================================================
-# Bank and fixed MIMs, mirrored, with the tank plates on Metal5
+# Bank and common-mode MIMs, mirrored, with the tank plates on Metal5
 # ======================================================================
 # The bottom plates of one side share one Metal5 plate on that side's
 # tank node. Each bit's top plates leave the plate through a TopMetal1
 # tab onto a Metal5 island, and a Metal4 route takes them to the switch.
-# The fixed pair crosses over the axis on TopMetal1 tabs, each landing
-# on the other side's plate.
+# The common-mode pair's top plates meet over the axis on TopMetal1 and
+# reach vss through the rsil above the row.
 
 GROUP_GAP = 2.0            # MIM to MIM between groups and units
-AXIS_GAP = 7.6             # between the two fixed MIMs
-w_fixed, l_fixed, _ = MIM["XFIXED"]
+AXIS_GAP = 7.6             # between the two common-mode MIMs
+w_fixed, l_fixed, _ = MIM["XCM"]
 y_cap = bank_top + 1.2 + 5.0
 cap_top = y_cap + max(l for _, l, _ in MIM.values())
 tab_x = {}
+cm_plates = {}
 
 for side in (-1, 1):
     u = AXIS_GAP / 2
-    plate = cmim(w_fixed, l_fixed, -(u + w_fixed) if side < 0 else u, y_cap)
-    fixed_inner = plate.left if side > 0 else -plate.right
+    cm_plates[side] = cmim(w_fixed, l_fixed, -(u + w_fixed) if side < 0 else u, y_cap)
     u += w_fixed + GROUP_GAP
     for bit in (2, 1, 0):
         w_unit, l_unit, units = MIM[f"XCAP{bit}"]
@@ -613,12 +714,18 @@ for side in (-1, 1):
     metal(M5, side * (TRUNK[0] + 0.5), y_cap - 3.7, side * (TRUNK[1] - 0.5), y_cap - 0.6)
     stack(pya.DBox(side * (TRUNK[0] + 0.5), y_cap - 3.7, side * (TRUNK[1] - 0.5), y_cap - 1.7), M5, TM2)
 
-    # fixed MIM top plate across the axis onto the other side's plate
-    tab = min(4.1, (plate.height() - 1.7) / 2)
-    lower, upper = (plate.bottom, plate.bottom + tab) if side > 0 else (plate.top - tab, plate.top)
-    reach = fixed_inner - 1.645
-    metal(TM1, side * (fixed_inner + 0.1), lower, -side * reach, upper)
-    vias(4, pya.DBox(-side * 0.3, lower, -side * reach, upper))
+
+# common-mode midpoint: top plates joined, then the rsil to vss
+joint = metal(TM1, cm_plates[-1].right - 0.5, cm_plates[-1].top - 3.0, cm_plates[1].left + 0.5, cm_plates[-1].top)
+y_res = cap_top + 1.2
+w_res, l_res = RCM
+res = kit_cell("rsil", {"w": f"{w_res:.4g}u", "l": f"{l_res:.4g}u"})
+top.insert(pya.DCellInstArray(res.cell_index(), pya.DCplxTrans(1, 90, False, snap(l_res / 2), snap(y_res))))
+drop = pya.DBox(-l_res / 2 - 2.8, y_res - 0.2, -l_res / 2 - 0.8, y_res + w_res + 0.2)
+stack(drop, M1, TM1)
+metal(TM1, drop.left, cm_plates[-1].top - 1.0, drop.right, drop.top)
+metal(M1, drop.right - 0.1, y_res + 0.02, -l_res / 2 - 0.07, y_res + w_res - 0.02)
+res_top = y_res + w_res + 0.2
 
 core_half = plate_outer + 1.0
 nets["tankp"] = (TM2, -(TRUNK[0] + TRUNK[1]) / 2, y_cap - 2.7)
@@ -641,10 +748,14 @@ for bit in (0, 1, 2):
 # Substrate ties: ring and strips between the device rows
 # ======================================================================
 
-ring_top = cap_top + 0.6 + CLEAR
-for y in strips:
-    ptap(-core_half, y, core_half, y + STRIP)
-ptap(-core_half, ring_top, core_half, ring_top + STRIP)
+ring_top = res_top + CLEAR
+# resistor's vss end up to the ring
+metal(M1, l_res / 2 + 0.07, y_res + 0.02, l_res / 2 + 0.33, ring_top + 0.5)
+# The strips' diffusion stops short of the ring's sides, whose contact rows
+# they would otherwise crowd (Cnt.b); Metal1 still joins them.
+for y in strips + [ring_top]:
+    ptap(-core_half + 0.6, y, core_half - 0.6, y + STRIP)
+    metal(M1, -core_half, y, core_half, y + STRIP)
 for side in (-1, 1):
     x = -core_half - STRIP if side < 0 else core_half
     ptap(x, 0.0, x + STRIP, ring_top + STRIP)

@@ -67,3 +67,47 @@ def test_step_prints_both_directions(tmp_path, monkeypatch, capsys):
     assert moves == pytest.approx([7.0, 10.0], abs=0.15)
     settles = [value for name, value in printed if name == "settle_ns"]
     assert settles == pytest.approx([0.0, 0.0], abs=0.5)
+
+
+def growing(final):
+    def shape(time):
+        return final * np.minimum(1.0, 0.01 * np.exp(time / (3 * NS)))
+    return shape
+
+
+def test_fixedleg_margin_against_regulated(tmp_path, monkeypatch, capsys):
+    for name, final in (("fixedleg.txt", 0.24), ("regulated.txt", 0.30)):
+        time, value = carrier(growing(final), 150 * NS)
+        write(tmp_path / name, time, {"vdiff": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fixedleg"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["amplitude_mv"] == pytest.approx(240, rel=2e-3)
+    assert printed["regulated_mv"] == pytest.approx(300, rel=2e-3)
+    assert printed["codes_margin_pct"] == pytest.approx(20, abs=0.3)
+
+
+def test_fixedleg_margin_goes_negative_above_regulated(tmp_path, monkeypatch, capsys):
+    for name, final in (("fixedleg.txt", 0.33), ("regulated.txt", 0.30)):
+        time, value = carrier(growing(final), 150 * NS)
+        write(tmp_path / name, time, {"vdiff": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fixedleg"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["codes_margin_pct"] == pytest.approx(-10, abs=0.3)
+
+
+def test_fixedleg_without_regulated_prints_no_margin(tmp_path, monkeypatch, capsys):
+    time, value = carrier(growing(0.2), 150 * NS)
+    write(tmp_path / "fixedleg.txt", time, {"vdiff": value})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fixedleg"]) == 0
+    assert "codes_margin_pct" not in dict(figures(capsys.readouterr().out))
+
+
+def test_fixedleg_garbled_regulated_fails(tmp_path, monkeypatch, cases, capsys):
+    time, value = carrier(growing(0.2), 150 * NS)
+    write(tmp_path / "fixedleg.txt", time, {"vdiff": value})
+    (tmp_path / "regulated.txt").write_text((cases / "nonnumeric.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fixedleg"]) == 1
