@@ -9,6 +9,7 @@ euclevelvco band coverage over bank codes and tuning range
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0   {vdd}
 
 * start aid: ctrl held near its regulated value for the operating point, and
 * a 0.2 pC kick that puts the tank near its final amplitude, so each point

@@ -18,7 +18,7 @@ xmunitl     unitmid  biasn    0        0  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=
 vtank       tank     0        dc {vdd} ac 1
 rtank       tank     sense    {rtank}
 vsense      sense    in       0
-xbuffer     in       out      biasn    vdd  0  vco_buffer
+xbuffer     in       out      biasn    vdd  vdd  0  vco_buffer
 cnext       out      0        20f
 
 .control

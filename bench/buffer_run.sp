@@ -44,8 +44,8 @@ rtank_low      tank_low       in_low       {rtank}
 * ----------------------------------------------------------------------
 * The second buffer runs at the lowest regulated swing (125 mV). Each
 * buffer has its own supply so that its current can be read alone.
-xnominal  in_nominal  out_nominal  biasn  vdd_nominal  0  vco_buffer
-xlow      in_low      out_low      biasn  vdd_low      0  vco_buffer
+xnominal  in_nominal  out_nominal  biasn  vdd_nominal  vdd_nominal  0  vco_buffer
+xlow      in_low      out_low      biasn  vdd_low      vdd_low      0  vco_buffer
 cnext_nominal  out_nominal  0  20f
 cnext_low      out_low      0  20f
 

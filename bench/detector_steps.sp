@@ -32,7 +32,7 @@ Rbiaso  vdd    ibias  1meg
 Cdet    det    0      0.1p
 Crep    rep    0      0.1p
 
-X1 tankp tankn iset ibias det rep biasn vdd 0 vco_detector
+X1 tankp tankn iset ibias det rep biasn vdd vdd 0 vco_detector
 
 .control
 save det rep

@@ -9,6 +9,7 @@ euclevelvco fixed tail leg alone, ctrl held at 0 V
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0   {vdd}
 
 * regulated leg off
 Vhold      xdut.ctrl 0  0

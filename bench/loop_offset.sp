@@ -31,9 +31,9 @@ Rbiaso  vdd    ibias  1meg
 * Vshift sits between det and the OTA input, so the OTA's own offset is
 * found on the same draw as the detector's. ctrl carries the regulated
 * leg's gate, about 1.9 pF.
-X1      tankp tankn iset ibias det rep biasn vdd 0  vco_detector
+X1      tankp tankn iset ibias det rep biasn vdd vdd 0  vco_detector
 Vshift  detin  det    {shift}
-Xota    rep detin ctrl biasn vdd 0                  vco_ota
+Xota    rep detin ctrl biasn vdd vdd 0              vco_ota
 Cctrl   ctrl   0      1.9p
 
 .control

@@ -9,6 +9,7 @@ euclevelvco regulated oscillation, kicked from the operating point
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0   {vdd}
 
 * kick, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)

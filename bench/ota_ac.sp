@@ -21,7 +21,7 @@ Cdet     det  0  0.1p
 
 * amplifier on the core's regulated leg
 Vtune    vtune 0  0.6
-XOTA     rep det ctrl biasn vdd 0 vco_ota
+XOTA     rep det ctrl biasn vdd vdd 0 vco_ota
 XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
 
 .control

@@ -5,10 +5,11 @@ euclevelvco start-up from all nodes at zero
 
 .include vco_fixture.sp
 
-* supply ramp, 10 ns, references ramp with it
+* supply ramp, 10 ns, references and en ramp with it
 Vsupply    supply 0  pwl(0 0 10n {vdd})
 Iset       vdd  iset   pwl(0 0 10n 20u)
 Ibias      vdd  ibias  pwl(0 0 10n 10u)
+Venable    ensrc 0   pwl(0 0 10n {vdd})
 
 * kick at the ramp's end, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 10n 50p 50p 0.95n 1)

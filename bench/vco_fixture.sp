@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * vco_fixture.sp    whole VCO with its tank, loads and references
 * ----------------------------------------------------------------------
-* The deck that includes this file drives supply, iset and ibias, and
-* sets the parameters code and vt.
+* The deck that includes this file drives supply, iset, ibias and ensrc,
+* and sets the parameters code and vt.
 
 .include ../circuit/vco.sp
 .include tank_inductor.sp
@@ -10,7 +10,7 @@
 .param code=4 vt=0.6
 
 * device under test
-Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn   vco
+Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn en   vco
 
 * tank, centre tap at the supply
 Vtap       vdd ct  0
@@ -28,6 +28,9 @@ Vband0     band0src 0  {vdd*(code-2*floor(code/2))}
 Rband2     band2src band2  1k
 Rband1     band1src band1  1k
 Rband0     band0src band0  1k
+
+* enable, CMOS driver
+Renable    ensrc  en  1k
 
 * reference output impedance
 Riset      vdd  iset   1meg

@@ -2,7 +2,21 @@
 * vco_buffer.sp    clock buffer for one tank node
 * ----------------------------------------------------------------------
 
-.subckt vco_buffer in out biasn vdd vss
+.subckt vco_buffer in out biasn en vdd vss
+
+* ----------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------
+* pbias is held at vdd and the replica at vss. With biasn alone at vss,
+* both drift for microseconds through devices in weak inversion, and the
+* gain stages still carried about 0.6 uA a buffer 300 ns after en fell,
+* 0.45 uA with pbias held alone.
+*
+* The output inverter needs its own switches. With out pulled low, XRo
+* would pull gateo low and turn XMpo on, so its source is opened by a
+* header.
+XMenn    enb      en       vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMenp    enb      en       vdd      vdd  sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------
 * Replica bias
@@ -16,6 +30,8 @@ XMunitl  unitmid  biasn    vss      vss  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0
 XMpd     pbias    pbias    vdd      vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; two 2u fingers
 XMpm     replica  pbias    vdd      vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=5  as=2.2p  ad=2.2p  ps=14.2u pd=14.2u   ; five fingers, 25 uA
 XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; one finger of every gain NMOS, 25 uA a finger
+XMpdoff  pbias    en       vdd      vdd  sg13_lv_pmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; pbias to vdd in power-down
+XMrepoff replica  enb      vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; replica to vss in power-down
 
 * ----------------------------------------------------------------------
 * Gain stage 1, split-gate push-pull
@@ -69,7 +85,9 @@ XMp3   drain3  gatep3  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.
 XCo    drain3  gateo   cap_cmim  w=5.75u l=5.75u                      ; 50 fF
 XRo    gateo   out     vss  rppd w=0.5u l=84u b=0                     ; 42 kohm
 XMno   out     gateo   vss  vss  sg13_lv_nmos  w=3u l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; 20 fF in well under a half period at slow_cold
-XMpo   out     gateo   vdd  vdd  sg13_lv_pmos  w=6u l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u   ; twice the NMOS, trip point near vdd/2
+XMpo   out     gateo   vddo vdd  sg13_lv_pmos  w=6u l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u   ; twice the NMOS, trip point near vdd/2
+XMhead vddo    enb     vdd  vdd  sg13_lv_pmos  w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u  ; four times XMpo: duty within 0.5% and start unchanged in buffer_run
+XMoff  out     enb     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; out rests low in power-down
 
 * ----------------------------------------------------------------------
 * Estimated wire loads

@@ -2,13 +2,37 @@
 * vco_detector.sp    follower peak detector, replica and bias reference
 * ----------------------------------------------------------------------
 
-.subckt vco_detector tankp tankn iset ibias det rep biasn vdd vss
+.subckt vco_detector tankp tankn iset ibias det rep biasn en vdd vss
+
+* ----------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------
+* The setpoint switch has an inverter of its own. At power-up the iset
+* pin rises ahead of the supply and couples into the switch gate. With one
+* inverter for both, that held the biasn clamp on until about 5 ns into
+* the 10 ns ramp.
+XMenn   enb    en    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMenp   enb    en    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
++       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMensn  ensetb en    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMensp  ensetb en    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
++       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------
 * Setpoint string
 * ----------------------------------------------------------------------
-* iset is the replica tap, tapf the follower tap, Rset below it.
-XRset   iset   tapf  vss  rppd w=1u   l=18.45u b=0     $ 4.83k, S(150 mV) at the tank plus nVT ln 2
+* tapr is the replica tap, tapf the follower tap, Rset between them.
+* The switch sits above the string and not below it. Below it, the whole
+* string and both gate networks (about 1.2 pF) charge through the
+* reference's 1 Mohm after power-down, and the pin still drew 0.45 uA
+* 450 ns after en fell; above it, only the switch's own junction does.
+* Its well is on the pin, since the pin sits near 0.6 V and a well on vdd
+* would raise the threshold to about that.
+XMsetsw tapr   ensetb iset  iset sg13_lv_pmos w=10u  l=0.13u ng=2
++       as=3.4p ad=1.9p ps=21.36u pd=10.76u            $ about 20 mV at 20 uA, 20 nA less through the pin's 1 Mohm
+XRset   tapr   tapf  vss  rppd w=1u   l=18.45u b=0     $ 4.83k, S(150 mV) at the tank plus nVT ln 2
 XRbot   tapf   vss   vss  rppd w=1u   l=93u    b=0     $ 24k, puts det and rep near 0.25 V in regulation
 
 * ----------------------------------------------------------------------
@@ -27,7 +51,7 @@ XRgn    gaten  tapf  vss  rppd w=0.5u l=45u    b=0     $ as XRgp
 * Cc to vdd, which matches the followers' time constant and their share of
 * a supply ramp. Sized like one follower network, the replica gate took
 * about 11% less of the ramp, and det - rep strayed 58 mV after power-up.
-XRgr    gater  iset  vss  rppd w=1u   l=3.45u  b=0     $ 0.92k, Rg/4 less Rset
+XRgr    gater  tapr  vss  rppd w=1u   l=3.45u  b=0     $ 0.92k, Rg/4 less Rset
 XCr     gater  vdd        cap_cmim w=22u  l=22u        $ 0.74 pF, four times Cc
 
 * ----------------------------------------------------------------------
@@ -58,14 +82,28 @@ XChr    rep    vss        cap_cmim w=38.7u l=38.7u     $ 2.26 pF, same slew as d
 * ibias charges only the small reference and copy gates. A PMOS mirror
 * multiplies it by eight into the biasn diode, because 10 uA alone takes
 * about 80 ns to charge the tail, sink and OTA bias gates after power-up.
+*
+* In power-down pgate is held at vdd and biasn at vss, and the diode and
+* its copy are opened at their feet by equal switches, so the mirror ratio
+* holds. These switches take en itself, which rises with the supply at
+* power-up, when no inverter can yet hold its output low. A switch above
+* the diode on the inverted enable held biasn back by about 1.5 ns there.
+XMpgoff pgate  en    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
++       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbiasoff biasn enb  vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
++       as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ 56 units of gate to vss in a few ns
 XMref   ibias  ibias refmid vss sg13_lv_nmos w=4u l=0.5u ng=1
 +       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ reference diode, upper
-XMrefl  refmid ibias vss    vss sg13_lv_nmos w=1u l=2u   ng=1
+XMrefl  refmid ibias refsw  vss sg13_lv_nmos w=1u l=2u   ng=1
 +       as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ reference diode, lower
+XMrefsw refsw  en    vss    vss sg13_lv_nmos w=4u l=0.13u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ about 2 mV at 10 uA
 XMcopy  pgate  ibias copymid vss sg13_lv_nmos w=4u l=0.5u ng=1
 +       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ 10 uA copy, upper
-XMcopyl copymid ibias vss   vss sg13_lv_nmos w=1u l=2u   ng=1
+XMcopyl copymid ibias copysw vss sg13_lv_nmos w=1u l=2u   ng=1
 +       as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ 10 uA copy, lower
+XMcopysw copysw en   vss    vss sg13_lv_nmos w=4u l=0.13u ng=1
++       as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ as XMrefsw
 XMpdio  pgate  pgate vdd    vdd sg13_lv_pmos w=2u l=0.5u ng=1
 +       as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ small gate area, about 5 ns to settle
 XMpout  biasn  pgate vdd    vdd sg13_lv_pmos w=16u l=0.5u ng=8

@@ -2,7 +2,11 @@
 * vco_ota.sp    five-transistor error amplifier on the tail gate
 * ----------------------------------------------------------------------
 
-.subckt vco_ota rep det ctrl biasn vdd vss
+.subckt vco_ota rep det ctrl biasn en vdd vss
+
+* enable
+XMenn   enb     en      vss   vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
+XMenp   enb     en      vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * PMOS input pair
 * gm/Id near 20 at 10 uA each; 1u length for offset, small gate load on det
@@ -20,6 +24,11 @@ XMtail  common  pbias   vdd   vdd  sg13_lv_pmos  w=12u  l=1u  ng=3  as=2.88p  ad
 XMpdio  pbias   pbias   vdd   vdd  sg13_lv_pmos  w=4u   l=1u  ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMsink  pbias   biasn   sinkmid vss sg13_lv_nmos w=2u  l=0.25u ng=1 as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMsinkl sinkmid biasn   vss   vss  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
+
+* power-down, tail off and ctrl to vss
+* ctrl and the regulated leg's gate (about 2.3 pF) reach vss within 10 ns.
+XMtailoff pbias en      vdd   vdd  sg13_lv_pmos  w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
+XMctrloff ctrl  enb     vss   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * dominant pole
 * Most of it is the regulated leg's gate (about 1.9 pF): 30 uA slews ctrl at about 14 mV/ns.

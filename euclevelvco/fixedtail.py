@@ -31,6 +31,7 @@ euclevelvco fixed-tail point, ctrl held at 0 V
 Vsupply    supply 0  {{vdd}}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  {ibias:.4e}
+Venable    ensrc 0   {{vdd}}
 Vhold      xdut.ctrl 0  0
 Ikick      0  tankp  pulse(0 2m 0.2n 20p 20p 80p 1)
 

@@ -60,6 +60,20 @@ def mean_over(time, value, start, stop):
     return float(np.mean(value))
 
 
+def time_average(time, value, start, stop):
+    """Mean over [start, stop] weighted by time, for records with uneven steps."""
+    if not stop > start:
+        raise MeasureError("the averaging window must have a positive length")
+    time, value = _pair(time, value)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the record ({time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns) does not cover "
+                           f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 def final_amplitude(time, value, average=20e-9):
     """Mean of the envelope over the last average seconds of the record."""
     times, peaks = envelope(time, value)

@@ -61,6 +61,43 @@ def startup(arguments):
     show("buffer_ns", buffer / NANO)
 
 
+def wake(arguments):
+    for name, edge in ((arguments.stale_file, arguments.stale_edge), (arguments.settled_file, arguments.settled_edge)):
+        table = waveform.read(folder() / name, ["vdiff", "v(outp)", "v(outn)"])
+        figures, buffer = wake_figures(table, edge * NANO, 0.8 * supply())
+        show("amplitude_mv", figures["amplitude"] * 1e3)
+        show("settle_ns", figures["settle"] / NANO)
+        show("overshoot_pct", figures["overshoot"])
+        show("ripple_pct", figures["ripple"])
+        show("buffer_ns", buffer / NANO)
+
+
+def wake_figures(table, edge, level):
+    """Start-up figures and buffer time of the record from the en edge on; what came before is left out."""
+    time = table["scale"]
+    if not time[0] <= edge < time[-1]:
+        raise measure.MeasureError(f"the en edge at {edge / NANO:.1f} ns is outside the record")
+    after = time >= edge
+    figures = measure.startup_figures(time[after], table["vdiff"][after], edge)
+    buffer = measure.swing_time(time[after], [table["v(outp)"][after], table["v(outn)"][after]], level, edge)
+    return figures, buffer
+
+
+def powerdown(arguments):
+    if arguments.wait < 200:
+        raise measure.MeasureError("power-down current is read at least 200 ns after en falls")
+    table = waveform.read(folder() / arguments.file, ["supply", "iset_pin", "ibias_pin"])
+    time = table["scale"]
+    start, stop = (arguments.fall + arguments.wait) * NANO, time[-1]
+    if stop - start < 10 * NANO:
+        raise measure.MeasureError(f"the record ends {(stop - start) / NANO:.1f} ns into the window, 10 ns needed")
+    pins = {name: measure.time_average(time, table[name], start, stop) for name in ("supply", "iset_pin", "ibias_pin")}
+    show("pd_vdd_ua", (pins["supply"] - pins["iset_pin"] - pins["ibias_pin"]) * 1e6)
+    show("pd_iset_ua", pins["iset_pin"] * 1e6)
+    show("pd_ibias_ua", pins["ibias_pin"] * 1e6)
+    show("pd_current_ua", pins["supply"] * 1e6)
+
+
 def step(arguments):
     table = waveform.read(folder() / arguments.file, ["vdiff"])
     for edge, rising in ((arguments.up * NANO, True), (arguments.down * NANO, False)):
@@ -103,14 +140,25 @@ def main(argv=None):
     one.add_argument("--file", default="step.txt")
     one.add_argument("--up", type=float, required=True, help="rising edge of iset, ns")
     one.add_argument("--down", type=float, required=True, help="falling edge of iset, ns")
+    one = benches.add_parser("powerdown")
+    one.add_argument("--file", default="powerdown.txt")
+    one.add_argument("--fall", type=float, required=True, help="end of the en edge, ns")
+    one.add_argument("--wait", type=float, required=True, help="start of the window after the en edge, ns")
+    one = benches.add_parser("wake")
+    one.add_argument("--stale-file", default="wake_stale.txt")
+    one.add_argument("--settled-file", default="wake_settled.txt")
+    one.add_argument("--stale-edge", type=float, required=True, help="en edge after the short power-down, ns")
+    one.add_argument("--settled-edge", type=float, required=True, help="en edge after the long power-down, ns")
     one = benches.add_parser("band")
     one.add_argument("--codes", type=int, default=8)
     one.add_argument("--low", default="0.1", help="lowest vtune, as the deck names its file")
     one.add_argument("--high", default="1.1", help="highest vtune, as the deck names its file")
     one.add_argument("--average", type=float, default=5.0, help="ns at the end of each point")
     arguments = parser.parse_args(argv)
+    run = {"osc": osc, "fixedleg": fixedleg, "startup": startup, "step": step, "powerdown": powerdown, "wake": wake,
+           "band": band}
     try:
-        {"osc": osc, "fixedleg": fixedleg, "startup": startup, "step": step, "band": band}[arguments.bench](arguments)
+        run[arguments.bench](arguments)
     except (waveform.WaveformError, measure.MeasureError) as error:
         print(f"post {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -136,6 +136,31 @@ def test_settle_band_must_be_positive():
 
 
 # ======================================================================
+# Power-down current
+# ======================================================================
+
+def test_time_average_weights_uneven_steps():
+    time = np.concatenate([np.linspace(0, 10 * NS, 1001), [15 * NS, 20 * NS]])
+    value = np.where(time <= 10 * NS, 1e-6, 3e-6)
+    assert np.mean(value) == pytest.approx(1.004e-6, rel=1e-3)
+    assert measure.time_average(time, value, 0, 20 * NS) == pytest.approx(1.75e-6, rel=1e-3)
+
+
+def test_time_average_of_ramp_between_samples():
+    time = np.array([0, 1, 4, 10]) * NS
+    assert measure.time_average(time, time / NS, 2 * NS, 8 * NS) == pytest.approx(5.0)
+    assert measure.time_average(time, -time / NS, 2 * NS, 8 * NS) == pytest.approx(-5.0)
+
+
+def test_time_average_needs_covered_window():
+    time = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.time_average(time, time, 5 * NS, 12 * NS)
+    with pytest.raises(MeasureError, match="positive length"):
+        measure.time_average(time, time, 5 * NS, 5 * NS)
+
+
+# ======================================================================
 # Setpoint step
 # ======================================================================
 

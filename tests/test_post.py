@@ -67,3 +67,90 @@ def test_step_prints_both_directions(tmp_path, monkeypatch, capsys):
     assert moves == pytest.approx([7.0, 10.0], abs=0.15)
     settles = [value for name, value in printed if name == "settle_ns"]
     assert settles == pytest.approx([0.0, 0.0], abs=0.5)
+
+
+# ======================================================================
+# Power-down and wake-up
+# ======================================================================
+
+def test_powerdown_prints_each_pin_and_the_sum(tmp_path, monkeypatch, capsys):
+    time = np.concatenate([np.arange(0, 450, 5.0), np.arange(450, 506.5, 0.5)]) * NS
+    supply = np.where(time < 400 * NS, 2e-6, 0.140e-6)
+    iset = np.full_like(time, 0.030e-6)
+    ibias = np.full_like(time, 0.010e-6)
+    write(tmp_path / "powerdown.txt", time, {"supply": supply, "iset_pin": iset, "ibias_pin": ibias})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--fall", "6", "--wait", "450"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["pd_current_ua"] == pytest.approx(0.140, rel=1e-3)
+    assert printed["pd_vdd_ua"] == pytest.approx(0.100, rel=1e-3)
+    assert printed["pd_iset_ua"] == pytest.approx(0.030, rel=1e-3)
+    assert printed["pd_ibias_ua"] == pytest.approx(0.010, rel=1e-3)
+
+
+def test_powerdown_window_is_checked(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 306 * NS, 307)
+    ones = np.full_like(time, 1e-7)
+    write(tmp_path / "powerdown.txt", time, {"supply": ones, "iset_pin": ones, "ibias_pin": ones})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--fall", "6", "--wait", "150"]) == 1
+    assert "200 ns" in capsys.readouterr().err
+    assert post.main(["powerdown", "--fall", "6", "--wait", "295"]) == 1
+    assert "10 ns needed" in capsys.readouterr().err
+
+
+def test_powerdown_needs_every_pin(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 506 * NS, 507)
+    write(tmp_path / "powerdown.txt", time, {"supply": np.full_like(time, 1e-7), "iset_pin": 0 * time})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["powerdown", "--fall", "6", "--wait", "450"]) == 1
+    assert "ibias_pin" in capsys.readouterr().err
+
+
+def woken(edge, tau, before=0.0):
+    """Envelope that sits at before until 100 ns ahead of edge, rests, then grows to 300 mV with tau from edge."""
+    def shape(time):
+        grown = 0.3 * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) + 1e-4
+        return np.where(time < edge - 100 * NS, before, grown)
+    return shape
+
+
+def clock(time, start, vdd=1.2):
+    return np.where(time >= start, np.where(np.sin(2 * np.pi * 2.44e9 * time) > 0, vdd, 0.0), 0.0)
+
+
+def test_wake_prints_both_cases_in_order(tmp_path, monkeypatch, capsys):
+    cases = (("wake_stale.txt", 180 * NS, 6 * NS, 0.5, 20 * NS), ("wake_settled.txt", 5 * NS, 12 * NS, 0.0, 40 * NS))
+    for name, edge, tau, before, start in cases:
+        time, value = carrier(woken(edge, tau, before), edge + 152 * NS, step=4e-12)
+        write(tmp_path / name, time, {"vdiff": value, "v(outp)": clock(time, edge + start),
+                                      "v(outn)": clock(time, edge + start / 2)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["wake", "--stale-edge", "180", "--settled-edge", "5"]) == 0
+    printed = figures(capsys.readouterr().out)
+    settles = [value for name, value in printed if name == "settle_ns"]
+    assert settles == pytest.approx([6 * np.log(10), 12 * np.log(10)], abs=0.6)
+    overshoots = [value for name, value in printed if name == "overshoot_pct"]
+    assert overshoots == pytest.approx([0.0, 0.0], abs=0.2)
+    buffers = [value for name, value in printed if name == "buffer_ns"]
+    assert buffers == pytest.approx([20, 40], abs=1.01)
+
+
+def test_wake_edge_outside_record_fails(tmp_path, monkeypatch, capsys):
+    for name in ("wake_stale.txt", "wake_settled.txt"):
+        time, value = carrier(0.3, 160 * NS, step=4e-12)
+        write(tmp_path / name, time, {"vdiff": value, "v(outp)": clock(time, 0), "v(outn)": clock(time, 0)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["wake", "--stale-edge", "180", "--settled-edge", "5"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+
+
+def test_wake_needs_the_settled_case(tmp_path, monkeypatch, capsys):
+    time, value = carrier(woken(180 * NS, 6 * NS), 332 * NS, step=4e-12)
+    write(tmp_path / "wake_stale.txt", time, {"vdiff": value, "v(outp)": clock(time, 0), "v(outn)": clock(time, 0)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["wake", "--stale-edge", "180", "--settled-edge", "5"]) == 1
+    assert "missing" in capsys.readouterr().err
