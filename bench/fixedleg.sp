@@ -14,6 +14,7 @@ euclevelvco fixed tail leg alone, ctrl held at 0 V
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0   {vdd}
 
 * regulated leg off, ctrl held by 1 S to vss until holding falls to 0
 Bhold      xdut.ctrl 0  i = v(xdut.ctrl) * v(holding)
