@@ -6,7 +6,7 @@ euclevelvco model bench: buffer gain, edge and supply current
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
-* supply and one biasn unit
+* supply and one biasn unit, en high
 Vsupply  vdd   0  {vdd}
 Vblock   vdd   vddx  0
 Ibias    vdd   biasn  10u
@@ -17,7 +17,7 @@ XMrefl   refmid biasn 0     0  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p p
 * tank node, 150 mV about vdd through 360 ohm
 Vin      source  vdd  dc 0 ac 1 sin(0 0.15 2.44g 0 0 0)
 Rin      source  in   360
-Xbuffer  in out biasn vddx 0  vco_buffer
+Xbuffer  in out biasn vdd vddx 0  vco_buffer
 Xload    out  0  cparasitic  c=20f
 
 .control

@@ -35,7 +35,7 @@ Crep    rep    0      0.1p
 Ipushd  vdd    det    pulse(0 {push} 30n 0.1n 0.1n 1 2)
 Ipushr  vdd    rep    pulse(0 {2*push} 30n 0.1n 0.1n 1 2)
 
-X1 tankp tankn iset ibias det rep biasn vdd 0 vco_detector
+X1 tankp tankn iset ibias det rep biasn vdd vdd 0 vco_detector
 
 .control
 set numdgt = 7

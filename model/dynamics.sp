@@ -10,6 +10,7 @@ euclevelvco model bench: start-up and a 10% setpoint step
 Vsupply    supply 0  pwl(0 0 10n {vdd})
 Iset       vdd  iset   pwl(0 0 10n 20u 160n 20u 161n 22u)
 Ibias      vdd  ibias  pwl(0 0 10n 10u)
+Venable    ensrc 0  pwl(0 0 10n {vdd})
 
 * kick at the ramp's end, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 10n 50p 50p 0.95n 1)

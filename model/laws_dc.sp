@@ -7,7 +7,7 @@ euclevelvco model bench: pair and tail laws
 .include SIGNOFF_NETLIST
 .include ROOT/circuit/vco.sp
 
-* top cell, references as in the fixture, ctrl held
+* top cell, references as in the fixture, ctrl held, en high
 Vsupply    vdd 0  {vdd}
 Iset       vdd  iset   20u
 Riset      vdd  iset   1meg
@@ -16,7 +16,7 @@ Ribias     vdd  ibias  1meg
 Vhold      xdut.ctrl 0  0
 Itailac    0 xdut.xcore.tail  dc 0 ac 0
 Vtune      vtune 0  0.6
-Xdut       vdd 0 tankp tankn vtune 0 0 0 iset ibias outp outn  vco
+Xdut       vdd 0 tankp tankn vtune 0 0 0 iset ibias outp outn vdd  vco
 Xloadp     outp  0  cparasitic  c=20f
 Xloadn     outn  0  cparasitic  c=20f
 

@@ -12,6 +12,7 @@ euclevelvco model record: bank code and vtune changes in regulation
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0  {vdd}
 
 * kick, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)

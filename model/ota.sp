@@ -6,7 +6,7 @@ euclevelvco model bench: OTA transfer, gain, slew and ceiling
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
-* supply and one biasn unit
+* supply and one biasn unit, en high
 Vsupply  vdd   0  {vdd}
 Ibias    vdd   biasn  10u
 Rbias    vdd   biasn  1meg
@@ -25,7 +25,7 @@ Cdet     det  0  0.1p
 
 * amplifier on the core's regulated leg
 Vtune    vtune 0  0.6
-XOTA     rep det ctrl biasn vdd 0 vco_ota
+XOTA     rep det ctrl biasn vdd vdd 0 vco_ota
 XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
 
 * a second amplifier with its output held, for its output current
@@ -33,7 +33,7 @@ XCORE    vdd vdd vtune 0 0 0 ctrl biasn vdd 0 vco_core
 Vrepheld repheld  0  {vrep}
 Vdetheld detheld  repheld  0
 Vheld    held     0  {vheld}
-XHELD    repheld detheld held biasn vdd 0 vco_ota
+XHELD    repheld detheld held biasn vdd vdd 0 vco_ota
 XCOREHELD vdd vdd vtune 0 0 0 held biasn vdd 0 vco_core
 
 .control

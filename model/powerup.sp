@@ -7,14 +7,14 @@ euclevelvco model bench: bias settling after power-up
 .include SIGNOFF_NETLIST
 .include ROOT/circuit/vco.sp
 
-* top cell, tank held at vdd, supply and references ramped as in start-up
+* top cell, tank held at vdd, supply, en and references ramped as in start-up
 Vsupply    vdd 0  pwl(0 0 10n {vdd})
 Iset       vdd  iset   pwl(0 0 10n 20u)
 Riset      vdd  iset   1meg
 Ibias      vdd  ibias  pwl(0 0 10n 10u)
 Ribias     vdd  ibias  1meg
 Vtune      vtune 0  0.6
-Xdut       vdd 0 vdd vdd vtune 0 0 0 iset ibias outp outn  vco
+Xdut       vdd 0 vdd vdd vtune 0 0 0 iset ibias outp outn vdd  vco
 Xloadp     outp  0  cparasitic  c=20f
 Xloadn     outn  0  cparasitic  c=20f
 

@@ -9,6 +9,7 @@ euclevelvco model record: start-up and setpoint steps of 10 percent
 Vsupply    supply 0  pwl(0 0 10n {vdd})
 Iset       vdd  iset   pwl(0 0 10n 20u 120n 20u 121n 22u 270n 22u 271n 19.8u)
 Ibias      vdd  ibias  pwl(0 0 10n 10u)
+Venable    ensrc 0  pwl(0 0 10n {vdd})
 
 * kick at the ramp's end, 10 uA for 1 ns
 Ikick      0  tankp  pulse(0 10u 10n 50p 50p 0.95n 1)

@@ -8,7 +8,7 @@ euclevelvco model bench: tank admittance by code and vtune
 .include ROOT/circuit/vco.sp
 .include ROOT/bench/tank_inductor.sp
 
-* top cell with both tail legs off
+* top cell with both tail legs off, en high
 * No ibias and ctrl held at 0 V, so the pair adds its capacitance and no
 * negative conductance. The loads are those of the fixture.
 .param code=0 vt=0.6 legs=0
@@ -17,7 +17,7 @@ Iset       vdd  iset  20u
 Riset      vdd  iset  1meg
 Ibias      vdd  ibias  {legs}
 Vhold      xdut.ctrl 0  0
-Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn  vco
+Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn vdd  vco
 Xloadp     outp  0  cparasitic  c=20f
 Xloadn     outn  0  cparasitic  c=20f
 

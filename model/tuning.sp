@@ -9,6 +9,7 @@ euclevelvco model record: tuning curves over all codes
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0  {vdd}
 
 * 0.16 pC puts the tank near its final amplitude
 Ikick      0  tankp  pulse(0 2m 0.2n 20p 20p 80p 1)

@@ -2,14 +2,15 @@
 // vco.va    behavioural model of the regulated VCO
 // ----------------------------------------------------------------------
 // Continuous time only: OpenVAF compiles event functions but gives wrong
-// results with them, so every state is a capacitor charge.
+// results with them, so every state is a capacitor charge. en acts as a
+// smooth function of its level and as currents into those capacitors.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn);
-    inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
-    electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn;
+module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en);
+    inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
+    electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
     electrical tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
 
     // ==================================================================
@@ -89,14 +90,16 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     // design values, not fitted
     (* units = "V" *)   parameter real vddon  = 0.7       from (0:2);      // supply at which the bias starts
     (* units = "V" *)   parameter real vlogic = 0.05      from (0:1);      // bank input transition width
+    (* units = "V" *)   parameter real wen    = 0.02      from (0:1);      // en input transition width
     (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width
     (* units = "V" *)   parameter real vsink  = 0.05      from (0:1);      // sink turn-off below this
     (* units = "V" *)   parameter real vleg   = 0.1       from (0:1);      // tail legs leave saturation below this
+    (* units = "Ohm" *) parameter real rclamp = 2e3       from (0:inf);    // ctrl to vss with en low
 
     // ==================================================================
     // Variables
     // ==================================================================
-    real supply, enable, unit, unitota, vt, vtm, v, ireference;
+    real supply, running, enable, unit, unitota, vt, vtm, v, ireference;
     real bit0, bit1, bit2, cbank, ctank, gtank;
     real ifix, iregulated, itail;
     real vin, swing, iup, idown, headroom;
@@ -104,18 +107,22 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     real inputp, inputn;
 
     analog begin
-        supply = V(vdd, vss);
-        vt     = $vt;
-        vtm    = mslope * vt;
-        enable = 0.5 * (1 + tanh((supply - vddon) / 0.05));
+        supply  = V(vdd, vss);
+        vt      = $vt;
+        vtm     = mslope * vt;
+
+        // With en at either rail the en function is exactly 1 or 0 in
+        // double precision, so en high leaves the fitted equations as they are.
+        running = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / wen));
+        enable  = running * 0.5 * (1 + tanh((supply - vddon) / 0.05));
 
         // ==============================================================
         // Bias reference
         // ==============================================================
-        // ibias is sunk by a diode; bias carries its current as 1 V per
-        // 10 uA, lagging by the chain's settling time.
+        // ibias is sunk by a diode, opened with en low; bias carries its
+        // current as 1 V per 10 uA, lagging by the chain's settling time.
         ireference = 10e-6 * limexp((V(ibias, vss) - vbias) / (1.5 * vt));
-        I(ibias, vss) <+ ireference;
+        I(ibias, vss) <+ running * ireference;
         I(bias, vss)  <+ V(bias, vss) - enable * ireference / 10e-6;
         I(bias, vss)  <+ ddt(tbias * V(bias, vss));
         unit = V(bias, vss);
@@ -162,7 +169,7 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         // ==============================================================
         // Setpoint string and gate networks
         // ==============================================================
-        I(iset, tapf)  <+ V(iset, tapf) / rset;
+        I(iset, tapf)  <+ running * V(iset, tapf) / rset;
         I(tapf, vss)   <+ V(tapf, vss) / rbot;
 
         I(tapf, gatep)  <+ V(tapf, gatep) / rgate;
@@ -184,8 +191,10 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         I(vdd, det) <+ enable * (ifollowp + ifollown);
         I(vdd, rep) <+ enable * ireplica;
 
-        I(det, vss) <+ isdet * unit * tanh(V(det, vss) / vsink) + ddt(chdet * V(det, vss));
-        I(rep, vss) <+ isrep * unit * tanh(V(rep, vss) / vsink) + ddt(chrep * V(rep, vss));
+        // The hold capacitors keep their charge with en low: sinks and
+        // followers are both off.
+        I(det, vss) <+ isdet * unit * running * tanh(V(det, vss) / vsink) + ddt(chdet * V(det, vss));
+        I(rep, vss) <+ isrep * unit * running * tanh(V(rep, vss) / vsink) + ddt(chrep * V(rep, vss));
 
         // ==============================================================
         // OTA onto the dominant pole
@@ -196,8 +205,11 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         vin   = gmota * (V(rep, det) + vos) / (iota * unitota + 1e-9);
         iup   = 0.5 * iota * unitota * headroom * (1 + tanh(vin)) * 0.5 * (1 + tanh((vceil - V(ctrl, vss)) / vrail));
         idown = 0.5 * iota * unitota * headroom * (1 - tanh(vin)) * 0.5 * (1 + tanh((V(ctrl, vss) - vfloor) / vrail));
-        I(vss, ctrl) <+ iup - idown;
-        I(ctrl, vss) <+ (V(ctrl, vss) - vctrl) / rota * unitota;
+        I(vss, ctrl) <+ running * (iup - idown);
+        I(ctrl, vss) <+ running * (V(ctrl, vss) - vctrl) / rota * unitota;
+
+        // power-down clamp
+        I(ctrl, vss) <+ (1 - running) * V(ctrl, vss) / rclamp;
 
         // dominant pole: the MIM, and the regulated leg's gate, which
         // gains its channel capacitance as ctrl passes its threshold
@@ -213,8 +225,8 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         swing  = max(supply, 1e-3);
         inputp = abuf * V(tankp, vdd) / swing;
         inputn = abuf * V(tankn, vdd) / swing;
-        I(outp, vss) <+ (V(outp, vss) - 0.5 * supply * (1 + tanh(2 * inputp))) / rbuf;
-        I(outn, vss) <+ (V(outn, vss) - 0.5 * supply * (1 + tanh(2 * inputn))) / rbuf;
+        I(outp, vss) <+ (V(outp, vss) - running * 0.5 * supply * (1 + tanh(2 * inputp))) / rbuf;
+        I(outn, vss) <+ (V(outn, vss) - running * 0.5 * supply * (1 + tanh(2 * inputn))) / rbuf;
 
         I(vdd, vss) <+ (istat + 2 * ibuf) * unit;
     end
