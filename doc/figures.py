@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """Usage: python3 doc/figures.py RECORDS_FOLDER OUTPUT_FOLDER
 
-Reads the run folders of make records and writes tuning.png, envelopes.png and modes.png.
+Reads the run folders of make records and writes tuning.png, envelopes.png, wake.png and modes.png.
 """
 
 import re
@@ -74,13 +74,15 @@ def tuning(records, output):
     figure.savefig(output / "tuning.png")
 
 
-def envelopes(records, output, bench, title, start, stop, top=None):
+def envelopes(records, output, bench, title, start, stop, top=None, name=None):
+    """One panel a corner from the table name.txt (bench.txt by default) of each run folder, into name.png."""
+    name = name or bench
     figure, axes = grid(title)
     for axis, corner in zip(axes, CORNERS):
-        data = table(run_folder(records, bench, corner) / f"{bench}.txt")
-        for name, style in (("model_mv", "-"), ("transistors_mv", "--")):
-            if name in data:
-                axis.plot(data["time_ns"], data[name], style, linewidth=1, label=name.split("_")[0])
+        data = table(run_folder(records, bench, corner) / f"{name}.txt")
+        for column, style in (("model_mv", "-"), ("transistors_mv", "--")):
+            if column in data:
+                axis.plot(data["time_ns"], data[column], style, linewidth=1, label=column.split("_")[0])
         axis.set_xlim(start, stop)
         if top is not None:
             axis.set_ylim(0, top)
@@ -91,7 +93,7 @@ def envelopes(records, output, bench, title, start, stop, top=None):
         axis.set_xlabel("time (ns)", fontsize=8)
     axes[0].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(output / f"{bench}.png")
+    figure.savefig(output / f"{name}.png")
 
 
 def main(argv):
@@ -100,6 +102,8 @@ def main(argv):
     records, output = Path(argv[1]), Path(argv[2])
     tuning(records, output)
     envelopes(records, output, "envelopes", "Start-up and setpoint steps of +10% at 120 ns and -10% at 270 ns", 0, 422)
+    envelopes(records, output, "envelopes", "Power-down from 150 ns to 250 ns, wake-up with the kick at 250 ns",
+              100, 400, name="wake")
     # the first 100 ns hold the start from the operating point, with ctrl at its ceiling
     envelopes(records, output, "modes",
               "Code 0 to 7 at 150 ns, vtune 0.1 to 1.1 V at 300 ns and back at 450 ns, code 7 to 0 at 600 ns",

@@ -4,7 +4,7 @@
 """Command bench at one corner: fits the model from its block benches, then runs one record.
 
 tuning     frequency over eight codes and 21 vtune points
-envelopes  start-up and setpoint steps of +10% and -10%
+envelopes  start-up and setpoint steps of +10% and -10%; wake-up after 100 ns of power-down
 modes      bank code 0 to 7 and back, vtune steps of 1 V
 
 With --transistors, envelopes and modes run the transistors in the same deck too.
@@ -21,6 +21,9 @@ from .modelbench import MODEL, NANO, BenchError, environment, show
 
 TUNES = [round(0.1 + 0.05 * step, 2) for step in range(21)]
 STEPS = ((120e-9, True, "up"), (270e-9, False, "down"))
+
+# en falls and rises in model/wake.sp
+SLEEP, WAKE = 150e-9, 250e-9
 
 # times of the mode changes in model/modes.sp
 EVENTS = ((150e-9, "code_0_to_7"), (300e-9, "vtune_up"), (450e-9, "vtune_down"), (600e-9, "code_7_to_0"))
@@ -81,19 +84,44 @@ def envelope_table(runner, label):
     return times, peaks, figures
 
 
-def envelopes(runner, transistors):
-    labels = ["model"] + (["transistors"] if transistors else [])
+def wake_table(runner, label):
+    path = runner.folder / f"wake_{label}.txt"
+    (runner.folder / "wake.txt").rename(path)
+    table = waveform.read(path, ["vdiff"])
+    time, vdiff = table["scale"], table["vdiff"]
+    times, peaks = measure.envelope(time, vdiff)
+    wake = measure.startup_figures(time, vdiff, WAKE)
+    asleep = (time >= WAKE - 50e-9) & (time <= WAKE)
+    figures = {
+        "wake_before_mv": measure.mean_over(times, peaks, SLEEP - 20e-9, SLEEP) * 1e3,
+        "wake_asleep_mv": np.abs(vdiff[asleep]).max() * 1e3,
+        "wake_amplitude_mv": wake["amplitude"] * 1e3,
+        "wake_settle_ns": wake["settle"] / NANO,
+        "wake_overshoot_pct": wake["overshoot"],
+        "wake_ripple_pct": wake["ripple"],
+    }
+    return times, peaks, figures
+
+
+def envelope_record(runner, labels, deck, table, stop, name):
+    """Runs deck for each label, writes the envelopes as name.txt on one time grid and prints their figures."""
     results = {}
     for label in labels:
-        runner.whole(f"steps_{label}", MODEL / "steps.sp", label == "model")
-        results[label] = envelope_table(runner, label)
-    grid = np.arange(0, 422e-9, 0.5e-9)
+        runner.whole(f"{deck}_{label}", MODEL / f"{deck}.sp", label == "model")
+        results[label] = table(runner, label)
+    grid = np.arange(0, stop, 0.5e-9)
     columns = [grid / NANO] + [np.interp(grid, *results[label][:2]) * 1e3 for label in labels]
-    write_table(runner.folder / "envelopes.txt", ["time_ns"] + [f"{label}_mv" for label in labels],
+    write_table(runner.folder / f"{name}.txt", ["time_ns"] + [f"{label}_mv" for label in labels],
                 np.column_stack(columns))
     for label in labels:
-        for name, value in results[label][2].items():
-            show(f"{label}_{name}", value)
+        for figure, value in results[label][2].items():
+            show(f"{label}_{figure}", value)
+
+
+def envelopes(runner, transistors):
+    labels = ["model"] + (["transistors"] if transistors else [])
+    envelope_record(runner, labels, "steps", envelope_table, 422e-9, "envelopes")
+    envelope_record(runner, labels, "wake", wake_table, 400e-9, "wake")
 
 
 def mode_sources(supply):
