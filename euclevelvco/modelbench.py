@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------
 """Command bench at one corner: runs the block benches, fits the Verilog-A model, and runs it.
 
-With --compare the transistors run in the same whole-circuit benches, and the
-model's error is printed beside both figures.
+With --compare the transistors run in the same osc bench, and the model's
+error is printed beside both figures. The model's start-up and step run
+only without it; make records compares those with the transistors.
 """
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -52,11 +54,15 @@ class Runner:
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
                                   text=True, timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {TIMEOUT} s") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / "cpu.txt", "a") as record:
+            record.write(f"{name:<24} {after.ru_utime - before.ru_utime:9.2f} {after.ru_stime - before.ru_stime:9.2f}\n")
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode != 0 or FAILED.search(log):
@@ -230,18 +236,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         runner, notes = fitted()
-        model = {**oscillation(runner, "model", True), **dynamics(runner, "model", True)}
+        model = oscillation(runner, "model", True)
         for name, value in notes.items():
             show(name, value)
         if not arguments.compare:
+            model.update(dynamics(runner, "model", True))
             for name, value in model.items():
                 show(name, value)
             return 0
-        transistors = {**oscillation(runner, "transistors", False), **dynamics(runner, "transistors", False)}
+        transistors = oscillation(runner, "transistors", False)
         for name in model:
             show(f"model_{name}", model[name])
             show(f"transistor_{name}", transistors[name])
-        for name in ("amplitude_mv", "frequency_mhz", "startup_settle_ns", "step_settle_ns"):
+        for name in ("amplitude_mv", "frequency_mhz"):
             show(f"{name.rsplit('_', 1)[0]}_error_pct", error_pct(model[name], transistors[name]))
     except FAILURES as error:
         print(f"modelbench: {error}", file=sys.stderr)

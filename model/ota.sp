@@ -1,4 +1,4 @@
-euclevelvco model bench: OTA transfer, gain, slew and ceiling
+euclevelvco model bench: OTA transfer, output, ceiling and ctrl capacitance
 * ----------------------------------------------------------------------
 * ota.sp    OTA on the core's regulated gate
 * ----------------------------------------------------------------------
@@ -17,7 +17,7 @@ XMrefl   refmid biasn 0     0  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p p
 * The model bench sets vrep to the detector's rep level in regulation.
 .param vrep=0.25
 Vrep     repsrc  0  {vrep}
-Vdet     detsrc  0  dc {vrep} ac 1 pulse({vrep-0.1} {vrep+0.1} 20n 1n 1n 60n 200n)
+Vdet     detsrc  0  dc {vrep} ac 1
 Rrep     repsrc  rep  10k
 Rdet     detsrc  det  10k
 Crep     rep  0  0.1p
@@ -75,6 +75,9 @@ destroy all
 alter Vrepheld dc = $rep_level
 
 * capacitance on ctrl, the regulated leg's gate with the amplifier's output
+* Vdet keeps its AC drive of 1 V in this sweep, because the fitted ctrl
+* capacitance law was made with it. The drive reaches the held copy, which
+* then reads 45 to 90 fF less up to 0.65 V than alone (typical).
 alter Vheld ac = 1
 foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
   alter Vheld dc = $level
@@ -83,31 +86,5 @@ foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0
   echo held_c_{$level} = $&held_c
   destroy all
 end
-alter Vheld ac = 0
-alter Vheld dc = 0.4
-
-* tail current and small signal at ctrl = 0.40 V
-alter Vdet dc = $balance_v
-op
-let tail = @n.xota.xmtail.nsg13_lv_pmos[ids]
-echo tail_a = $&tail
-ac dec 20 1k 1g
-let mag = abs(v(ctrl))
-meas ac gain find mag at=1k
-meas ac unity when mag=1 fall=1
-echo dc_gain = $&gain
-echo unity_hz = $&unity
-
-* slew of ctrl for a 200 mV input step
-tran 50p 150n
-meas tran fall_start when v(ctrl)=0.55 fall=1
-meas tran fall_stop when v(ctrl)=0.35 fall=1
-meas tran rise_start when v(ctrl)=0.35 rise=1
-meas tran rise_stop when v(ctrl)=0.55 rise=1
-let slew_down = 0.2/(fall_stop - fall_start)
-let slew_up = 0.2/(rise_stop - rise_start)
-echo slew_down_v_s = $&slew_down
-echo slew_up_v_s = $&slew_up
-
 .endc
 .end

@@ -74,3 +74,57 @@ def test_detector_level_with_missing_value_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("line", ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small", "fatal: x"])
 def test_failed_simulation_lines_are_caught(line):
     assert modelbench.FAILED.search(f"ok\n{line}\n")
+
+
+# ======================================================================
+# Compare path and CPU record
+# ======================================================================
+
+def compare_output(monkeypatch, capsys, tmp_path, model_mv, transistor_mv):
+    runs = []
+
+    def oscillation(runner, label, model):
+        runs.append(("osc", label))
+        amplitude = model_mv if model else transistor_mv
+        return {"amplitude_mv": amplitude, "frequency_mhz": 2440.0 if model else 2400.0, "supply_ma": 1.6}
+
+    def dynamics(runner, label, model):
+        runs.append(("dynamics", label))
+        return {"startup_settle_ns": 25.0, "step_settle_ns": 33.0}
+
+    monkeypatch.setattr(modelbench, "fitted", lambda: (QuietRunner(tmp_path), {}))
+    monkeypatch.setattr(modelbench, "oscillation", oscillation)
+    monkeypatch.setattr(modelbench, "dynamics", dynamics)
+    assert modelbench.main(["--compare"]) == 0
+    return fit.read_figures(capsys.readouterr().out), runs
+
+
+@pytest.mark.parametrize("model_mv, transistor_mv, error", [(310.0, 300.0, 3.33333), (300.0, 310.0, 3.22581)])
+def test_compare_prints_the_amplitude_error(monkeypatch, capsys, tmp_path, model_mv, transistor_mv, error):
+    figures, _ = compare_output(monkeypatch, capsys, tmp_path, model_mv, transistor_mv)
+    assert figures["amplitude_error_pct"][0] == pytest.approx(error, rel=1e-4)
+    assert figures["frequency_error_pct"][0] == pytest.approx(1.66667, rel=1e-4)
+
+
+def test_compare_runs_the_transistors_in_osc_only(monkeypatch, capsys, tmp_path):
+    _, runs = compare_output(monkeypatch, capsys, tmp_path, 300.0, 300.0)
+    assert runs == [("osc", "model"), ("osc", "transistors")]
+
+
+def test_each_deck_leaves_its_cpu_line(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelbench.subprocess, "run",
+                        lambda *args, **kwargs: modelbench.subprocess.CompletedProcess(args, 0, "done\n", ""))
+    runner = QuietRunner(tmp_path)
+    runner.run("first", "title\n.end\n")
+    runner.run("second", "title\n.end\n")
+    lines = (tmp_path / "cpu.txt").read_text().splitlines()
+    assert [line.split()[0] for line in lines] == ["first", "second"]
+    assert all(len(line.split()) == 3 and float(line.split()[1]) >= 0 for line in lines)
+
+
+def test_failed_deck_still_fails_with_its_cpu_line(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelbench.subprocess, "run",
+                        lambda *args, **kwargs: modelbench.subprocess.CompletedProcess(args, 1, "", "fatal: x\n"))
+    with pytest.raises(modelbench.BenchError, match="broken"):
+        QuietRunner(tmp_path).run("broken", "title\n.end\n")
+    assert (tmp_path / "cpu.txt").read_text().startswith("broken")
