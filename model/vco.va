@@ -90,7 +90,8 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     // design values, not fitted
     (* units = "V" *)   parameter real vddon  = 0.7       from (0:2);      // supply at which the bias starts
     (* units = "V" *)   parameter real vlogic = 0.05      from (0:1);      // bank input transition width
-    (* units = "V" *)   parameter real wen    = 0.02      from (0:1);      // en input transition width
+    (* units = "V" *)   parameter real ven    = 0.2       from [0:1);      // en threshold below half the supply
+    (* units = "V" *)   parameter real wen    = 0.01      from (0:1);      // en input transition width
     (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width
     (* units = "V" *)   parameter real vsink  = 0.05      from (0:1);      // sink turn-off below this
     (* units = "V" *)   parameter real vleg   = 0.1       from (0:1);      // tail legs leave saturation below this
@@ -111,9 +112,12 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         vt      = $vt;
         vtm     = mslope * vt;
 
-        // With en at either rail the en function is exactly 1 or 0 in
-        // double precision, so en high leaves the fitted equations as they are.
-        running = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / wen));
+        // The en function is exactly 1 or 0 in double precision with en at
+        // either rail, and 1 at the all-zero start of an operating-point
+        // search, hence the threshold below half the supply. With en high the
+        // fitted equations are then those of the model without en, and the
+        // operating-point search starts as it did without it.
+        running = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply + ven) / wen));
         enable  = running * 0.5 * (1 + tanh((supply - vddon) / 0.05));
 
         // ==============================================================
