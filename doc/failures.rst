@@ -81,6 +81,49 @@ The failures of the whole circuit are listed in Table 1.
        carries the step. 276.6 to 316.6 mV over the corners; the larger
        setpoint takes more of the rppd corners, so fast_cold kept most of
        its loss
+   * - The regulated amplitude rose with the bank code's capacitance
+       falling: 334.7 mV at code 0 and vtune 1.1 V against 300.6 mV at
+       code 7 and 0.1 V at typical (``signoff sim`` of start-up decks at
+       both ends, extracted core), and 361.7 mV at code 0 at slow_hot in
+       the review runs of the release
+     - The pair's current pulses drive the tank's common mode at twice the
+       carrier through the inductor's uncoupled halves. By estimate the
+       common-mode resonance (1 nH with the nodes' capacitance to ground)
+       lay near twice the carrier, closest at code 0 where no bank switch
+       adds its channel capacitance. The followers rectify each
+       node's positive peak, which fell up to 30 mV below half the
+       differential peak at code 0 and stayed near it at code 7. The loop
+       holds that peak, so the differential amplitude rose
+     - The fixed MIM is split into two 16.43 um MIMs from the tank nodes
+       to a midpoint that reaches vss through a 39 ohm rsil. The
+       differential capacitance is unchanged, while 0.8 pF of common mode
+       takes the resonance well below twice the carrier and the resistor
+       damps it. The ripple falls to 13 to 18 mV peak to peak, and a
+       node's peak lies 8 to 10 mV below half the differential peak at
+       both codes. 305.9 and 300.8 mV at typical
+   * - With the common-mode path in place, the schematic at code 0 and
+       1.1 V regulated with ctrl at 0.18 V and det 17 mV above rep, and
+       the extracted fixed leg alone gave 292.6 mV at code 0 at fast_cold
+       against 309.9 mV regulated
+     - The tank's Rp rises about 1.36 times from code 7 at 0.1 V to code 0
+       at 1.1 V, while the fixed leg was sized for code 4. At the high-Rp
+       end the fixed leg alone nearly reached the setpoint, and the OTA,
+       with ctrl near the regulated leg's threshold, lost the gain that
+       holds det on rep
+     - The fixed leg keeps 26 units and the bank bits switch 6, 2 and 2
+       more in through source switches, so it follows the tank's
+       capacitance: 32 units at code 4 as before, 26 at code 0, 36 at
+       code 7. Fixed leg alone at code 0 and fast_cold 242.4 mV against
+       285.1 mV regulated; fixed_leg_alone 209.0 mV and fixed_leg_growth
+       4.82 ns at code 4, as before
+   * - After both fixes the amplitude at code 4 read 316.5 mV at typical
+       against 303.4 mV in the release
+     - A node's peak now lies 8 to 10 mV below half the differential peak
+       at every code, where it lay near it at code 4 before
+     - Rset cut from 4.83k to 4.65k and the replica gate resistor raised
+       by the same 0.18k, which keeps the replica's time constant. 306.1 mV
+       at code 4, 2437.7 MHz against 2438.4 MHz in the release after the
+       common-mode MIMs were sized for it
 
 2. Failures in the blocks
 =========================
@@ -238,6 +281,22 @@ vco_core``.
        7.5 um finger
      - Metal2 lies only under each stripe's own Metal3 band: 22.4 fF each,
        wiring 493.6 fF
+   * - Off-grid Activ, Cont and Metal1 in the fixed leg
+     - 52 um in six fingers is 8.667 um a finger, off the 5 nm grid
+     - Eight fingers of 6.5 um, and the lower device in two
+   * - LVS: band1, band0 and biasn each lacking one gate
+     - A single 0.13 or 0.25 um gate is narrower than a contact row, so
+       gate_bar placed no contact on its poly bar
+     - A single short gate gets a 0.5 um poly bar
+   * - LVS: biasn shorted to tail
+     - The base fixed leg in four 13 um fingers grew into the biasn bus's
+       via stack
+     - Eight 6.5 um fingers keep it below the bus
+   * - Cnt.b at the ring's sides, Act.a and Act.b where a side was split
+     - The horizontal tie strips' contact rows met the side strips' rows
+       once the core widened
+     - The strips' diffusion stops 0.6 um short of the sides, and Metal1
+       still joins them
 
 4. Failures in the model
 ========================
