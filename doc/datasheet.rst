@@ -81,6 +81,12 @@ The pins of the top cell vco are listed in Table 1.
      - output
      - CMOS
      - buffered clocks in phase with tankp and tankn, each for 20 fF
+   * - en
+     - input
+     - CMOS
+     - high runs the IP. Low powers every block down, holds ctrl and
+       biasn at vss and outp and outn low, and opens iset and ibias inside
+       the IP
 
 3. Operating conditions
 =======================

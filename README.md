@@ -24,14 +24,14 @@ euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of 
                                  +----- vco_ota -+
 ```
 
-The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buffer and the estimated wire loads outside the core. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
+The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buffer and the estimated wire loads outside the core. Its last pin, en, powers the IP down when low. The core has no enable of its own, because its tail legs stop with ctrl and biasn held at vss. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
 
 | Block | File | Content |
 |---|---|---|
 | vco_core | circuit/vco_core.sp, layout/vco_core.py | cross-coupled pair (240u), self-cascode fixed tail leg, long-channel regulated leg, NMOS inversion varactors, 3-bit binary MIM bank with switches and plate bias, fixed MIM, tank trunk |
-| vco_detector | circuit/vco_detector.sp | followers, replica at twice their density, setpoint string, bias reference with a x8 mirror |
-| vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl |
-| vco_buffer | circuit/vco_buffer.sp | three split-gate gain stages on a biasn replica, AC-coupled self-biased output inverter for 20 fF |
+| vco_detector | circuit/vco_detector.sp | followers, replica at twice their density, setpoint string, bias reference with a x8 mirror, power-down switches on both references, pgate and biasn |
+| vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl, power-down clamp on ctrl |
+| vco_buffer | circuit/vco_buffer.sp | three split-gate gain stages on a biasn replica, AC-coupled self-biased output inverter for 20 fF with a power-down header and output clamp |
 
 ## 2 Results
 
@@ -70,6 +70,20 @@ The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.a
 ![vco_core](doc/vco_core.png)
 
 Three planted faults are caught: swapped OTA inputs fail step_moves, a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 481.5 to 567.6 mV), and a missing TopVia2 under the tank trunks fails LVS. CI on commit b5d5e53, in a fresh clone with an empty HOME, gave SIGNOFF PASS for both configurations with the figures above and took 2145 s (35.8 minutes) on 8 cores, against the 30 minutes that CI aims at; the model's three benches (model, model_alone and its fault) take about 40 of its CPU minutes.
+
+### Power-down
+
+The power-down mode (pin en) came after that release, with five project rows. They were run with `signoff sim` at each corner on commit 4538acf, one bench at a time, and not in a whole `signoff run`. The powerdown bench reads the current of vdd and both reference pins 450 ns after en falls, from a transient. The wake bench wakes the circuit twice from the en edge: after 100 ns of power-down from regulation, with the detector's hold capacitors as regulation left them, and after a long power-down that starts from the operating point. The wake figures below give both cases, short power-down first.
+
+| Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| pd_current | at most 1 uA | 0.075 uA | 0.155 uA | 0.032 uA | 0.043 uA | powerdown |
+| wake_settle | at most 100 ns | 49.9, 51.5 ns | 61.4, 62.8 ns | 67.1, 71.6 ns | 41.6, 43.1 ns | wake |
+| wake_overshoot | at most 20% | 0.23, 0.29% | 1.82, 2.16% | 1.51, 2.84% | 0.06, 0.06% | wake |
+| wake_ripple | at most 5% | 0.20, 0.20% | 0.74, 0.89% | 0.37, 0.74% | 0.21, 0.20% | wake |
+| wake_buffer | at most 100 ns | 31, 32 ns | 47, 48 ns | 23, 24 ns | 19, 20 ns | wake |
+
+With en high, osc, startup and step at typical moved by at most 0.2 mV of amplitude and about 1 ns of settling against the same runs on e47c2a3. Leaving out the OTA's clamp on ctrl (tests/faults/ctrl_hold_missing.patch) raises the power-down current to 630 to 1142 uA over the four corners in the powerdown bench on a patched copy.
 
 Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst. The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt); the amplitude stays within 273.9 to 319.3 mV there. The model's records (tuning curves, start-up and step envelopes, bank and vtune changes) are made by `make records` (doc/records.txt and the plots in doc/). Open items are listed in signoff/pending, which CI prints.
 
