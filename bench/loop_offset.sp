@@ -57,7 +57,7 @@ let sinks = 2*@n.x1.xmsr.nsg13_lv_nmos[w]/@n.x1.xmsd.nsg13_lv_nmos[w]
 let ratio = (idr/units)/idf/(sinks/units)
 
 let static_mv       = 1000*(v(det) - v(rep))
-let setpoint_mv     = 1000*(v(iset) - v(x1.tapf))
+let setpoint_mv     = 1000*(v(x1.tapr) - v(x1.tapf))
 let vt_part_mv      = 1000*(vtr - vtf)
 let sink_part_mv    = 1000*ln(ratio)*idf/gmf
 let rest_mv         = static_mv + setpoint_mv - vt_part_mv - sink_part_mv
