@@ -291,3 +291,79 @@ extraction at every corner.
        slow_hot 0.458 V, 0.615 mA against 0.619 mA, -114.0 dBc/Hz.
        Before the hold, the same typical run on commit 584702a gave
        0.740 V, 1.90 mA and -111.0 dBc/Hz
+
+5. Review of the release
+========================
+
+The release was reviewed by running the extracted whole circuit at the
+ends of the tuning range, on a 1 us supply ramp and with the tank's common
+mode saved, and by a fresh reviewer who read the plan with its power-down
+mode, quadrature divider and CPU budget. The findings are listed in
+Table 5, and the figures that cover them in Table 6.
+
+.. list-table:: Table 5. Findings on the release
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R14
+     - The regulated amplitude depends on the bank code: 334.4 mV at
+       code 0 and vtune 1.1 V against 301.7 mV at code 7 and 0.1 V at
+       typical, 361.7 mV at code 0 at slow_hot. The followers rectify
+       each node's positive peak, and the tank's common-mode ripple at
+       twice the carrier moves that peak against half the differential
+       peak.
+     - misses the amplitude row at code 0 at both slow corners
+     - The fixed MIM is split into two MIMs from the tank nodes to a
+       midpoint that reaches vss through a 39 ohm rsil, which takes the
+       common-mode resonance well below twice the carrier and damps it.
+       The bench inductor keeps its uncoupled halves. Rset was re-trimmed
+       for the peak's new, code-independent offset.
+     - rows amplitude_codes, settle_codes and overshoot_codes: the
+       startup bench at code 0 with vtune 1.1 V and at code 7 with
+       vtune 0.1 V at every corner
+   * - R15
+     - Through the references' 1 Mohm output impedance the setpoint
+       string and the ibias diode would draw about 1.8 uA in power-down,
+       multiplied into the clamped biasn by the x8 mirror, and a
+       self-biased output inverter pulled low turns its PMOS on.
+     - misses pd_current
+     - en opens the setpoint string at its top, the ibias diode and its
+       copy at their feet, holds pgate at vdd, biasn and ctrl at vss,
+       and opens the output inverter's PMOS by a header while out is
+       pulled low.
+     - powerdown bench prints each pin's current, row pd_current; the
+       fault tests/faults/ctrl_hold_missing.patch
+   * - R16
+     - The fixed leg was sized at code 4, while the tank's Rp spans about
+       1.36 times over the codes: slow growth at code 7 and 0.1 V, and at
+       code 0 and 1.1 V at fast_cold the fixed leg alone near the
+       regulated amplitude.
+     - risks loop control at the high-Rp end
+     - The bank bits switch 6, 2 and 2 units into a 26-unit fixed leg,
+       so it follows the tank capacitance (32 units at code 4 as before).
+     - rows settle_codes and fixed_leg_codes
+   * - R17
+     - The buffers' duty cycle (50.6% at typical, 52.1% at slow_cold)
+       reaches a divider that switches on each clock's own threshold.
+     - misses quad_phase at slow_cold
+     - Belongs to the divider, which is not built yet.
+     - listed in signoff/pending
+   * - R18
+     - A clean-clone CI run of the release took 242 CPU minutes, over
+       120 minutes on two cores, with no room for the new rows.
+     - CI would not land on a two-core machine
+     - Shorter windows from preset operating points, fewer transistor
+       runs inside the model's benches, faults on short benches
+       (doc/ci_time.rst).
+     - .ci/run prints its CPU time
+   * - R19
+     - A PMOS trough follower does not fit the five-transistor OTA's
+       input window at slow_cold.
+     - blocks that fix as sketched
+     - Not used: the common-mode path of R14 removes the cause instead.
+     - row amplitude_codes
