@@ -7,7 +7,7 @@ import math
 import re
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 UNIT_CURRENT = 1e-6            # follower and replica currents are written against 1 uA
@@ -17,6 +17,7 @@ OUTPUT_LOAD = 20e-15
 ISET = 20e-6
 IBIAS = 10e-6
 PINS_OPEN = 1e6               # bench resistors from vdd to iset and ibias
+SWITCH_KNEE = 0.02            # setpoint switch conduction knee, as in the model
 
 
 class FitError(ValueError):
@@ -155,11 +156,12 @@ def ekv(gate, source, specific, threshold, slope, vt):
     return specific * np.log1p(np.exp((gate - threshold - slope * source) / (2 * slope * vt))) ** 2
 
 
-def fit_tail(ctrl, tail, supply_current, elsewhere, vbias, vt, ceiling=0.7):
+def fit_tail(ctrl, tail, supply_current, elsewhere, vbias, supply, vt, ceiling=0.7):
     """Tail and static parameters from the ctrl sweep at ibias 10 uA.
 
     elsewhere is the part of the standing supply current that the model draws
     in branches of its own (buffers, followers); iset and ibias are the bench's.
+    The pin's 1 Mohm adds to the ibias diode's current, and ibref carries that.
     """
     ctrl, tail, supply_current = (np.asarray(values, float) for values in (ctrl, tail, supply_current))
     if len(ctrl) < 10 or abs(ctrl[0]) > 1e-6:
@@ -180,8 +182,22 @@ def fit_tail(ctrl, tail, supply_current, elsewhere, vbias, vt, ceiling=0.7):
     standing = supply_current[0] - fixed - ISET - IBIAS - elsewhere
     return {
         "kfix": fixed / IBIAS, "ireg": specific, "vreg": threshold, "nreg": slope,
-        "vbias": vbias, "istat": max(standing, 0.0),
+        "vbias": vbias, "ibref": IBIAS + (supply - vbias) / PINS_OPEN, "istat": max(standing, 0.0),
     }, {"fixed_leg_ma": fixed * 1e3}
+
+
+def fit_units(fixed, switched):
+    """Fixed-leg units that each bank bit switches in, from the tail at ctrl 0 V with that bit alone on."""
+    if fixed <= 0:
+        raise FitError(f"fixed leg carries {fixed:.3g} A at code 0")
+    if len(switched) != 3:
+        raise FitError(f"{len(switched)} tail currents with one bank bit on, 3 needed")
+    units = [(current - fixed) / IBIAS for current in switched]
+    for bit, value in enumerate(units):
+        if value < 0:
+            raise FitError(f"bank bit {bit} lowers the fixed leg ({value * IBIAS * 1e6:.3g} uA)")
+    return {f"kbit{bit}": value for bit, value in enumerate(units)}, {
+        "fixed_leg_code7_ma": (fixed + sum(units) * IBIAS) * 1e3}
 
 
 def fit_pair(sweeps, supply, vt):
@@ -223,15 +239,49 @@ def fit_pair(sweeps, supply, vt):
 # Detector
 # ======================================================================
 
-def network(values, fixed, omega, drive):
-    """Node voltages (iset, tapf, gatep, gaten, gater) of the setpoint and gate networks.
+def softplus(value, knee=SWITCH_KNEE):
+    return knee * np.logaddexp(0, value / knee)
 
-    drive "tank" puts 1 V on tankp, "pin" 1 A into the iset pin.
+
+def switch_conductance(pin, ksw, vsw):
+    """Setpoint switch conductance at the pin voltage: a PMOS in its linear region, gate at vss."""
+    return ksw * softplus(pin - vsw)
+
+
+def string_point(values, supply, current=ISET):
+    """Pin, replica tap and follower tap voltages of the setpoint string, and the switch's small signal.
+
+    The bench's 1 Mohm from vdd to the pin adds to the reference current.
+    Returns (pin, tapr, tapf, conductance, transconductance from the pin).
+    """
+    ksw, vsw, rset, rbot = (values[key] for key in ("ksw", "vsw", "rset", "rbot"))
+
+    def flowing(pin):
+        return current + (supply - pin) / PINS_OPEN
+
+    def balance(pin):
+        return switch_conductance(pin, ksw, vsw) * (pin - flowing(pin) * (rset + rbot)) - flowing(pin)
+
+    low, high = flowing(supply) * (rset + rbot), supply
+    if balance(low) >= 0 or balance(high) <= 0:
+        raise FitError("the setpoint string has no operating point below the supply")
+    pin = brentq(balance, low, high, xtol=1e-12)
+    tapr = flowing(pin) * (rset + rbot)
+    slope = ksw / (1 + np.exp(-(pin - vsw) / SWITCH_KNEE))
+    return pin, tapr, flowing(pin) * rbot, switch_conductance(pin, ksw, vsw), slope * (pin - tapr)
+
+
+def network(values, string, omega, drive):
+    """Node voltages (iset, tapf, gatep, gaten, gater, tapr) of the setpoint and gate networks.
+
+    string holds the switch's conductance and its transconductance from the
+    pin at the operating point, rset and rbot. drive "tank" puts 1 V on
+    tankp, "pin" 1 A into the iset pin.
     """
     rgate, ccouple, cgate, rgrep, crep = values
-    rset, rbot = fixed
-    y = np.zeros((5, 5), complex)
-    source = np.zeros(5, complex)
+    conductance, transconductance, rset, rbot = string
+    y = np.zeros((6, 6), complex)
+    source = np.zeros(6, complex)
 
     def element(a, b, admittance):
         for node in (a, b):
@@ -241,15 +291,18 @@ def network(values, fixed, omega, drive):
             y[a, b] -= admittance
             y[b, a] -= admittance
 
-    iset, tapf, gatep, gaten, gater = range(5)
-    element(iset, tapf, 1 / rset)
+    iset, tapf, gatep, gaten, gater, tapr = range(6)
+    element(iset, tapr, conductance)
+    y[iset, iset] += transconductance
+    y[tapr, iset] -= transconductance
+    element(tapr, tapf, 1 / rset)
     element(tapf, None, 1 / rbot)
     element(iset, None, 1 / PINS_OPEN)
     element(tapf, gatep, 1 / rgate)
     element(tapf, gaten, 1 / rgate)
     element(gatep, None, 1j * omega * (ccouple + cgate))
     element(gaten, None, 1j * omega * (ccouple + cgate))
-    element(iset, gater, 1 / rgrep)
+    element(tapr, gater, 1 / rgrep)
     element(gater, None, 1j * omega * crep)
     if drive == "tank":
         source[gatep] = 1j * omega * ccouple
@@ -258,35 +311,81 @@ def network(values, fixed, omega, drive):
     return np.linalg.solve(y, source)
 
 
-def fit_network(figures):
-    """Gate network values from the detector's small-signal figures."""
-    iset_v, tap_v, coupling, load, gate_re, gate_im, pin_g, pin_b, replica_re, replica_im = need(
-        figures, "iset_v", "tap_v", "coupling", "load_f", "gate_re", "gate_im",
-        "pin_g", "pin_b", "replica_re", "replica_im")
-    rset, rbot = (iset_v - tap_v) / ISET, tap_v / ISET
+STRING = re.compile(r"string_(\d+)u")
+
+
+def string_levels(figures):
+    """Pin, replica tap and follower tap at each setpoint current, from lines 'string_20u = pin tapr tapf'."""
+    levels = {}
+    for name, values in figures.items():
+        found = STRING.fullmatch(name)
+        if not found:
+            continue
+        if len(values) != 3:
+            raise FitError(f"{name} holds {len(values)} values, not 3")
+        levels[float(found[1]) / 1e6] = tuple(values)
+    if len(levels) != 2 or min(levels) != ISET:
+        raise FitError(f"string levels at {sorted(levels)} A, not at {ISET:.3g} A and one current above")
+    return levels
+
+
+def fit_string(figures, supply):
+    """Setpoint switch and resistors from the string levels at two currents."""
+    levels = string_levels(figures)
+    flowing = {current: current + (supply - pin) / PINS_OPEN for current, (pin, _, _) in levels.items()}
+    pin, tapr, tapf = levels[ISET]
+    rset, rbot = (tapr - tapf) / flowing[ISET], tapf / flowing[ISET]
     if rset <= 0 or rbot <= 0:
         raise FitError(f"setpoint string reads {rset:.3g} and {rbot:.3g} ohm")
+
+    # switch: conductance at two pin voltages, solved for its knee
+    pins = [levels[current][0] for current in sorted(levels)]
+    conductances = [flowing[current] / (levels[current][0] - levels[current][1]) for current in sorted(levels)]
+    if min(conductances) <= 0 or not conductances[1] > conductances[0] or not pins[1] > pins[0]:
+        raise FitError("the setpoint switch does not conduct more as the pin rises")
+    ratio = conductances[1] / conductances[0]
+    try:
+        vsw = brentq(lambda knee: softplus(pins[1] - knee) / softplus(pins[0] - knee) - ratio,
+                     pins[0] - 2, pins[0] + 0.1)
+    except ValueError:
+        raise FitError(f"no switch knee gives a conductance ratio of {ratio:.3g}") from None
+    return {"ksw": conductances[0] / softplus(pins[0] - vsw), "vsw": vsw, "rset": rset, "rbot": rbot}, {
+        "switch_ohm": 1 / conductances[0]}
+
+
+def fit_network(figures, supply):
+    """Gate network values from the detector's small-signal figures."""
+    coupling, load, gate_re, gate_im, pin_g, pin_b, replica_re, replica_im = need(
+        figures, "coupling", "load_f", "gate_re", "gate_im", "pin_g", "pin_b", "replica_re", "replica_im")
+    resistors, resistor_notes = fit_string(figures, supply)
+    *_, conductance, transconductance = string_point(resistors, supply)
+    string = (conductance, transconductance, resistors["rset"], resistors["rbot"])
     carrier, low = 2 * math.pi * CARRIER, 2 * math.pi * LOW_FREQUENCY
     measured = np.array([coupling, load * 1e15 / 10, gate_re, gate_im,
                          pin_g * 1e5, pin_b * 1e5, replica_re, replica_im * 10])
 
     def predicted(logs):
         values = np.exp(logs)
-        high = network(values, (rset, rbot), carrier, "tank")
+        high = network(values, string, carrier, "tank")
         ccouple = values[1]
-        tank = network(values, (rset, rbot), low, "tank")
-        pin = network(values, (rset, rbot), low, "pin")
+        tank = network(values, string, low, "tank")
+        pin = network(values, string, low, "pin")
         return np.array([high[2].real, ccouple * (1 - high[2]).real * 1e15 / 10, tank[2].real, tank[2].imag,
                          (1 / pin[0]).real * 1e5, (1 / pin[0]).imag * 1e5,
                          (pin[4] / pin[0]).real, (pin[4] / pin[0]).imag * 10])
 
+    # The coupling and the load at the carrier set the followers' swing, and
+    # so the regulated amplitude, where the 10 MHz figures set only how the
+    # gates settle. One RC per gate cannot meet all of them exactly, so the
+    # carrier's two weigh ten times as much.
+    weight = np.array([10, 10, 1, 1, 1, 1, 1, 1])
     start = np.log([23e3, 0.19e-12, 20e-15, 1e3, 0.7e-12])
-    result = least_squares(lambda logs: predicted(logs) - measured, start)
+    result = least_squares(lambda logs: (predicted(logs) - measured) * weight, start)
     if not result.success:
         raise FitError(f"gate network fit failed: {result.message}")
     rgate, ccouple, cgate, rgrep, crep = np.exp(result.x)
-    return {"rset": rset, "rbot": rbot, "rgate": rgate, "ccouple": ccouple, "cgate": cgate,
-            "rgrep": rgrep, "crep": crep}, {"network_fit_residual": float(np.max(np.abs(result.fun)))}
+    return {**resistors, "rgate": rgate, "ccouple": ccouple, "cgate": cgate, "rgrep": rgrep, "crep": crep}, {
+        **resistor_notes, "network_fit_residual": float(np.max(np.abs(result.fun / weight)))}
 
 
 def log_bessel(x):
@@ -297,25 +396,29 @@ def log_bessel(x):
 def fit_detector(figures, levels, coupling, vt):
     """Follower and replica parameters from the levels at two setpoints and the hold slews.
 
-    levels maps (iset, drive) to (amplitude per side, det, rep) means.
+    levels maps (iset, drive) to (amplitude per side, det, rep) means. The
+    follower gates sit at the follower tap and the replica gate at the
+    replica tap, each read at its setpoint current.
     """
-    iset_v, tap_v, sink_det, sink_rep = need(figures, "iset_v", "tap_v", "sink_det_a", "sink_rep_a")
+    sink_det, sink_rep = need(figures, "sink_det_a", "sink_rep_a")
+    strings = string_levels(figures)
     push_det, push_rep, rise_det, rise_rep = need(figures, "push_det_a", "push_rep_a", "det_rise_s", "rep_rise_s")
     if sink_det <= 0 or sink_rep <= 0:
         raise FitError("sink currents must be positive")
     currents = sorted({key[0] for key in levels})
     if len(currents) != 2:
         raise FitError(f"levels at {len(currents)} setpoint currents, two needed")
+    if not set(currents) <= set(strings):
+        raise FitError(f"levels at {currents} A without string levels at the same currents")
     if len(levels) < 8:
         raise FitError(f"{len(levels)} detector levels, at least 8 needed")
     rows = np.array([(current, *levels[(current, drive)]) for current, drive in sorted(levels)])
     current, amplitude, det, rep = rows.T
-    tap = tap_v * current / ISET
-    pin = iset_v * current / ISET
+    replica_tap, tap = (np.array([strings[value][column] for value in current]) for column in (1, 2))
 
-    # replica: its level moves with the pin alone
+    # replica: its level moves with its tap alone
     low, high = current == currents[0], current == currents[1]
-    krep = (rep[high].mean() - rep[low].mean()) / (pin[high].mean() - pin[low].mean())
+    krep = (rep[high].mean() - rep[low].mean()) / (replica_tap[high].mean() - replica_tap[low].mean())
 
     def follower(values):
         kfol, slope, offset = values
@@ -329,7 +432,7 @@ def fit_detector(figures, levels, coupling, vt):
     kfol, slope, offset = result.x
     vtm = slope * vt
     vfol = -offset - vtm * math.log(sink_det / (2 * UNIT_CURRENT))
-    vrep = (krep * pin[low] - rep[low]).mean() - vtm * math.log(sink_rep / UNIT_CURRENT)
+    vrep = (krep * replica_tap[low] - rep[low]).mean() - vtm * math.log(sink_rep / UNIT_CURRENT)
 
     # hold capacitors: rise from 20 to 80 mV above rest on the push, followers fading
     step = np.linspace(0.02, 0.08, 301)
@@ -346,6 +449,69 @@ def fit_detector(figures, levels, coupling, vt):
         "isdet": sink_det, "isrep": sink_rep,
         "chdet": hold(push_det, sink_det, rise_det), "chrep": hold(push_rep, sink_rep, rise_rep),
     }, {"detector_fit_error_mv": fit_error, "rep_level_v": float(rep[low].mean())}
+
+
+# ======================================================================
+# Tank nodes
+# ======================================================================
+
+def shaped_swing(vdiff, kripple):
+    """One node's swing as the model drives its follower gate: half the differential, shaped by kripple."""
+    return 0.5 * vdiff * (1 + kripple * np.abs(vdiff))
+
+
+def fit_ripple(time, tankp, tankn, gain, start, lowest=0.25, highest=0.35, periods=2, step=0.25e-12):
+    """kripple from the core's tank nodes over a swept amplitude.
+
+    The followers rectify each node's swing, which the common-mode ripple
+    at twice the carrier moves against half the differential swing. gain is
+    the followers' exponential gain on a node's swing (kfol times the
+    coupling over their slope voltage); the model's shaped half-swing must
+    give the same mean follower current as the nodes in each window of
+    whole periods, read where the differential peak lies within 50 mV of
+    lowest to highest, which the sweep must cover.
+    """
+    time, tankp, tankn = (np.asarray(values, float) for values in (time, tankp, tankn))
+    if len(time) < 3 or time[-1] <= start:
+        raise FitError("the ripple record ends before its reading starts")
+    uniform = np.arange(start, time[-1], step)
+    tankp, tankn = np.interp(uniform, time, tankp), np.interp(uniform, time, tankn)
+    vdiff = tankp - tankn
+    edges = np.nonzero((vdiff[:-1] < 0) & (vdiff[1:] >= 0))[0]
+    if len(edges) <= periods:
+        raise FitError(f"{len(edges)} rising zero crossings in the ripple record")
+
+    peaks, offsets, windows = [], [], []
+    for first, last in zip(edges[:-periods:periods], edges[periods::periods]):
+        part = slice(first, last)
+        peak = 0.5 * (vdiff[part].max() - vdiff[part].min())
+        nodes = [values[part] - values[part].mean() for values in (tankp, tankn)]
+        peaks.append(peak)
+        offsets.append(0.5 * (nodes[0].max() + nodes[1].max()) - 0.5 * peak)
+        windows.append((vdiff[part], np.mean([np.mean(np.exp(gain * node)) for node in nodes])))
+    peaks, offsets = np.array(peaks), np.array(offsets)
+    if peaks.min() > lowest or peaks.max() < highest:
+        raise FitError(f"the ripple sweep spans {peaks.min() * 1e3:.0f} to {peaks.max() * 1e3:.0f} mV, "
+                       f"not {lowest * 1e3:.0f} to {highest * 1e3:.0f} mV")
+    use = [index for index, peak in enumerate(peaks) if lowest - 0.05 <= peak <= highest + 0.05]
+
+    def residual(values):
+        errors = []
+        for index in use:
+            swing, measured = windows[index]
+            shaped = shaped_swing(swing, values[0])
+            model = 0.5 * (np.mean(np.exp(gain * shaped)) + np.mean(np.exp(-gain * shaped)))
+            errors.append((math.log(model) - math.log(measured)) / gain)
+        return np.array(errors)
+
+    result = least_squares(residual, [0.0], bounds=([-2], [2]))
+    if not result.success:
+        raise FitError(f"ripple fit failed: {result.message}")
+    order = np.argsort(peaks)
+    middle = 0.5 * (lowest + highest)
+    return {"kripple": float(result.x[0])}, {
+        "node_offset_mv": 1e3 * float(np.interp(middle, peaks[order], offsets[order])),
+        "ripple_fit_error_mv": 1e3 * float(np.max(np.abs(result.fun)))}
 
 
 # ======================================================================
@@ -497,7 +663,7 @@ def fit_bias(figures, supply, turn_on=0.7):
 # Assembly
 # ======================================================================
 
-def assemble(values):
+def assemble(values, supply):
     """Model card values from the blocks' parameters.
 
     The tank bench measured the detector's load with the rest of the top
@@ -506,8 +672,9 @@ def assemble(values):
     gfix.
     """
     values = dict(values)
+    *_, conductance, transconductance = string_point(values, supply)
     nodes = network([values[key] for key in ("rgate", "ccouple", "cgate", "rgrep", "crep")],
-                    (values["rset"], values["rbot"]), 2 * math.pi * CARRIER, "tank")
+                    (conductance, transconductance, values["rset"], values["rbot"]), 2 * math.pi * CARRIER, "tank")
     side = 1j * 2 * math.pi * CARRIER * values["ccouple"] * (1 - nodes[2])
     values["cfix"] -= side.imag / (2 * math.pi * CARRIER) / 2
     values["gfix"] = max(values["gfix"] - side.real / 2, 0.0)

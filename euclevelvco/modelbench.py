@@ -25,9 +25,11 @@ OSDI = ROOT / "build" / "model" / "vco.osdi"
 NANO = 1e-9
 RAMP_END = 10e-9
 STEP_EDGE = 160e-9
+RIPPLE_START = 3e-9
 TIMEOUT = 3600
 
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted|no such vector")
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted|no such vector"
+                    r"|unrecognized parameter")
 
 
 class BenchError(RuntimeError):
@@ -130,18 +132,21 @@ def tank(runner, supply):
 def laws(runner, elsewhere, supply, vt):
     figures = fit.read_figures(runner.block("laws_dc"))
     vbias, ctail = fit.need(figures, "ibias_v", "tail_c")
+    if "fixed_bits_a" not in figures:
+        raise fit.FitError("bench printed no fixed_bits_a")
     table = waveform.read(runner.folder / "laws_ctrl.txt", ["tail", "supply"])
-    parameters, notes = fit.fit_tail(table["scale"], table["tail"], table["supply"], elsewhere, vbias, vt)
+    parameters, notes = fit.fit_tail(table["scale"], table["tail"], table["supply"], elsewhere, vbias, supply, vt)
+    units, unit_notes = fit.fit_units(table["tail"][0], figures["fixed_bits_a"])
     sweeps = {}
     for path in sorted(runner.folder.glob("laws_pair_*.txt")):
         table = waveform.read(path, ["tail", "difference", "source"])
         sweeps[float(path.stem.split("_")[-1])] = (2 * table["scale"], table["tail"], table["difference"],
                                                    table["source"])
     pair, pair_notes = fit.fit_pair(sweeps, supply, vt)
-    return {**parameters, **pair, "ctail": ctail}, {**notes, **pair_notes}
+    return {**parameters, **units, **pair, "ctail": ctail}, {**notes, **unit_notes, **pair_notes}
 
 
-def detector(runner, vt):
+def detector(runner, supply, vt):
     log = runner.block("detector")
     figures = fit.read_figures(log)
     levels = {}
@@ -151,11 +156,19 @@ def detector(runner, vt):
             continue
         if len(values) != 3:
             raise fit.FitError(f"{name} holds {len(values)} values, not 3")
-        levels[(float(found[1]) * 1e-6, float(found[2]))] = tuple(values)
-    network, network_notes = fit.fit_network(figures)
+        levels[(float(found[1]) / 1e6, float(found[2]))] = tuple(values)
+    network, network_notes = fit.fit_network(figures, supply)
     (coupling,) = fit.need(figures, "coupling")
     parameters, notes = fit.fit_detector(figures, levels, coupling, vt)
-    return {**network, **parameters}, {**network_notes, **notes}
+    return {**network, **parameters}, {**network_notes, **notes, "coupling": coupling}
+
+
+def ripple(runner, sensed, coupling, vt):
+    """Node swing against the differential, on the core alone with the ctrl ramp."""
+    runner.block("ripple")
+    table = waveform.read(runner.folder / "ripple.txt", ["v(tankp)", "v(tankn)"])
+    gain = sensed["kfol"] * coupling / (sensed["mslope"] * vt)
+    return fit.fit_ripple(table["scale"], table["v(tankp)"], table["v(tankn)"], gain, RIPPLE_START)
 
 
 def parameters(runner):
@@ -163,7 +176,9 @@ def parameters(runner):
     vt = fit.thermal_voltage(float(environment("SIGNOFF_TEMP")))
     buffer, buffer_notes = fit.fit_buffer(fit.read_figures(runner.block("buffer")))
     values, notes = {**buffer}, {}
-    sensed, sensed_notes = detector(runner, vt)
+    sensed, sensed_notes = detector(runner, supply, vt)
+
+    nodes = ripple(runner, sensed, sensed_notes.pop("coupling"), vt)
 
     # the OTA's offset is taken at the rep level of the detector in regulation
     reference = sensed_notes.pop("rep_level_v")
@@ -178,10 +193,10 @@ def parameters(runner):
     # standing current that the model draws through its buffers and followers
     elsewhere = 2 * buffer_notes["buffer_standing_a"] + sensed["isdet"] + sensed["isrep"]
     for part in (tank(runner, supply), laws(runner, elsewhere, supply, vt),
-                 (sensed, sensed_notes), ota, bias):
+                 (sensed, sensed_notes), nodes, ota, bias):
         values.update(part[0])
         notes.update(part[1])
-    return fit.assemble(values), notes
+    return fit.assemble(values, supply), notes
 
 
 # ======================================================================

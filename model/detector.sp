@@ -43,14 +43,25 @@ set numdgt = 7
 * ----------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------
+* The setpoint switch conducts more as the pin rises, so the string is
+* also read at the step's 22 uA.
+alterparam iref = 22u
+reset
 op
-let iset_v    = v(iset)
-let tap_v     = v(x1.tapf)
+let pin  = v(iset)
+let tapr = v(x1.tapr)
+let tapf = v(x1.tapf)
+echo string_22u = $&pin $&tapr $&tapf
+alterparam iref = 20u
+reset
+op
+let pin  = v(iset)
+let tapr = v(x1.tapr)
+let tapf = v(x1.tapf)
 let sink_det  = @n.x1.xmsd.nsg13_lv_nmos[ids]
 let sink_rep  = @n.x1.xmsr.nsg13_lv_nmos[ids]
 let supply_a  = -i(Vsup)
-echo iset_v = $&iset_v
-echo tap_v = $&tap_v
+echo string_20u = $&pin $&tapr $&tapf
 echo sink_det_a = $&sink_det
 echo sink_rep_a = $&sink_rep
 echo supply_a = $&supply_a

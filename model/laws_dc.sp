@@ -7,7 +7,7 @@ euclevelvco model bench: pair and tail laws
 .include SIGNOFF_NETLIST
 .include ROOT/circuit/vco.sp
 
-* top cell, references as in the fixture, ctrl held, en high
+* top cell, references as in the fixture, ctrl held, code 0, en high
 Vsupply    vdd 0  {vdd}
 Iset       vdd  iset   20u
 Riset      vdd  iset   1meg
@@ -16,7 +16,10 @@ Ribias     vdd  ibias  1meg
 Vhold      xdut.ctrl 0  0
 Itailac    0 xdut.xcore.tail  dc 0 ac 0
 Vtune      vtune 0  0.6
-Xdut       vdd 0 tankp tankn vtune 0 0 0 iset ibias outp outn vdd  vco
+Vband2     band2  0  0
+Vband1     band1  0  0
+Vband0     band0  0  0
+Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn vdd  vco
 Xloadp     outp  0  cparasitic  c=20f
 Xloadn     outn  0  cparasitic  c=20f
 
@@ -29,10 +32,24 @@ Etankn     mirror vdd  vdd tankp  1
 set wr_singlescale
 set wr_vecnames
 
-* tail current and supply on ctrl
+* fixed leg with each bank bit alone, ctrl at 0 V
 op
 let ibias_v = v(ibias)
+let supply = v(vdd)
 echo ibias_v = $&ibias_v
+set level = $&supply
+set tails = ( )
+foreach bit Vband0 Vband1 Vband2
+  alter $bit dc = $level
+  op
+  let tail = -i(vtankp) - i(vsensen)
+  set tails = ( $tails $&tail )
+  alter $bit dc = 0
+end
+echo fixed_bits_a = $tails
+destroy all
+
+* tail current and supply on ctrl
 dc Vhold 0 0.9 0.01
 let tail = -i(vtankp) - i(vsensen)
 let supply = -i(vsupply)

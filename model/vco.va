@@ -11,7 +11,7 @@
 module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en);
     inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
     electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
-    electrical tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
+    electrical tapr, tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
 
     // ==================================================================
     // Parameters
@@ -38,15 +38,21 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "V" *)   parameter real vpair  = 0.3       from (-1:2);     // pair device threshold
     (* units = "A" *)   parameter real ipair  = 2e-3      from (0:inf);    // pair device specific current
     (* units = "F" *)   parameter real ctail  = 0.5e-12   from (0:inf);    // tail node to vss
-    (* units = "" *)    parameter real kfix   = 40        from [0:inf);    // fixed leg over ibias
+    (* units = "" *)    parameter real kfix   = 40        from [0:inf);    // fixed leg over ibias, code 0
+    (* units = "" *)    parameter real kbit0  = 2.5       from [0:inf);    // fixed-leg units with bank bit 0
+    (* units = "" *)    parameter real kbit1  = 2.5       from [0:inf);    // fixed-leg units with bank bit 1
+    (* units = "" *)    parameter real kbit2  = 7.5       from [0:inf);    // fixed-leg units with bank bit 2
     (* units = "A" *)   parameter real ireg   = 1e-3      from (0:inf);    // regulated leg specific current
     (* units = "V" *)   parameter real vreg   = 0.3       from (-1:2);     // regulated leg threshold
     (* units = "" *)    parameter real nreg   = 1.3       from (0:5);      // regulated leg slope factor
-    (* units = "V" *)   parameter real vbias  = 0.6       from (0:2);      // ibias pin at 10 uA
+    (* units = "V" *)   parameter real vbias  = 0.6       from (0:2);      // ibias pin in the bench
+    (* units = "A" *)   parameter real ibref  = 10.6e-6   from (0:inf);    // ibias diode current there, with the pin's 1 Mohm
     (* units = "A" *)   parameter real istat  = 0.2e-3    from [0:inf);    // static supply current besides the tail
 
     // detector, from the detector transient bench
-    (* units = "Ohm" *) parameter real rset   = 4.8e3     from (0:inf);    // setpoint resistor
+    (* units = "S/V" *) parameter real ksw    = 7.5e-3    from (0:inf);    // setpoint switch conductance per volt of pin
+    (* units = "V" *)   parameter real vsw    = 0.46      from (-2:2);     // pin voltage where the switch stops conducting
+    (* units = "Ohm" *) parameter real rset   = 4.65e3    from (0:inf);    // setpoint resistor
     (* units = "Ohm" *) parameter real rbot   = 24e3      from (0:inf);    // string below the follower tap
     (* units = "F" *)   parameter real ccouple = 0.19e-12 from (0:inf);    // follower coupling
     (* units = "F" *)   parameter real cgate  = 20e-15    from (0:inf);    // follower gate load
@@ -62,6 +68,9 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "A" *)   parameter real isrep  = 72e-6     from [0:inf);    // rep sink
     (* units = "F" *)   parameter real chdet  = 0.6e-12   from (0:inf);    // det hold
     (* units = "F" *)   parameter real chrep  = 2.4e-12   from (0:inf);    // rep hold
+
+    // tank nodes, from the ripple bench (core alone)
+    (* units = "1/V" *) parameter real kripple = -0.1     from (-2:2);     // node swing over half the differential, less one, per volt of it
 
     // OTA and ctrl, from the OTA bench (held output, core's regulated gate on ctrl)
     (* units = "A" *)   parameter real iota   = 30e-6     from (0:inf);    // tail
@@ -95,6 +104,7 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     (* units = "V" *)   parameter real vrail  = 0.03      from (0:1);      // OTA output rail width
     (* units = "V" *)   parameter real vsink  = 0.05      from (0:1);      // sink turn-off below this
     (* units = "V" *)   parameter real vleg   = 0.1       from (0:1);      // tail legs leave saturation below this
+    (* units = "V" *)   parameter real wsw    = 0.02      from (0:1);      // setpoint switch knee, as in the fit
     (* units = "Ohm" *) parameter real rclamp = 2e3       from (0:inf);    // ctrl to vss with en low
 
     // ==================================================================
@@ -104,7 +114,7 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
     real bit0, bit1, bit2, cbank, ctank, gtank;
     real ifix, iregulated, itail;
     real vin, swing, iup, idown, headroom;
-    real ifollowp, ifollown, ireplica;
+    real ifollowp, ifollown, ireplica, drive;
     real inputp, inputn;
 
     analog begin
@@ -124,10 +134,12 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         // Bias reference
         // ==============================================================
         // ibias is sunk by a diode, opened with en low; bias carries its
-        // current as 1 V per 10 uA, lagging by the chain's settling time.
-        ireference = 10e-6 * limexp((V(ibias, vss) - vbias) / (1.5 * vt));
+        // current as 1 V per ibref, lagging by the chain's settling time.
+        // The block benches fitted every biased current at ibref, so unit
+        // is 1 there.
+        ireference = ibref * limexp((V(ibias, vss) - vbias) / (1.5 * vt));
         I(ibias, vss) <+ running * ireference;
-        I(bias, vss)  <+ V(bias, vss) - enable * ireference / 10e-6;
+        I(bias, vss)  <+ V(bias, vss) - enable * ireference / ibref;
         I(bias, vss)  <+ ddt(tbias * V(bias, vss));
         unit = V(bias, vss);
         I(biasota, vss) <+ V(biasota, vss) - unit + ddt(tota * V(biasota, vss));
@@ -162,7 +174,7 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         // The pair shares the tail node and its capacitance, so it is the
         // tanh transconductor of its DC law and still draws its current
         // in pulses at large swing.
-        ifix       = kfix * 10e-6 * unit;
+        ifix       = (kfix + kbit0 * bit0 + kbit1 * bit1 + kbit2 * bit2) * 10e-6 * unit;
         iregulated = ireg * pow(ln(1 + exp((V(ctrl, vss) - vreg) / (2 * nreg * vt))), 2);
         itail      = enable * (ifix + iregulated);
         I(tail, vss) <+ itail * tanh(V(tail, vss) / vleg) + ddt(ctail * V(tail, vss));
@@ -173,17 +185,29 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         // ==============================================================
         // Setpoint string and gate networks
         // ==============================================================
-        I(iset, tapf)  <+ running * V(iset, tapf) / rset;
+        // The switch is a PMOS with its gate at vss and its well on the pin,
+        // so it conducts more as the pin rises and the replica tap moves
+        // more than the pin. Its overdrive is a softplus written so that it
+        // cannot overflow.
+        v = (V(iset, vss) - vsw) / wsw;
+        I(iset, tapr)  <+ running * ksw * wsw * (max(v, 0) + ln(1 + exp(-abs(v)))) * V(iset, tapr);
+        I(tapr, tapf)  <+ V(tapr, tapf) / rset;
         I(tapf, vss)   <+ V(tapf, vss) / rbot;
 
+        // The coupling capacitors are driven by the differential half-swing,
+        // shaped as the ripple bench found each node's swing, and not by the
+        // nodes themselves. The model's tank has no common-mode path of the
+        // core's, so the ripple at twice the carrier that the followers would
+        // rectify from its own nodes is not the circuit's.
+        drive = 0.5 * V(tankp, tankn) * (1 + kripple * abs(V(tankp, tankn)));
         I(tapf, gatep)  <+ V(tapf, gatep) / rgate;
-        I(tankp, gatep) <+ ddt(ccouple * V(tankp, gatep));
+        I(tankp, gatep) <+ ddt(ccouple * (drive + V(vdd, gatep)));
         I(gatep, vss)   <+ ddt(cgate * V(gatep, vss));
         I(tapf, gaten)  <+ V(tapf, gaten) / rgate;
-        I(tankn, gaten) <+ ddt(ccouple * V(tankn, gaten));
+        I(tankn, gaten) <+ ddt(ccouple * (V(vdd, gaten) - drive));
         I(gaten, vss)   <+ ddt(cgate * V(gaten, vss));
 
-        I(iset, gater)  <+ V(iset, gater) / rgrep;
+        I(tapr, gater)  <+ V(tapr, gater) / rgrep;
         I(gater, vdd)   <+ ddt(crep * V(gater, vdd));
 
         // ==============================================================

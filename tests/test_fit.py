@@ -116,17 +116,34 @@ def test_fit_tail_recovers_regulated_leg():
     regulated = 1e-3 * np.log1p(np.exp((ctrl - 0.2) / (2 * 1.25 * VT))) ** 2
     tail = 0.4e-3 + regulated - regulated[0]
     supply = tail + 1e-3
-    fitted, notes = fit.fit_tail(ctrl, tail, supply, 0.6e-3, 0.61, VT)
+    fitted, notes = fit.fit_tail(ctrl, tail, supply, 0.6e-3, 0.61, 1.2, VT)
     assert fitted["kfix"] == pytest.approx(40, rel=0.01)
     assert fitted["vreg"] == pytest.approx(0.2, abs=0.02)
     assert fitted["nreg"] == pytest.approx(1.25, rel=0.05)
     assert fitted["istat"] == pytest.approx(1e-3 - 30e-6 - 0.6e-3, rel=1e-6)
+    assert fitted["ibref"] == pytest.approx(10e-6 + 0.59e-6, rel=1e-9)
 
 
 def test_fit_tail_needs_ctrl_from_zero():
     ctrl = np.arange(0.1, 0.9, 0.01)
     with pytest.raises(fit.FitError):
-        fit.fit_tail(ctrl, np.ones_like(ctrl) * 1e-3, np.ones_like(ctrl) * 2e-3, 0.3e-3, 0.6, VT)
+        fit.fit_tail(ctrl, np.ones_like(ctrl) * 1e-3, np.ones_like(ctrl) * 2e-3, 0.3e-3, 0.6, 1.2, VT)
+
+
+def test_fit_units_counts_each_bit():
+    fitted, notes = fit.fit_units(0.32e-3, [0.344e-3, 0.344e-3, 0.388e-3])
+    assert [fitted[f"kbit{bit}"] for bit in range(3)] == pytest.approx([2.4, 2.4, 6.8], rel=1e-6)
+    assert notes["fixed_leg_code7_ma"] == pytest.approx(0.436, rel=1e-6)
+
+
+def test_fit_units_bit_that_lowers_the_leg_fails():
+    with pytest.raises(fit.FitError, match="bit 1"):
+        fit.fit_units(0.32e-3, [0.344e-3, 0.30e-3, 0.388e-3])
+
+
+def test_fit_units_needs_three_bits():
+    with pytest.raises(fit.FitError, match="3 needed"):
+        fit.fit_units(0.32e-3, [0.344e-3, 0.388e-3])
 
 
 def pair_sweeps(swapped=False, specific=4.5e-4, threshold=0.21, slope=1.3, supply=1.2):
@@ -156,19 +173,56 @@ def test_fit_pair_swapped_difference_fails_to_fit():
 # Detector
 # ======================================================================
 
-NETWORK = (21e3, 0.2e-12, 18e-15, 0.98e3, 0.75e-12)
-STRING = (4.96e3, 24.7e3)
+NETWORK = (21e3, 0.2e-12, 18e-15, 1.2e3, 0.75e-12)
+STRING = {"ksw": 7.5e-3, "vsw": 0.465, "rset": 4.63e3, "rbot": 23.96e3}
+SUPPLY = 1.2
+
+
+def string_figures(values=STRING):
+    return {f"string_{current}u": list(fit.string_point(values, SUPPLY, current * 1e-6)[:3]) for current in (20, 22)}
+
+
+def test_string_point_counts_the_pin_resistor():
+    plain = {"ksw": 1e3, "vsw": 0.0, "rset": 5e3, "rbot": 25e3}
+    pin, tapr, tapf, conductance, _ = fit.string_point(plain, SUPPLY)
+    flowing = (20e-6 + SUPPLY / 1e6) / (1 + 30e3 / 1e6)
+    assert tapf == pytest.approx(flowing * 25e3, rel=1e-6)
+    assert tapr == pytest.approx(flowing * 30e3, rel=1e-6)
+    assert pin - tapr == pytest.approx(flowing / conductance, rel=1e-6)
+
+
+def test_fit_string_recovers_switch():
+    fitted, notes = fit.fit_string(string_figures(), SUPPLY)
+    for key, value in STRING.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-4), key
+    assert 800 < notes["switch_ohm"] < 1200
+
+
+def test_fit_string_switch_that_opens_as_the_pin_rises_fails():
+    figures = string_figures()
+    pin, tapr, tapf = figures["string_22u"]
+    figures["string_22u"] = [pin + 0.02, tapr, tapf]
+    with pytest.raises(fit.FitError, match="conduct more"):
+        fit.fit_string(figures, SUPPLY)
+
+
+def test_string_levels_need_both_currents():
+    figures = string_figures()
+    del figures["string_22u"]
+    with pytest.raises(fit.FitError, match="string levels"):
+        fit.string_levels(figures)
 
 
 def network_figures(values=NETWORK):
-    rset, rbot = STRING
+    *_, conductance, transconductance = fit.string_point(STRING, SUPPLY)
+    string = (conductance, transconductance, STRING["rset"], STRING["rbot"])
     carrier, low = 2 * math.pi * fit.CARRIER, 2 * math.pi * fit.LOW_FREQUENCY
-    high = fit.network(values, STRING, carrier, "tank")
-    tank = fit.network(values, STRING, low, "tank")
-    pin = fit.network(values, STRING, low, "pin")
+    high = fit.network(values, string, carrier, "tank")
+    tank = fit.network(values, string, low, "tank")
+    pin = fit.network(values, string, low, "pin")
     replica = pin[4] / pin[0]
     return {
-        "iset_v": [fit.ISET * (rset + rbot)], "tap_v": [fit.ISET * rbot],
+        **string_figures(),
         "coupling": [high[2].real], "load_f": [values[1] * (1 - high[2]).real],
         "gate_re": [tank[2].real], "gate_im": [tank[2].imag],
         "pin_g": [(1 / pin[0]).real], "pin_b": [(1 / pin[0]).imag],
@@ -177,30 +231,37 @@ def network_figures(values=NETWORK):
 
 
 def test_fit_network_recovers_values():
-    fitted, notes = fit.fit_network(network_figures())
-    assert fitted["rset"] == pytest.approx(STRING[0], rel=1e-6)
-    assert fitted["rbot"] == pytest.approx(STRING[1], rel=1e-6)
+    fitted, notes = fit.fit_network(network_figures(), SUPPLY)
+    assert fitted["rset"] == pytest.approx(STRING["rset"], rel=1e-4)
+    assert fitted["rbot"] == pytest.approx(STRING["rbot"], rel=1e-4)
     for key, value in zip(("rgate", "ccouple", "cgate", "rgrep", "crep"), NETWORK):
         assert fitted[key] == pytest.approx(value, rel=0.03), key
+    assert notes["network_fit_residual"] < 1e-3
+
+
+def test_replica_tap_moves_more_than_the_pin():
+    # the switch conducts more as the pin rises
+    pin = fit.network(NETWORK, (1.07e-3, 0.14e-3, 4.63e3, 23.96e3), 2 * math.pi * 1e6, "pin")
+    assert (pin[5] / pin[0]).real == pytest.approx(1.095, abs=0.005)
 
 
 def test_fit_network_missing_figure_fails():
     figures = network_figures()
     del figures["replica_im"]
     with pytest.raises(fit.FitError, match="replica_im"):
-        fit.fit_network(figures)
+        fit.fit_network(figures, SUPPLY)
 
 
 def detector_case(kfol=0.79, krep=0.81, slope=1.3, coupling=0.9, offset=-0.19, rep_offset=-0.22):
     vtm = slope * VT
     figures = network_figures()
-    iset_v, tap_v = figures["iset_v"][0], figures["tap_v"][0]
     levels = {}
     for current in (20e-6, 22e-6):
+        _, tapr, tapf = figures[f"string_{round(current * 1e6)}u"]
         for drive in (0.0, 0.08, 0.12, 0.15, 0.18, 0.22):
             amplitude = drive * 0.983
-            det = kfol * tap_v * current / fit.ISET + offset + vtm * fit.log_bessel(kfol * coupling * amplitude / vtm)
-            rep = krep * iset_v * current / fit.ISET + rep_offset
+            det = kfol * tapf + offset + vtm * fit.log_bessel(kfol * coupling * amplitude / vtm)
+            rep = krep * tapr + rep_offset
             levels[(current, drive)] = (amplitude, float(det), rep)
     step = np.linspace(0.02, 0.08, 301)
     rise = lambda push, sink, hold: hold * np.trapezoid(1 / (push - sink * (1 - np.exp(-step / vtm))), step)
@@ -220,11 +281,64 @@ def test_fit_detector_recovers_followers():
     assert notes["detector_fit_error_mv"] < 0.05
 
 
+def test_fit_detector_levels_need_string_levels():
+    figures, levels = detector_case()
+    levels = {(current * 1.05, drive): value for (current, drive), value in levels.items()}
+    with pytest.raises(fit.FitError, match="string levels"):
+        fit.fit_detector(figures, levels, 0.9, VT)
+
+
 def test_fit_detector_needs_two_setpoints():
     figures, levels = detector_case()
     levels = {key: value for key, value in levels.items() if key[0] == 20e-6}
     with pytest.raises(fit.FitError, match="setpoint"):
         fit.fit_detector(figures, levels, 0.9, VT)
+
+
+# ======================================================================
+# Tank nodes
+# ======================================================================
+
+def swept_nodes(ripple, start=0.2, stop=0.4, span=20e-9, step=1e-12):
+    """Tank nodes over a differential peak A swept linearly, each carrying ripple A^2 cos(2 wt) of common mode."""
+    time = np.arange(0, span, step)
+    peak = start + (stop - start) * time / span
+    phase = 2 * math.pi * fit.CARRIER * time
+    vdiff = peak * np.cos(phase)
+    common = 1.2 + ripple * peak ** 2 * np.cos(2 * phase)
+    return time, common + vdiff / 2, common - vdiff / 2
+
+
+def expected_kripple(ripple, gain, peak=0.3):
+    """First-order kripple for ripple B = ripple A^2: the node's follower mean against the model's at A."""
+    phase = np.linspace(0, 2 * math.pi, 20001)[:-1]
+    weight = np.exp(gain * peak / 2 * np.cos(phase))
+    node = np.mean(weight * np.cos(2 * phase)) / np.mean(weight)
+    model = np.mean(weight * np.cos(phase) * np.abs(np.cos(phase))) / np.mean(weight)
+    return 2 * ripple * node / model
+
+
+@pytest.mark.parametrize("ripple", [-0.1, 0.05])
+def test_fit_ripple_recovers_common_mode(ripple):
+    fitted, notes = fit.fit_ripple(*swept_nodes(ripple), 20.0, 1e-9)
+    assert fitted["kripple"] == pytest.approx(expected_kripple(ripple, 20.0), rel=0.1)
+    assert notes["node_offset_mv"] == pytest.approx(ripple * 0.09 * 1e3, rel=0.05)
+
+
+def test_fit_ripple_without_common_mode_is_zero():
+    fitted, notes = fit.fit_ripple(*swept_nodes(0.0), 20.0, 1e-9)
+    assert abs(fitted["kripple"]) < 0.01 * abs(expected_kripple(-0.1, 20.0))
+    assert abs(notes["node_offset_mv"]) < 0.05
+
+
+def test_fit_ripple_sweep_short_of_the_range_fails():
+    with pytest.raises(fit.FitError, match="spans"):
+        fit.fit_ripple(*swept_nodes(-0.1, 0.2, 0.3), 20.0, 1e-9)
+
+
+def test_fit_ripple_record_ending_before_its_reading_fails():
+    with pytest.raises(fit.FitError, match="ends"):
+        fit.fit_ripple(*swept_nodes(-0.1), 20.0, 25e-9)
 
 
 # ======================================================================
@@ -303,8 +417,8 @@ def test_fit_buffer_known_edge():
 def test_assemble_removes_network_load():
     values = dict(known_tank())
     values.update(dict(zip(("rgate", "ccouple", "cgate", "rgrep", "crep"), NETWORK)))
-    values.update(rset=STRING[0], rbot=STRING[1])
-    assembled = fit.assemble(values)
+    values.update(STRING)
+    assembled = fit.assemble(values, SUPPLY)
     assert 5e-15 < values["cfix"] - assembled["cfix"] < 12e-15
     assert assembled["gfix"] <= values["gfix"]
 

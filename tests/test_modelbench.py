@@ -68,10 +68,24 @@ def test_detector_level_with_missing_value_fails(tmp_path, monkeypatch):
     runner = QuietRunner(tmp_path)
     monkeypatch.setattr(runner, "block", lambda name, parameters=None: "level_20u_0.15 = 0.147 0.258\n")
     with pytest.raises(fit.FitError, match="not 3"):
-        modelbench.detector(runner, 0.0259)
+        modelbench.detector(runner, 1.2, 0.0259)
 
 
-@pytest.mark.parametrize("line", ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small", "fatal: x"])
+def test_laws_without_the_bank_bit_currents_fail(tmp_path, monkeypatch):
+    runner = QuietRunner(tmp_path)
+    monkeypatch.setattr(runner, "block", lambda name, parameters=None: "ibias_v = 0.615\ntail_c = 5.5e-13\n")
+    with pytest.raises(fit.FitError, match="fixed_bits_a"):
+        modelbench.laws(runner, 0.5e-3, 1.2, 0.0259)
+
+
+def test_missing_ripple_table_fails(tmp_path):
+    sensed = {"kfol": 0.85, "mslope": 1.5}
+    with pytest.raises(waveform.WaveformError, match="missing"):
+        modelbench.ripple(QuietRunner(tmp_path), sensed, 0.9, 0.0259)
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small", "fatal: x",
+                                  "unrecognized parameter (kswitch) - ignored"])
 def test_failed_simulation_lines_are_caught(line):
     assert modelbench.FAILED.search(f"ok\n{line}\n")
 
