@@ -19,13 +19,15 @@ Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
 .control
 save v(tankp) v(tankn) i(Vtap)
 * Steps up to 6 ps: the amplitude is within 0.1 mV of 3 ps steps (osc, typical),
-* the frequency 0.2% low, which only the band benches judge.
-tran 3p 150n 0 6p
+* the frequency 0.2% low, which only the band benches judge. The envelope grows
+* from the kick and holds within 0.01 mV of its final value from 60 ns on at
+* slow_hot, where it grows slowest.
+tran 3p 80n 0 6p
 let vdiff = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames
 wrdata fixedleg.txt vdiff
-meas tran tail_mean avg i(Vtap) from=130n to=150n
+meas tran tail_mean avg i(Vtap) from=60n to=80n
 let tail_ma = tail_mean * 1000
 print tail_ma
 .endc

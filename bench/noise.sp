@@ -18,24 +18,31 @@ Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
 
-* kick, 10 uA for 1 ns, and the probe current for .ac and .noise
-Ikick      0  tankp  pulse(0 10u 0.5n 50p 50p 0.95n 1)
+* kick, 0.22 pC, and the probe current for .ac and .noise
+Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 Iprobe     tankn  tankp  dc 0 ac 1
 
 * ctrl hold, open during the transient
 Vhold      hold  0          0
 Rhold      hold  xdut.ctrl  1e12
 
+* start aid for the transient, as in osc_preset.sp, switched off by aid=0
+* before the operating point of .ac and .noise
+.param aid=1
+Bctrl      xdut.ctrl 0  i = {aid} * 0.1 * max(0, min(1, (11n - time) / 1n))
++          * (v(xdut.ctrl) - 0.384 + 0.46 * ({vdd} - 1.2) - 3e-4 * (temper - 27))
+Bdet       xdut.det 0   i = time > 0 ? 0 : {aid} * 0.1 * (v(xdut.det) - v(xdut.rep))
+
 .control
 save v(tankp) v(tankn) v(xdut.ctrl)
 * Steps up to 6 ps: the amplitude is within 0.1 mV of 3 ps steps (osc, typical),
 * the frequency 0.2% low, which only the band benches judge.
-tran 3p 150n 0 6p
+tran 3p 80n 0 6p
 let vdiff = v(tankp) - v(tankn)
-meas tran amplitude max vdiff from=130n to=150n
-meas tran first when vdiff=0 rise=1 td=130n
-meas tran last when vdiff=0 rise=31 td=130n
-meas tran ctrl_mean avg v(xdut.ctrl) from=130n to=150n
+meas tran amplitude max vdiff from=60n to=80n
+meas tran first when vdiff=0 rise=1 td=60n
+meas tran last when vdiff=0 rise=31 td=60n
+meas tran ctrl_mean avg v(xdut.ctrl) from=60n to=80n
 let f0 = 30 / (last - first)
 let fprobe = 1.02 * f0
 set carrier = "$&amplitude"
@@ -45,6 +52,8 @@ set regulated = "$&ctrl_mean"
 
 * operating point with ctrl held, every vector saved
 delete all
+alterparam aid = 0
+reset
 alter vhold dc = $regulated
 alter rhold resistance = 1m
 show vhold : dc

@@ -19,7 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET = 0.250
 LOW, HIGH = 5e-6, 30e-6
 ITERATIONS = 6
-STOP = 100e-9
+# The 0.2 pC kick starts each point near its amplitude, which holds within
+# 0.01 mV from 20 ns on.
+STOP = 40e-9
 AVERAGE = 20e-9
 
 DECK = """\
