@@ -19,7 +19,7 @@ Venable    ensrc 0   {vdd}
 * its final amplitude. Points of codes 4 and 5 then read within 0.35 MHz
 * of points held for 100 ns, at typical and slow_hot.
 Bctrl      xdut.ctrl 0  i = 0.1 * max(0, min(1, (6n - time) / 1n))
-+          * (v(xdut.ctrl) - 0.384 + 0.46 * ({vdd} - 1.2) - 3e-4 * (temper - 27) + 0.019 * ({vt} - 0.6))
++          * (v(xdut.ctrl) - 0.387 + 0.549 * ({vdd} - 1.2) - 3e-4 * (temper - 27) + 0.019 * ({vt} - 0.6))
 Bdet       xdut.det 0   i = time > 0 ? 0 : 0.1 * (v(xdut.det) - v(xdut.rep))
 Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 

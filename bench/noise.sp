@@ -31,7 +31,7 @@ Rhold      hold  xdut.ctrl  1e12
 * before the operating point of .ac and .noise
 .param aid=1
 Bctrl      xdut.ctrl 0  i = {aid} * 0.1 * max(0, min(1, (11n - time) / 1n))
-+          * (v(xdut.ctrl) - 0.384 + 0.46 * ({vdd} - 1.2) - 3e-4 * (temper - 27))
++          * (v(xdut.ctrl) - 0.387 + 0.549 * ({vdd} - 1.2) - 3e-4 * (temper - 27))
 Bdet       xdut.det 0   i = time > 0 ? 0 : {aid} * 0.1 * (v(xdut.det) - v(xdut.rep))
 
 .control

@@ -9,15 +9,16 @@ euclevelvco regulated oscillation, started from a preset of ctrl and the tank
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   20u
 Ibias      vdd  ibias  10u
+Venable    ensrc 0   {vdd}
 
 * start aid
 * ctrl is held near its regulated value until 10 ns and let go over 1 ns,
 * so that the tank and det settle before the loop takes over. The value
-* follows vdd and temperature, which fit the regulated ctrl of the release
-* run at the four corners within 3 mV. det is held at rep for the operating
+* follows vdd and temperature, which fit the regulated ctrl at code 4 at
+* the four corners within 11 mV. det is held at rep for the operating
 * point only, and the 0.22 pC kick puts the tank near its final amplitude.
 Bctrl      xdut.ctrl 0  i = 0.1 * max(0, min(1, (11n - time) / 1n))
-+          * (v(xdut.ctrl) - 0.384 + 0.46 * ({vdd} - 1.2) - 3e-4 * (temper - 27))
++          * (v(xdut.ctrl) - 0.387 + 0.549 * ({vdd} - 1.2) - 3e-4 * (temper - 27))
 Bdet       xdut.det 0   i = time > 0 ? 0 : 0.1 * (v(xdut.det) - v(xdut.rep))
 Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 
