@@ -11,7 +11,7 @@
 module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en);
     inout vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
     electrical vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias, outp, outn, en;
-    electrical tapr, tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
+    electrical loadp, loadn, tapr, tapf, gatep, gaten, gater, det, rep, ctrl, bias, biasota, tail;
 
     // ==================================================================
     // Parameters
@@ -194,18 +194,26 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         I(tapr, tapf)  <+ V(tapr, tapf) / rset;
         I(tapf, vss)   <+ V(tapf, vss) / rbot;
 
-        // The coupling capacitors are driven by the differential half-swing,
-        // shaped as the ripple bench found each node's swing, and not by the
-        // nodes themselves. The model's tank has no common-mode path of the
-        // core's, so the ripple at twice the carrier that the followers would
-        // rectify from its own nodes is not the circuit's.
+        // The follower gates are driven from vdd by the differential
+        // half-swing, shaped as the ripple bench found each node's swing, and
+        // not by the tank nodes. The model's tank has none of the core's
+        // common-mode path, so the ripple at twice the carrier on its own
+        // nodes is not the circuit's.
         drive = 0.5 * V(tankp, tankn) * (1 + kripple * abs(V(tankp, tankn)));
         I(tapf, gatep)  <+ V(tapf, gatep) / rgate;
-        I(tankp, gatep) <+ ddt(ccouple * (drive + V(vdd, gatep)));
+        I(vdd, gatep)   <+ ddt(ccouple * (drive + V(vdd, gatep)));
         I(gatep, vss)   <+ ddt(cgate * V(gatep, vss));
         I(tapf, gaten)  <+ V(tapf, gaten) / rgate;
-        I(tankn, gaten) <+ ddt(ccouple * (V(vdd, gaten) - drive));
+        I(vdd, gaten)   <+ ddt(ccouple * (V(vdd, gaten) - drive));
         I(gaten, vss)   <+ ddt(cgate * V(gaten, vss));
+
+        // The tank still carries the gate networks' load through copies
+        // that drive no follower. Without their common-mode capacitance the
+        // start from all nodes at zero stopped at its first steps.
+        I(tankp, loadp) <+ ddt(ccouple * V(tankp, loadp));
+        I(loadp, vss)   <+ V(loadp, vss) / rgate + ddt(cgate * V(loadp, vss));
+        I(tankn, loadn) <+ ddt(ccouple * V(tankn, loadn));
+        I(loadn, vss)   <+ V(loadn, vss) / rgate + ddt(cgate * V(loadn, vss));
 
         I(tapr, gater)  <+ V(tapr, gater) / rgrep;
         I(gater, vdd)   <+ ddt(crep * V(gater, vdd));
