@@ -204,7 +204,10 @@ def parameters(runner):
 # ======================================================================
 
 def oscillation(runner, label, model):
-    log = runner.whole(f"osc_{label}", BENCH / "osc.sp", model)
+    # The transistors take the osc bench's preset deck, which reads the same
+    # amplitude in 90 ns. Its hold on ctrl cannot reach the model's own ctrl.
+    deck = BENCH / ("osc.sp" if model else "osc_preset.sp")
+    log = runner.whole(f"osc_{label}", deck, model)
     table = waveform.read(runner.folder / "osc.txt", ["vdiff"])
     (runner.folder / "osc.txt").rename(runner.folder / f"osc_{label}.txt")
     time, vdiff = table["scale"], table["vdiff"]
