@@ -105,39 +105,37 @@ the bench's figure from the same two runs.
      - 4
      - 4
      - 340.5
-     - 340.5
+     - 142.1
      - 22.7
-     - 22.7
-     - not changed
+     - 9.5
+     - model_agreement 1.34858 and 1.34437%
    * - model_alone
      - 8
      - 8
      - 75.8
-     - 75.8
+     - 64.9
      - 10.1
-     - 10.1
-     - not changed
+     - 8.7
+     - model_window 307.493 and 307.481 mV
    * - all
      -
      -
      -
      -
      - 214.9
-     - 139.9
+     - 125.4
      -
 
 Each bench was run alone with ``/usr/bin/time signoff sim CONFIG BENCH
 --corner typical`` (``--samples 0`` for osc), at most two runs at a time,
 and its user plus system time taken as the cost of one run. fixedleg and
 fixedtail were timed at the corners where their rows are judged. A whole
-``signoff run`` was not made. The benches add up to 214.9 minutes before
-and 139.9 minutes after, 75.0 minutes less. The 27.1 minutes between 214.9
-and the measured 242 are the set-up, the layout and its checks,
-extraction, pytest and the layout fault, and the load of other simulations
-on the machine during that run. They are carried over unchanged, which
-puts a CI run at about 167 CPU minutes before the new rows and at 207 to
-227 minutes with them. That is over the budget of 180 minutes unless the
-model's benches (32.8 minutes here) or the new rows are cut as well.
+``signoff run`` was not made for this table. The benches add up to 214.9
+minutes before and 125.4 minutes after, 89.5 minutes less. The 27.1
+minutes between 214.9 and the measured 242 are the set-up, the layout and
+its checks, extraction, pytest and the layout fault, and the load of other
+simulations on the machine during that run. The new rows and the CPU of a
+whole CI run with them are given in section 6.
 
 At slow_hot, slow_cold and fast_cold one osc run took 79.7, 83.2 and
 117.5 s before and 50.9, 52.5 and 63.5 s after. The table keeps the
@@ -342,3 +340,79 @@ negative capacitance of 1 pF on ctrl to speed the loop over the first
 band deck, holding ctrl for 10 ns read further from the 100 ns points than
 holding it for 5 ns, and a preset term in the bank code helped slow_hot
 but moved typical away.
+
+6. Model benches
+================
+
+The model bench no longer runs the transistors' 310 ns start-up and step
+deck. Its only row, model_agreement, judges the regulated amplitude from
+the osc runs, and the start-up and step comparison with the transistors
+stays in the envelopes record of make records. At typical the bench took
+329.6 CPU seconds before and 142.1 after, and model_agreement read
+1.34858% and 1.34437% on an identical fitted card. The OTA block deck of
+the model no longer ends with an operating point, an AC sweep and a
+150 ns slew transient, none of which the fit reads, so it takes 8.9 CPU
+seconds instead of 21.2 in model, model_alone and the planted fault at
+every corner, with a byte-identical fitted card. Merging model_alone into
+the model bench was measured and not done: the planted fault would then
+rerun the transistor osc run, about 13 CPU seconds more per corner. The
+transistor side of the model bench now runs bench/osc_preset.sp, 90 ns in
+place of 150 ns.
+
+7. On the new core
+==================
+
+The core then changed (common-mode MIMs, fixed-leg units switched by the
+bank bits), so the preset of ctrl was fitted again to the regulated ctrl
+at code 4 of ``signoff sim`` runs of bench/osc.sp at the four corners:
+0.387 V at typical, 0.471 V at slow_hot, 0.433 V at slow_cold and 0.312 V
+at fast_cold. The preset now reads 0.387 V - 0.549 (vdd - 1.2 V) + 0.3 mV/K
+(T - 27 C). Table 5 sets the osc amplitude of the preset deck, from the CI
+run on commit 5c60a12, beside the 150 ns deck from the operating point, from
+``signoff sim signoff/euclevelvco.toml osc --samples 0`` runs of the same
+circuit at each corner.
+
+.. list-table:: Table 5. osc on the new core, 150 ns from the operating point and 90 ns from the preset
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - bench/osc.sp, 150 ns
+     - bench/osc_preset.sp, 90 ns
+     - Difference
+   * - typical
+     - 305.87 mV
+     - 305.87 mV
+     - -0.01 mV
+   * - slow_hot
+     - 329.45 mV
+     - 329.34 mV
+     - -0.11 mV
+   * - slow_cold
+     - 320.76 mV
+     - 320.76 mV
+     - 0.00 mV
+   * - fast_cold
+     - 282.76 mV
+     - 282.74 mV
+     - -0.02 mV
+
+With the first preset value slow_hot read 328.93 mV, 0.52 mV low. The
+band, core_band, noise, fixedleg and fixedtail cuts were not checked again
+against their longer decks on the new core.
+
+8. The CI run
+=============
+
+The clean-clone CI run on commit 5c60a12 (``HOME=$(mktemp -d) /usr/bin/time
+-v bash .ci/run`` in a fresh clone with the shared folder beside it, with
+nothing else on the machine) took 29.4 minutes on 8 cores and 200.0 CPU
+minutes (11939.6 s user and 58.6 s system), as .ci/run printed. It ended
+with SIGNOFF PASS for both configurations. The new rows of this step run
+twelve more start-up runs, the wake bench (about 4.5 CPU minutes a corner),
+the powerdown bench and its fault (about 10 s a corner each), a fixed-leg
+run at code 0 beside a regulated one at fast_cold and the model's ripple
+bench. The budget of 180 CPU minutes is missed by 20 minutes, and the item
+stands in signoff/pending. The largest items left are the band bench
+(16 points of 30 ns at 3 ps steps at each corner), the 38 osc runs, the 12
+start-up runs, the wake bench and the step bench.

@@ -28,64 +28,86 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 
 | Block | File | Content |
 |---|---|---|
-| vco_core | circuit/vco_core.sp, layout/vco_core.py | cross-coupled pair (240u), self-cascode fixed tail leg, long-channel regulated leg, NMOS inversion varactors, 3-bit binary MIM bank with switches and plate bias, fixed MIM, tank trunk |
+| vco_core | circuit/vco_core.sp, layout/vco_core.py | cross-coupled pair (240u), self-cascode fixed tail leg with units switched by the bank bits, long-channel regulated leg, NMOS inversion varactors, 3-bit binary MIM bank with switches and plate bias, common-mode MIMs to vss through rsil, tank trunk |
 | vco_detector | circuit/vco_detector.sp | followers, replica at twice their density, setpoint string, bias reference with a x8 mirror, power-down switches on both references, pgate and biasn |
 | vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl, power-down clamp on ctrl |
 | vco_buffer | circuit/vco_buffer.sp | three split-gate gain stages on a biasn replica, AC-coupled self-biased output inverter for 20 fF with a power-down header and output clamp |
 
 ## 2 Results
 
-The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The table below is from `signoff run signoff/euclevelvco.toml --release` on commit 9867568 (doc/release.txt), which ended with SIGNOFF PASS; the commits after it change no circuit, bench deck or model equation. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
+The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The tables below are from the CI run on commit 5c60a12, `bash .ci/run` in a fresh clone with an empty HOME, which ended with SIGNOFF PASS for both configurations (29 of 29 items of euclevelvco, 3 of 3 planted faults). The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
-| oscillation_typical | 250 to 350 mV | 303.4 mV |  | osc |
-| oscillation | 250 to 350 mV | 303.4 mV | 283.0 mV (fast_cold) to 319.9 mV (slow_hot) | osc |
-| amplitude | 250 to 350 mV | 302.0 mV | 281.9 mV (fast_cold) to 316.6 mV (slow_hot) | startup |
-| amplitude_mismatch | 250 to 350 mV | 291.1 to 317.0 mV in 10 samples |  | osc |
-| amplitude_mismatch_30 (project) | mean ± 3σ in 250 to 350 mV | 284.5 to 320.5 mV |  | osc, 30 samples |
-| band | at least 0 MHz | 23.1 MHz | 16.8 MHz (slow_hot) | band |
-| startup_settle | at most 100 ns | 29.0 ns | 50.6 ns (slow_hot) | startup |
-| startup_overshoot | at most 20% | 0.44% | 2.10% (fast_cold) | startup |
-| startup_ripple | at most 5% | 0.36% | 0.53% (slow_hot) | startup |
+| oscillation_typical | 250 to 350 mV | 305.9 mV |  | osc |
+| oscillation | 250 to 350 mV | 305.9 mV | 282.7 mV (fast_cold) to 329.3 mV (slow_hot) | osc |
+| amplitude | 250 to 350 mV | 304.3 mV | 281.8 mV (fast_cold) to 321.6 mV (slow_hot) | startup |
+| amplitude_mismatch | 250 to 350 mV | 303.8 to 317.5 mV in 10 samples |  | osc |
+| amplitude_mismatch_30 (project) | mean ± 3σ in 250 to 350 mV | 288.7 to 324.4 mV |  | osc, 30 samples |
+| band | at least 0 MHz | 25.8 MHz | 18.0 MHz (slow_hot) | band |
+| startup_settle | at most 100 ns | 32.6 ns | 56.5 ns (slow_hot) | startup |
+| startup_overshoot | at most 20% | 0.47% | 2.28% (slow_hot) | startup |
+| startup_ripple | at most 5% | 0.35% | 1.24% (slow_hot) | startup |
 | buffer_start | at most 100 ns | 17 ns | 33 ns (slow_hot) | startup |
-| step_settle | at most 100 ns | 33.0 ns | 44.3 ns (slow_hot) | step |
-| step_overshoot | at most 20% | 1.23% | 1.83% (slow_cold) | step |
-| step_ripple | at most 5% | 0.13% | 0.13% (typical) | step |
-| supply_current | at most 2.4 mA | 1.59 mA |  | osc |
-| model_agreement | at most 10% | 1.35% | 3.67% (slow_cold) | model |
-| model_window (project) | 250 to 350 mV | 307.5 mV | 283.2 mV (fast_cold) to 329.9 mV (slow_hot) | model_alone |
-| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.0 dBc/Hz (slow_hot) | noise |
-| tail_ratio (stretch aim 0.6) |  | 1.02 | 0.528 mA over 0.517 mA | osc, fixedtail |
-| step_moves (project) | at least 4% | 7.6% | 7.4% (fast_cold) | step |
-| step_ceiling (project) | at least 0 mV | 341 mV | 273 mV (slow_hot) | step |
-| fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.6 mV | fixedleg |
-| fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.96 ns | fixedleg |
-| core_band (vco_core) | at least 0 MHz | 24.4 MHz | 19.9 MHz (slow_hot) | core_band, CI run on b5d5e53 |
+| step_settle | at most 100 ns | 38.4 ns | 50.3 ns (slow_hot) | step |
+| step_overshoot | at most 20% | 0.84% | 1.70% (slow_hot) | step |
+| step_ripple | at most 5% | 0.13% | 0.14% (slow_hot) | step |
+| supply_current | at most 2.4 mA | 1.60 mA |  | osc |
+| model_agreement | at most 10% | 1.51% | 1.51% (typical) | model |
+| model_window (project) | 250 to 350 mV | 310.5 mV | 286.4 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
+| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
+| tail_ratio (stretch aim 0.6) |  | 1.04 | 0.540 mA over 0.520 mA | osc, fixedtail |
+| step_moves (project) | at least 4% | 8.2% | 7.7% (fast_cold) | step |
+| step_ceiling (project) | at least 0 mV | 329 mV | 255 mV (slow_hot) | step |
+| fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.9 mV | fixedleg |
+| fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.82 ns | fixedleg |
+| core_band (vco_core) | at least 0 MHz | 26.4 MHz | 22.9 MHz (slow_hot) | core_band |
 
-The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. Its regulated amplitude is within 0.06 to 3.67% of theirs, its frequency within 0.4%, and its step settling within 8%; its start-up settling is 17 to 25% shorter than the transistors' at typical, slow_cold and fast_cold (doc/datasheet.rst, section 13).
+### Amplitude over the bank codes
 
-The drawn core is 169.7 um by 89.9 um (15,267 um2 in signoff's figure vco_core.area_um2) with 516 fF of extracted wiring capacitance (vco_core.wiring_fF), in the CI run on commit b5d5e53. It is DRC- and LVS-clean in signoff's run, its extraction holds 212 devices (187 NMOS fingers, 9 PMOS and 16 MIMs), and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
+The pair's current pulses drive the tank's common mode at twice the carrier, and the followers rectify each node's positive peak. In the release the common-mode resonance lay near twice the carrier, so the regulated amplitude rose by 33 mV from code 7 to code 0 at typical and left the window at code 0 at both slow corners. The fixed MIM is now split into two MIMs from the tank nodes to a midpoint that reaches vss through a 39 ohm rsil, which keeps the differential capacitance and takes the common-mode resonance well below twice the carrier. The bank bits also switch 6, 2 and 2 units into a 26-unit fixed leg, so that the fixed leg follows the tank's capacitance and the loop keeps control at the high-Rp end. The project rows run the start-up bench at both ends of the tuning range at every corner; each cell gives code 0 with vtune 1.1 V first and code 7 with vtune 0.1 V second.
 
-![vco_core](doc/vco_core.png)
-
-Three planted faults are caught: swapped OTA inputs fail step_moves, a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 481.5 to 567.6 mV), and a missing TopVia2 under the tank trunks fails LVS. CI on commit b5d5e53, in a fresh clone with an empty HOME, gave SIGNOFF PASS for both configurations with the figures above and took 2145 s (35.8 minutes) on 8 cores, against the 30 minutes that CI aims at; the model's three benches (model, model_alone and its fault) take about 40 of its CPU minutes.
+| Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| amplitude_codes | 250 to 350 mV | 306.1, 301.0 mV | 326.9, 312.5 mV | 317.8, 315.0 mV | 283.7, 281.2 mV |
+| settle_codes | at most 100 ns | 24.2, 36.2 ns | 50.6, 60.3 ns | 40.1, 45.6 ns | 13.6, 18.1 ns |
+| overshoot_codes | at most 20% | 0.45, 0.57% | 1.23, 3.29% | 0.35, 0.31% | 6.60, 0.36% |
+| fixed_leg_codes | fixed leg alone at least 10% below regulated |  |  |  | 15.0% |
 
 ### Power-down
 
-The power-down mode (pin en) came after that release, with five project rows. They were run with `signoff sim` at each corner on commit 4538acf, one bench at a time, and not in a whole `signoff run`. The powerdown bench reads the current of vdd and both reference pins 450 ns after en falls, from a transient. The wake bench wakes the circuit twice from the en edge: after 100 ns of power-down from regulation, with the detector's hold capacitors as regulation left them, and after a long power-down that starts from the operating point. The wake figures below give both cases, short power-down first.
+The last pin of vco, en, powers the IP down when low. en opens the setpoint string at its top and the ibias diode and its copy at their feet, holds pgate at vdd and biasn and ctrl at vss, and holds the buffers' bias off, with their outputs pulled low and the output inverters' PMOS opened by a header. The powerdown bench reads the current of vdd and both reference pins 450 ns after en falls, from a transient. The wake bench wakes the circuit twice from the en edge: after 100 ns of power-down from regulation, with the detector's hold capacitors as regulation left them, and after a long power-down that starts from the operating point. The wake figures give both cases, short power-down first (one figure where both read the same).
 
-| Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|---|
-| pd_current | at most 1 uA | 0.075 uA | 0.155 uA | 0.032 uA | 0.043 uA | powerdown |
-| wake_settle | at most 100 ns | 49.9, 51.5 ns | 61.4, 62.8 ns | 67.1, 71.6 ns | 41.6, 43.1 ns | wake |
-| wake_overshoot | at most 20% | 0.23, 0.29% | 1.82, 2.16% | 1.51, 2.84% | 0.06, 0.06% | wake |
-| wake_ripple | at most 5% | 0.20, 0.20% | 0.74, 0.89% | 0.37, 0.74% | 0.21, 0.20% | wake |
-| wake_buffer | at most 100 ns | 31, 32 ns | 47, 48 ns | 23, 24 ns | 19, 20 ns | wake |
+| Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| pd_current | at most 1 uA | 0.076 uA | 0.156 uA | 0.033 uA | 0.044 uA |
+| wake_settle | at most 100 ns | 54.1, 55.4 ns | 65.9, 66.9 ns | 70.3, 73.9 ns | 43.6, 44.6 ns |
+| wake_overshoot | at most 20% | 0.77, 0.90% | 4.31, 4.77% | 3.06, 5.21% | 0.13, 0.15% |
+| wake_ripple | at most 5% | 0.32, 0.34% | 2.27, 2.56% | 1.02, 1.88% | 0.18, 0.18% |
+| wake_buffer | at most 100 ns | 32 ns | 48, 49 ns | 23, 24 ns | 19, 20 ns |
 
-With en high, osc, startup and step at typical moved by at most 0.2 mV of amplitude and about 1 ns of settling against the same runs on e47c2a3. Leaving out the OTA's clamp on ctrl (tests/faults/ctrl_hold_missing.patch) raises the power-down current to 630 to 1142 uA over the four corners in the powerdown bench on a patched copy.
+### Frequency pushing
 
-Thirty samples of osc at slow_hot and fast_cold are recorded by `make mismatch` in doc/mismatch_corners.txt and summarised in doc/mismatch.rst. The shortest bench of each block and the whole circuit's osc bench were run once at the crossed corners by `make crossings` (doc/crossings.txt); the amplitude stays within 273.9 to 319.3 mV there. The model's records (tuning curves, start-up and step envelopes, bank and vtune changes) are made by `make records` (doc/records.txt and the plots in doc/). Open items are listed in signoff/pending, which CI prints.
+`make pushing` runs osc at code 4 and vtune 0.6 V at each corner's supply and 50 mV below it (doc/pushing.txt, run on commit e36a6d9, whose circuit is that of 5c60a12). The varactors hang between the tank, which sits at vdd, and vtune, so the supply moves their bias.
+
+| Corner | Frequency | Pushing |
+|---|---|---|
+| typical | 2436.7 MHz at 1.20 V | -260 MHz/V |
+| slow_hot | 2447.9 MHz at 1.08 V | -340 MHz/V |
+| slow_cold | 2467.3 MHz at 1.08 V | -346 MHz/V |
+| fast_cold | 2445.8 MHz at 1.32 V | -72 MHz/V |
+
+### Model, layout, faults and CI
+
+The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. It takes en, and its followers see the node's peak offset that a short ripple bench on the core measures. Its regulated amplitude is within 1.29 to 1.51% of the transistors' in the CI run. The model's start-up and step records (make records) were last made on the release's core and were not made again for this step.
+
+The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.area_um2, CI run on commit 5c60a12). It is DRC- and LVS-clean in signoff's run, and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
+
+![vco_core](doc/vco_core.png)
+
+Four planted faults are caught in the CI run: swapped OTA inputs fail oscillation (410.5 to 1365.4 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), and a missing TopVia2 under the tank trunks fails LVS. The CI run took 29.4 minutes on 8 cores and 200.0 CPU minutes, which .ci/run prints, against a budget of 180 CPU minutes for a two-core machine; doc/ci_time.rst gives the time by bench, and the miss stands in signoff/pending.
+
+Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step. Open items are listed in signoff/pending, which CI prints.
 
 ## 3 Running it
 
@@ -107,7 +129,7 @@ The tests run pytest on the measurement, fit and rule code, build the layout and
 
     make test
 
-Records too long for CI are make targets whose output is committed in doc/, failures included. `make records` fits the model at each corner and runs its tuning curves over all eight codes at 21 vtune points, the start-up and setpoint-step envelopes and the bank-code and vtune changes, with the transistors beside it (doc/records.txt and the plots of doc/datasheet.rst). `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
+Records too long for CI are make targets whose output is committed in doc/, failures included. `make records` fits the model at each corner and runs its tuning curves over all eight codes at 21 vtune points, the start-up, setpoint-step and wake-up envelopes and the bank-code and vtune changes, with the transistors beside it (doc/records.txt and the plots of doc/datasheet.rst). `make pushing` runs osc at each corner's supply and 50 mV below it (doc/pushing.txt). `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
 
 CI runs .ci/run, which installs the system packages, checks the tools, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
 
