@@ -16,8 +16,12 @@ swing onto a hold capacitor, and a replica follower biased at the setpoint
 gives the reference, so the follower threshold cancels. A five-transistor
 OTA compares the two and drives the gate of the regulated tail leg beside a
 fixed leg, which holds the differential peak amplitude near 300 mV at every
-corner. MOS varactors tune within a band, a 3-bit cap_cmim bank selects the
-band, and two buffers give a full-swing differential clock into 20 fF.
+corner and every bank code. MOS varactors tune within a band, a 3-bit
+cap_cmim bank selects the band, and two buffers give a full-swing
+differential clock into 20 fF. The fixed capacitance is split into two MIMs
+to vss through a damping resistor, which keeps the tank's common-mode
+ripple from moving the detected peak, and the bank bits switch fixed-leg
+units in with their capacitance. The pin en powers every block down.
 
 The blocks and the signals between them are shown in Figure 1. The pair,
 the tail legs, the varactors and the bank are drawn as one cell, vco_core.
@@ -166,9 +170,8 @@ wcs resistors, capacitors and bipolars, fast corners the bcs ones.
 4. Electrical characteristics
 =============================
 
-The characteristics in Table 4 are from ``signoff run
-signoff/euclevelvco.toml --release`` on commit 9867568, whose printout is
-kept in release.txt beside this document. In every whole-circuit bench the
+The characteristics in Table 4 are from the CI run on commit 5c60a12
+(``bash .ci/run`` in a fresh clone, SIGNOFF PASS for both configurations). In every whole-circuit bench the
 core vco_core is simulated from its Magic extraction (capacitance only),
 and the detector, OTA and buffers from their schematics with estimated wire
 loads; the column Source says so as "extracted core". Rows marked model
@@ -187,58 +190,58 @@ the four corners of Table 3, and Typ is the typical corner.
      - Limit
      - Source
    * - Regulated differential peak amplitude, kicked (oscillation)
-     - 283.0
-     - 303.4
-     - 319.9
+     - 282.7
+     - 305.9
+     - 329.3
      - mV
      - 250 to 350
      - extracted core
    * - Regulated amplitude after power-up (amplitude)
-     - 281.9
-     - 302.0
-     - 316.6
+     - 281.8
+     - 304.3
+     - 321.6
      - mV
      - 250 to 350
      - extracted core
    * - Amplitude, 10 fixed-seed mismatch samples (amplitude_mismatch)
-     - 291.1
+     - 303.8
      -
-     - 317.0
+     - 317.5
      - mV
      - 250 to 350
      - extracted core, typical
    * - Amplitude, mean -+ 3 sigma of 30 samples (amplitude_mismatch_30)
-     - 284.5
+     - 288.7
      -
-     - 320.5
+     - 324.4
      - mV
      - 250 to 350
      - extracted core, typical
    * - Band margin of the best code (band)
-     - 16.8
-     - 23.1
-     - 27.5
+     - 18.0
+     - 25.8
+     - 30.7
      - MHz
      - at least 0
      - extracted core
    * - Start-up settling after the ramp (startup_settle)
-     - 16.8
-     - 29.0
-     - 50.6
+     - 17.3
+     - 32.6
+     - 56.5
      - ns
      - at most 100
      - extracted core
    * - Start-up overshoot (startup_overshoot)
-     - 0.34
-     - 0.44
-     - 2.10
+     - 0.35
+     - 0.47
+     - 2.28
      - %
      - at most 20
      - extracted core
    * - Start-up ripple (startup_ripple)
-     - 0.30
-     - 0.36
-     - 0.53
+     - 0.28
+     - 0.35
+     - 1.24
      - %
      - at most 5
      - extracted core
@@ -250,118 +253,117 @@ the four corners of Table 3, and Typ is the typical corner.
      - at most 100
      - extracted core
    * - Setpoint step settling, up and down (step_settle)
-     - 26.7
-     - 33.0
-     - 44.3
+     - 30.7
+     - 38.4
+     - 50.3
      - ns
      - at most 100
      - extracted core
    * - Setpoint step overshoot (step_overshoot)
-     - 0.55
-     - 1.23
-     - 1.83
+     - 0.49
+     - 0.84
+     - 1.70
      - %
      - at most 20
      - extracted core
    * - Setpoint step ripple (step_ripple)
-     - 0.08
+     - 0.12
      - 0.13
-     - 0.13
+     - 0.14
      - %
      - at most 5
      - extracted core
    * - Amplitude move for a 10% setpoint step (step_moves)
-     - 7.37
-     - 7.64
-     - 8.08
+     - 7.70
+     - 8.18
+     - 9.69
      - %
      - at least 4
      - extracted core
    * - OTA headroom after the up step (step_ceiling)
-     - 273
-     - 341
-     - 382
+     - 255
+     - 329
+     - 376
      - mV
      - at least 0
      - extracted core
    * - Supply current with iset and ibias, 27 C (supply_current)
      -
-     - 1.59
      -
-     - mA
+     - 1.60
+     -
      - at most 2.4
      - extracted core
    * - Oscillation frequency, code 4, vtune 0.6 V
-     - 2438.4
-     - 2438.4
-     - 2464.8
+     - 2436.7
+     - 2436.7
+     - 2467.3
      - MHz
      -
      - extracted core
    * - Fixed leg alone at fast_cold (fixed_leg_alone)
      -
      -
-     - 208.6
-     - mV
-     - at most 225
+     -
+     -
+     - 208.9
      - extracted core
    * - Growth time constant on the fixed leg, slow_hot (fixed_leg_growth)
      -
      -
-     - 4.96
-     - ns
-     - at most 5.6
+     -
+     -
+     - 4.82
      - extracted core
    * - Model against transistors, amplitude (model_agreement)
-     - 0.06
-     - 1.35
-     - 3.67
+     - 1.29
+     - 1.51
+     - 1.51
      - %
      - at most 10
      - model and extracted core
    * - Model's regulated amplitude (model_window)
-     - 283.2
-     - 307.5
-     - 329.9
+     - 286.4
+     - 310.5
+     - 334.2
      - mV
      - 250 to 350
      - model
    * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise,
        stretch)
-     - -114.7
+     - -115.0
      - -114.4
-     - -114.0
+     - -114.1
      - dBc/Hz
      - at most -105
      - extracted core
    * - Regulated tail at fast_cold (tail_regulated_fast, stretch)
      -
      -
-     - 0.528
+     - 0.540
      - mA
      - no bound
      - extracted core
    * - Least fixed tail for 250 mV at slow_hot (tail_fixed_slow, stretch)
      -
      -
-     - 0.517
+     - 0.520
      - mA
      - no bound
      - extracted core
    * - Band margin of the drawn core alone (core_band, configuration
        vco_core)
-     - 19.9
-     - 24.4
-     - 24.4
+     - 22.9
+     - 26.4
+     - 26.4
      - MHz
      - at least 0
-     - extracted core, CI run on b5d5e53
+     - extracted core
 
 The frequency's lowest value is at typical and its highest at slow_cold
-(2447.5 MHz at slow_hot, 2448.2 MHz at fast_cold). core_band is judged in
-the configuration vco_core, which the release run of euclevelvco does not
-include; its figure is from the CI run on commit b5d5e53, on the same core,
-where the euclevelvco figures repeated those of Table 4.
+(2447.9 MHz at slow_hot, 2445.8 MHz at fast_cold). core_band is judged in
+the configuration vco_core in the same CI run. The project's rows at the
+ends of the tuning range and in power-down are given in sections 14 and 15.
 
 5. Amplitude over corners and mismatch
 ======================================
@@ -369,10 +371,10 @@ where the euclevelvco figures repeated those of Table 4.
 The loop holds the detector's rectified shift at the setpoint, so the
 amplitude follows the rppd setpoint resistor and the followers'
 rectification over temperature. Over the four corners the kicked amplitude
-spans 283.0 mV (fast_cold) to 319.9 mV (slow_hot), at least 30 mV inside
+spans 282.7 mV (fast_cold) to 329.3 mV (slow_hot), at least 20 mV inside
 the window at each end. The amplitudes at each corner are given in Table 5.
 
-.. list-table:: Table 5. Regulated amplitude by corner (release run)
+.. list-table:: Table 5. Regulated amplitude by corner (CI run on 5c60a12)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -382,33 +384,35 @@ the window at each end. The amplitudes at each corner are given in Table 5.
      - tail current
      - ctrl in regulation
    * - typical
-     - 303.4 mV
-     - 302.0 mV
-     - 0.580 mA
-     - 0.381 V
+     - 305.9 mV
+     - 304.3 mV
+     - 0.598 mA
+     - 0.387 V
    * - slow_hot
-     - 319.9 mV
-     - 316.6 mV
-     - 0.619 mA
-     - 0.458 V
+     - 329.3 mV
+     - 321.6 mV
+     - 0.649 mA
+     - 0.471 V
    * - slow_cold
-     - 303.2 mV
-     - 302.1 mV
-     - 0.558 mA
-     - 0.419 V
+     - 320.8 mV
+     - 319.5 mV
+     - 0.591 mA
+     - 0.433 V
    * - fast_cold
-     - 283.0 mV
-     - 281.9 mV
-     - 0.528 mA
-     - 0.311 V
+     - 282.7 mV
+     - 281.8 mV
+     - 0.540 mA
+     - 0.312 V
 
 ctrl in regulation is the mean over the noise bench's final window. Thirty
 fixed-seed mismatch samples of the osc bench at typical give a mean of
-302.5 mV and a sigma of 6.0 mV, so mean +- 3 sigma is 284.5 to 320.5 mV.
-The same 30 samples at slow_hot and fast_cold are recorded by ``make
-mismatch`` in mismatch_corners.txt and summarised in mismatch.rst: sigma
-5.69 mV at slow_hot (mean +- 3 sigma 302.0 to 336.2 mV) and 6.15 mV at
-fast_cold (263.6 to 300.5 mV).
+306.6 mV and a sigma of 5.9 mV, so mean +- 3 sigma is 288.7 to 324.4 mV.
+The 30 samples at slow_hot and fast_cold in mismatch_corners.txt and
+mismatch.rst (``make mismatch``) were made on the release's core, with
+sigma 5.69 and 6.15 mV, and were not made again on this core. At slow_hot
+the nominal amplitude is now 9.4 mV higher than in the release, so a
+mean +- 3 sigma of about 312 to 346 mV is to be expected there; no row
+judges it.
 
 6. Band coverage and tuning curves
 ==================================
@@ -418,21 +422,21 @@ code 0 is the highest band. The band bench runs the whole circuit at the
 eight codes and both vtune ends; the best code covers 2.400 to 2.485 GHz
 with the margins of Table 6.
 
-.. list-table:: Table 6. Band coverage (release run, extracted core)
+.. list-table:: Table 6. Band coverage (CI run on 5c60a12, extracted core)
    :header-rows: 1
    :widths: 25 25 25 25
 
    * - Corner
      - Best code
      - Margin
-     - Model's margin (make records)
+     - Model's margin, release core (make records)
    * - typical
      - 5
-     - 23.1 MHz
+     - 25.8 MHz
      - 21.9 MHz
    * - slow_hot
      - 4
-     - 16.8 MHz
+     - 18.0 MHz
      - 12.5 MHz
    * - slow_cold
      - 4
@@ -440,10 +444,12 @@ with the margins of Table 6.
      - 20.7 MHz
    * - fast_cold
      - 6
-     - 27.5 MHz
+     - 30.7 MHz
      - 30.0 MHz
 
-The tuning curves of all eight codes at 21 vtune points are shown in
+The model's margins and the tuning curves below are from ``make records``
+on the release's core (commit 9867568) and were not made again on this
+core. The tuning curves of all eight codes at 21 vtune points are shown in
 Figure 2, from the model fitted at each corner (``make records``). The
 points are the transistors' frequencies at vtune 0.1 and 1.1 V from the
 band bench at the same corner, run by the same target. The model's
@@ -467,7 +473,9 @@ given there; a 10% setpoint step settles the same way within 45 ns.
 
 The envelopes of the model and the transistors through start-up, a +10%
 step of iset at 120 ns and a -10% step at 270 ns are shown in Figure 3, and
-their figures are given in Table 7 (``make records``, record envelopes).
+their figures are given in Table 7 (``make records``, record envelopes, on
+the release's core of commit 9867568; the record was not made again on this
+core, and the envelopes record now also holds a wake-up case).
 Because the first step falls inside the usual 150 ns start-up window,
 start-up is judged here up to 120 ns, with the final amplitude over 100 to
 120 ns.
@@ -516,7 +524,8 @@ Bank and tuning changes are not in the specification but happen in use.
 The model and the transistors were run through four changes with 1 ns
 edges, from the operating point at code 0 and vtune 0.1 V: code 0 to 7 at
 150 ns, vtune 0.1 to 1.1 V at 300 ns, back to 0.1 V at 450 ns and code 7 to
-0 at 600 ns (``make records``, record modes). The envelopes are shown in
+0 at 600 ns (``make records``, record modes, on the release's core of
+commit 9867568, not made again on this core). The envelopes are shown in
 Figure 4 and their extremes in Table 8. Recovery is the last time within
 150 ns of the change that the envelope lies outside 10% of its new final
 value.
@@ -566,9 +575,11 @@ take part in the transient, which the model does not hold.
 9. Supply current by branch
 ===========================
 
-The supply current at typical is split by branch in Table 9. The tail is
-the osc bench's measured mean, and the other branches are from the model
-bench's block benches in the same release run, each block with its own
+The supply current at typical is split by branch in Table 9, from the
+release run on commit 9867568. In the CI run on 5c60a12 the whole circuit
+draws 1.602 mA with 0.598 mA of tail. The tail is the osc bench's measured
+mean, and the other branches are from the model bench's block benches in
+the same release run, each block with its own
 bias. Their sum is 6 uA below the whole circuit's measured 1.585 mA.
 
 .. list-table:: Table 9. Supply current at typical, 1.2 V and 27 C
@@ -613,7 +624,7 @@ shorts the OTA's own noise on ctrl, which is therefore not in the estimate.
 The operating point's tail current is printed beside the figure, and it is
 within 2% of the regulated tail at every corner, as listed in Table 10.
 
-.. list-table:: Table 10. Phase noise at 1 MHz offset, Leeson estimate from .noise (release run)
+.. list-table:: Table 10. Phase noise at 1 MHz offset, Leeson estimate from .noise (CI run on 5c60a12)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -624,24 +635,24 @@ within 2% of the regulated tail at every corner, as listed in Table 10.
      - Tail in regulation (osc)
    * - typical
      - -114.4 dBc/Hz
-     - 0.381 V
-     - 0.575 mA
-     - 0.580 mA
+     - 0.387 V
+     - 0.594 mA
+     - 0.598 mA
    * - slow_hot
-     - -114.0 dBc/Hz
-     - 0.458 V
-     - 0.615 mA
-     - 0.619 mA
+     - -114.1 dBc/Hz
+     - 0.471 V
+     - 0.644 mA
+     - 0.649 mA
    * - slow_cold
-     - -114.7 dBc/Hz
-     - 0.419 V
-     - 0.549 mA
-     - 0.558 mA
+     - -115.0 dBc/Hz
+     - 0.433 V
+     - 0.585 mA
+     - 0.591 mA
    * - fast_cold
-     - -114.7 dBc/Hz
-     - 0.311 V
-     - 0.525 mA
-     - 0.528 mA
+     - -114.6 dBc/Hz
+     - 0.312 V
+     - 0.536 mA
+     - 0.540 mA
 
 Before the hold (design review, R13) the .noise point had ctrl near 0.74 V
 and 1.9 mA of tail, and the estimate read -111.0 dBc/Hz at typical.
@@ -650,8 +661,9 @@ and 1.9 mA of tail, and the estimate read -111.0 dBc/Hz at typical.
 ===================
 
 The shortest bench of each block and the whole circuit's osc bench were
-run once at the crossed corners that the ranges allow, on the design with
-the core extracted (``make crossings``, crossings.txt). The regulated
+run once at the crossed corners that the ranges allow, on the release's
+design with the core extracted (``make crossings``, crossings.txt). They
+were not run again on this core and with the power-down switches. The regulated
 amplitude stays in the window at all three, as listed in Table 11.
 
 .. list-table:: Table 11. Crossed corners (make crossings)
@@ -685,14 +697,17 @@ not run at the crossings.
 12. Drawn core
 ==============
 
-vco_core is drawn by layout/vco_core.py on the kit's PCells and is 169.7 um
-by 89.9 um (15,267 um2, signoff's figure vco_core.area_um2). Its extraction
-holds 516 fF of wiring capacitance (vco_core.wiring_fF) and 212 devices
-(187 NMOS fingers, 9 PMOS and 16 MIMs). The pair is common-centroid, ABBA in
-each row and cross-coupled in two rows, with dummies at both ends. The
-core is DRC- and LVS-clean in the sign-off of configuration vco_core, and
-layout/rules.py finds no LU.b or wide-metal spacing violation. These
-figures are from the CI run on commit b5d5e53. The layout is shown in Figure 5.
+vco_core is drawn by layout/vco_core.py on the kit's PCells and is 186.4 um
+by 101.0 um (18,840 um2, signoff's figure vco_core.area_um2). The pair is
+common-centroid, ABBA in each row and cross-coupled in two rows, with
+dummies at both ends. The bank-switched units of the fixed leg stand in
+three columns left of it, each a source switch under a self-cascode unit,
+and their band signals come down on Metal5 from the bank's rows. The two
+common-mode MIMs sit on the axis of the MIM row, their top plates joined
+on TopMetal1 and taken to the rsil above the row. The core is DRC- and
+LVS-clean in the sign-off of configuration vco_core, and layout/rules.py
+finds no LU.b or wide-metal spacing violation. These figures are from the
+CI run on commit 5c60a12. The layout is shown in Figure 5.
 
 .. figure:: vco_core.png
 
@@ -713,11 +728,18 @@ functions, as the circuit's equations:
 * the pair: two EKV devices in saturation with their gates cross-coupled
   and their sources on a tail node with its capacitance, which gives the
   tail-limited tanh law at DC and the pair's pulsed current at large swing;
-* the tail legs: the fixed leg, kfix times the bias current, and the
-  regulated leg's EKV law on ctrl;
-* the detector: the setpoint string, the coupling and gate networks, the
-  followers and the replica as exponential devices charging their hold
-  capacitors against their sinks;
+* the tail legs: the fixed leg, kfix times the bias current with the units
+  that each bank bit switches in (kbit0 to kbit2), and the regulated leg's
+  EKV law on ctrl;
+* the detector: the setpoint string with its power-down switch, the
+  coupling and gate networks, the followers and the replica as
+  exponential devices charging their hold capacitors against their sinks;
+  the followers' gates see half the differential swing scaled by
+  (1 + kripple |vdiff|), which stands for the node's peak offset that the
+  tank's common-mode ripple gives the circuit;
+* power-down: en stops the tail legs, the sinks, the OTA and the
+  references, holds ctrl and the bias at vss and the outputs low, and the
+  hold capacitors keep their charge;
 * the OTA: a tanh transconductor with its output resistance, its output
   rails and its input common-mode headroom, into the ctrl capacitance,
   which grows as the regulated leg's channel forms;
@@ -768,6 +790,12 @@ listed in Table 12.
      - top cell with the tank at vdd, supply and references ramped as in
        start-up
      - tbias, tota
+   * - ripple.sp
+     - the drawn core alone with the bench inductor at code 4 and vtune
+       0.6 V, a kick and ctrl ramped so that the amplitude sweeps 250 to
+       350 mV
+     - kripple, from the node's positive peak against half the
+       differential peak
 
 The tank bench measures the detector's and buffers' loads with the core,
 and the model's own gate network adds the detector's again, so the
@@ -775,14 +803,14 @@ network's load at the carrier is taken off cfix and gfix. The fitting code
 is euclevelvco/fit.py with its tests in tests/test_fit.py.
 
 The model bench (bench model, a command) fits the model at each corner,
-runs it and the transistors in the osc bench and in a start-up and step
-deck (model/dynamics.sp: the ramp and kick of the startup bench, then iset
-up by 10% at 160 ns), and prints the model's error on the regulated
-amplitude, which the row model_agreement holds to 10%. The results of the
-release run are given in Table 13; the start-up and step settling are the
-figures of the startup and step benches on each record.
+runs it in the osc bench and the transistors in the osc bench's preset
+deck, and prints the model's error on the regulated amplitude, which the
+row model_agreement holds to 10%. The results of the CI run on 5c60a12 are
+given in Table 13 with the amplitude, and the start-up and step settling
+of the release's records (``make records`` on commit 9867568, the
+release's core), which were not made again on this core.
 
-.. list-table:: Table 13. Model against transistors, extracted core (release run)
+.. list-table:: Table 13. Model against transistors, extracted core (CI run on 5c60a12; settling from the release's records)
    :header-rows: 1
    :widths: 16 21 14 14 18 17
 
@@ -793,57 +821,207 @@ figures of the startup and step benches on each record.
      - Start-up settle, model / transistors
      - Step settle, model / transistors
    * - typical
-     - 307.5 / 303.4 mV
-     - 1.35%
-     - 0.11%
+     - 310.5 / 305.9 mV
+     - 1.51%
+     - 0.09%
      - 24.1 / 29.0 ns
      - 32.9 / 32.6 ns
    * - slow_hot
-     - 329.9 / 319.9 mV
-     - 3.13%
-     - 0.15%
+     - 334.2 / 329.3 mV
+     - 1.49%
+     - 0.17%
      - 50.2 / 50.6 ns
      - 42.8 / 42.6 ns
    * - slow_cold
-     - 314.4 / 303.2 mV
-     - 3.67%
-     - 0.14%
+     - 325.1 / 320.8 mV
+     - 1.36%
+     - 0.28%
      - 29.0 / 38.8 ns
      - 29.3 / 27.3 ns
    * - fast_cold
-     - 283.2 / 283.0 mV
-     - 0.06%
-     - 0.40%
+     - 286.4 / 282.7 mV
+     - 1.29%
+     - 0.56%
      - 12.7 / 16.6 ns
      - 27.6 / 26.5 ns
 
-The amplitude error is under 5% at every corner and the step settling
-within 8%. The start-up settling is within 20% at typical and slow_hot
+The amplitude error is under 2% at every corner. In the release's records
+the step settling agreed within 8%. The start-up settling is within 20% at typical and slow_hot
 but 25% short at slow_cold and 23% short at fast_cold, where the model
 reaches its final amplitude earlier than the transistors. At slow_cold the
 transistors' ctrl starts to rise about 5 ns after the model's and needs
 more ctrl for the same amplitude, so the last part of the transistors'
-start-up is slower. The model's supply current is within 3.2% of the
-transistors' at every corner.
+start-up is slower. A one-off run of the dynamics deck on this core at typical gave a model
+start-up settling of 24.6 ns against 32.6 ns for the transistors, and step
+settling of 40.9 ns against 38.1 ns. The model's supply current is within
+3.7% of the transistors' at every corner in the CI run.
 
 The row model_window holds the model's own regulated amplitude to the
 window at every corner (bench model_alone, the same fit without the
 transistor runs). The planted fault tests/faults/setpoint_resistor_width.patch
 draws the setpoint resistor at half its width; the detector bench reads
 the doubled resistor, the model's amplitude leaves the window, and the row
-fails, as it did in the release run: under the patch the model's amplitude
-reads 481.5 to 567.6 mV over the corners. A ``signoff sim`` of the osc
-bench on a patched copy at typical gave 517.6 mV from the transistors,
-against 529.8 mV from the model in the fault run.
+fails, as it did in the CI run on 5c60a12: under the patch the model's
+amplitude reads 515.4 to 614.6 mV over the corners.
 
-14. Open items
+14. Amplitude over the bank codes
+=================================
+
+The pair's current pulses drive the tank's common mode at twice the carrier
+through the inductor's two halves, and the followers rectify each node's
+positive peak. In the release the common-mode resonance lay near twice the
+carrier, closest at code 0, and the regulated amplitude rose from 301.7 mV
+at code 7 and vtune 0.1 V to 334.4 mV at code 0 and 1.1 V at typical. The
+fixed MIM is now split into two MIMs of 16.43 um from the tank nodes to a
+midpoint that reaches vss through a 39 ohm rsil. The differential
+capacitance is unchanged, while 0.8 pF of common mode takes the resonance
+well below twice the carrier and the resistor damps it. A node's peak then
+lies 8 to 10 mV below half the differential peak at every code, and the
+setpoint resistor was trimmed for that offset. The tank's Rp also rises
+about 1.36 times from code 7 at 0.1 V to code 0 at 1.1 V, so the bank bits
+switch 6, 2 and 2 units into a 26-unit fixed leg: 26 units at code 0, 32
+at code 4 and 36 at code 7.
+
+The start-up bench runs at both ends of the tuning range at every corner
+(rows amplitude_codes, settle_codes and overshoot_codes), and the fixed leg
+alone is held at least 10% below the regulated amplitude at code 0 and
+1.1 V at fast_cold (fixed_leg_codes). The results of the CI run on 5c60a12
+are given in Table 14, with the osc bench's amplitude at code 4 beside
+them.
+
+.. list-table:: Table 14. Regulated amplitude at the ends of the tuning range (CI run on 5c60a12)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Code 0, vtune 1.1 V
+     - Code 4, vtune 0.6 V (osc)
+     - Code 7, vtune 0.1 V
+     - Settle, overshoot at the two ends
+   * - typical
+     - 306.1 mV
+     - 305.9 mV
+     - 301.0 mV
+     - 24.2 and 36.2 ns, 0.45 and 0.57%
+   * - slow_hot
+     - 326.9 mV
+     - 329.3 mV
+     - 312.5 mV
+     - 50.6 and 60.3 ns, 1.23 and 3.29%
+   * - slow_cold
+     - 317.8 mV
+     - 320.8 mV
+     - 315.0 mV
+     - 40.1 and 45.6 ns, 0.35 and 0.31%
+   * - fast_cold
+     - 283.7 mV
+     - 282.7 mV
+     - 281.2 mV
+     - 13.6 and 18.1 ns, 6.60 and 0.36%
+
+At code 0 and 1.1 V at fast_cold the fixed leg alone gives 242.4 mV against
+285.1 mV regulated, 15.0% below it (fixedleg bench).
+
+15. Power-down and wake-up
+==========================
+
+With en low every block draws no current. The setpoint string is opened
+at its top by a PMOS switch whose well is on the iset pin, the ibias diode
+and its copy are opened at their feet by equal switches on en, pgate is
+held at vdd, and biasn and ctrl at vss. The buffers hold their bias off,
+pull their outputs low and open their output inverters' PMOS by a header,
+so the feedback resistor carries no current. The reference sources give no
+current in power-down, but their 1 Mohm to vdd stays in the benches. The
+powerdown bench reads each pin's current from a transient, averaged over
+450 to 500 ns after en falls. The wake bench wakes the circuit with en, both
+references and the 10 uA, 1 ns kick, after 100 ns of power-down from
+regulation (the hold capacitors as regulation left them) and from the
+operating point in power-down (all nodes settled). The results of the CI
+run on 5c60a12 are given in Table 15, the two wake cases in that order.
+
+.. list-table:: Table 15. Power-down current and wake-up (CI run on 5c60a12)
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Row (limit)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - pd_current, vdd and both reference pins (at most 1 uA)
+     - 0.076 uA
+     - 0.156 uA
+     - 0.033 uA
+     - 0.044 uA
+   * - wake_settle (at most 100 ns)
+     - 54.1, 55.4 ns
+     - 65.9, 66.9 ns
+     - 70.3, 73.9 ns
+     - 43.6, 44.6 ns
+   * - wake_overshoot (at most 20%)
+     - 0.77, 0.90%
+     - 4.31, 4.77%
+     - 3.06, 5.21%
+     - 0.13, 0.15%
+   * - wake_ripple (at most 5%)
+     - 0.32, 0.34%
+     - 2.27, 2.56%
+     - 1.02, 1.88%
+     - 0.18, 0.18%
+   * - wake_buffer (at most 100 ns)
+     - 32 ns
+     - 48, 49 ns
+     - 23, 24 ns
+     - 19, 20 ns
+
+Almost all of the power-down current flows from vdd; the reference pins
+carry under 1 nA. Wake-up is slower than start-up because the kick at the
+en edge has decayed before biasn is up, and growth then starts from a few
+microvolts. With en high the switches drop about 20 mV (the setpoint
+switch) and 2 mV (the reference feet).
+
+16. Frequency pushing
+=====================
+
+The varactors hang between the tank, which sits at vdd, and vtune, so the
+supply moves their bias. ``make pushing`` runs osc at code 4 and vtune
+0.6 V at each corner's supply and 50 mV below it (pushing.txt, run on
+commit e36a6d9, whose circuit is that of 5c60a12). The results are given in
+Table 16.
+
+.. list-table:: Table 16. Frequency pushing at code 4, vtune 0.6 V (make pushing)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Supply
+     - Frequency
+     - Pushing
+   * - typical
+     - 1.20 V
+     - 2436.7 MHz
+     - -260 MHz/V
+   * - slow_hot
+     - 1.08 V
+     - 2447.9 MHz
+     - -340 MHz/V
+   * - slow_cold
+     - 1.08 V
+     - 2467.3 MHz
+     - -346 MHz/V
+   * - fast_cold
+     - 1.32 V
+     - 2445.8 MHz
+     - -72 MHz/V
+
+17. Open items
 ==============
 
-Every row of the specification is met at every corner in the release run.
-The items that stay open are listed in signoff/pending, which CI prints,
-and in Table 14.
+Every row of the specification and every project row is met at every
+corner in the CI run on 5c60a12. The items that stay open are listed in
+signoff/pending, which CI prints, and in Table 17.
 
-.. list-table:: Table 14. Open items
+.. list-table:: Table 17. Open items
    :header-rows: 1
    :widths: 22 40 38
 
@@ -851,8 +1029,8 @@ and in Table 14.
      - Best figure
      - Reason
    * - tail_ratio (stretch goal, aim 0.6)
-     - 1.02: 0.528 mA regulated at fast_cold over 0.517 mA of least fixed
-       tail at slow_hot (release run)
+     - 1.04: 0.540 mA regulated at fast_cold over 0.520 mA of least fixed
+       tail at slow_hot (CI run on 5c60a12)
      - The tank's Rp rises with f squared at fast_cold, so the regulated
        tail there cannot fall far below the fixed tail that slow_hot
        needs; the design review (R5) puts the ratio at 0.68 or more with
@@ -864,13 +1042,33 @@ and in Table 14.
      - The large-signal point of the core_ac bench stops at its first
        step (timestep too small) on the extracted core at that crossing.
        Three attempts are recorded in doc/attempts/core_ac_*.
+   * - ci_cpu, CI's CPU budget (at most 180 minutes, aim 150)
+     - 200.0 CPU minutes, 29.4 minutes on 8 cores (CI run on 5c60a12)
+     - The shorter benches (ci_time.rst) took off about 80 CPU minutes,
+       while the new rows added about 40 and the release was 62 over. One attempt is recorded in
+       doc/attempts/ci_cpu_1_shorter_benches.rst.
+   * - quad_divider
+     - not built
+     - The quadrature divide-by-two, its LO generator vco_quad, their rows
+       and layout are later work. The buffers' duty error (design review,
+       R17) is to be met there.
 
 The model's start-up settling differs from the transistors' by more than
-20% at slow_cold and fast_cold (Table 13). No row judges it, and it is
+20% at slow_cold and fast_cold in the release's records, and by 25% at
+typical on this core. No row judges it, and it is
 listed here as a known limit of the model.
 
-15. Release run
-===============
+18. Sign-off runs
+=================
+
+The CI run on commit 5c60a12, ``bash .ci/run`` in a fresh clone with the
+shared folder beside it and an empty HOME, with nothing else on the
+machine, ended with SIGNOFF PASS for euclevelvco (29 of 29 specification
+items, 3 of 3 planted faults, the lock check) and for vco_core (DRC, LVS,
+extraction, core_band and its layout fault). It took 29.4 minutes and
+200.0 CPU minutes. The release run below was made before the changes of
+sections 14 and 15.
+
 
 ``signoff run signoff/euclevelvco.toml --release`` was run once, on commit
 9867568, in the working tree, beside other simulations. It ended with

@@ -367,3 +367,38 @@ Table 5, and the figures that cover them in Table 6.
      - blocks that fix as sketched
      - Not used: the common-mode path of R14 removes the cause instead.
      - row amplitude_codes
+
+The figures that cover R14 to R19 are given in Table 6, from the CI run on
+commit 5c60a12 with the core simulated from its extraction at every corner.
+
+.. list-table:: Table 6. Covering figures of the review of the release
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Figure
+     - Value
+   * - R14
+     - amplitude_codes at code 0 with vtune 1.1 V and code 7 with vtune
+       0.1 V, four corners
+     - 281.2 mV (fast_cold, code 7) to 326.9 mV (slow_hot, code 0);
+       306.1 and 301.0 mV at typical, against 334.4 and 301.7 mV in the
+       review runs of the release
+   * - R15
+     - pd_current, four corners; the fault ctrl_hold_missing
+     - 0.033 to 0.156 uA; 622 to 1128 uA with the fault, caught at every
+       corner
+   * - R16
+     - settle_codes and overshoot_codes at both ends, four corners;
+       fixed_leg_codes at fast_cold
+     - at most 60.3 ns and 6.60%; 15.0% (fixed leg alone 242.4 mV against
+       285.1 mV regulated)
+   * - R17
+     - none yet
+     - the divider is not built (signoff/pending, quad_divider)
+   * - R18
+     - CPU time that .ci/run prints
+     - 200.0 CPU minutes against 180 (signoff/pending, ci_cpu)
+   * - R19
+     - amplitude_codes
+     - as R14, without a trough detector
