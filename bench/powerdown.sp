@@ -5,6 +5,10 @@ euclevelvco power-down current through the supply and both reference pins
 
 .include vco_fixture.sp
 
+* tuning point, as in startup.sp
+.param point=4
+.param code={point} vt={point == 0 ? 1.1 : point == 7 ? 0.1 : 0.6}
+
 * standing supply, en and references fall at 5 ns with 1 ns edges
 Vsupply    supply 0  {vdd}
 Iset       vdd  iset   pwl(0 20u 5n 20u 6n 0)

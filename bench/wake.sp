@@ -5,6 +5,10 @@ euclevelvco wake-up after a short and after a long power-down
 
 .include vco_fixture.sp
 
+* tuning point, as in startup.sp
+.param point=4
+.param code={point} vt={point == 0 ? 1.1 : point == 7 ? 0.1 : 0.6}
+
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
