@@ -231,6 +231,27 @@ in Table 2.
        no DC path, and the extraction couples them to the tank
      - biasn is held at 0.2 V through 100 kohm, which leaves nanoamperes
        in the tail devices
+   * - vco_buffer
+     - With biasn alone at vss in power-down, the two buffers still drew
+       about 0.6 uA each 300 ns after en fell, 1.47 uA in all in the first
+       cut (powerdown bench)
+     - The buffers' pbias and replica nodes drift for microseconds through
+       devices in weak inversion
+     - pbias is held at vdd and the replica at vss with en low
+   * - vco_detector
+     - A reference switch above the ibias diode, on the inverted enable,
+       brought biasn up about 1.5 ns later at power-up, and buffer_start
+       went from 17 to 19 ns
+     - en rises with the supply, and below threshold the inverter cannot
+       hold its output low while the pins couple into the switch gates
+     - Equal foot switches on en itself in the diode and its copy, and an
+       inverter of its own for the setpoint switch
+   * - vco_detector
+     - With the setpoint switch below the string, the iset pin still drew
+       0.45 uA 450 ns after en fell
+     - The whole string and both gate networks (about 1.2 pF) charged
+       through the reference's 1 Mohm
+     - The switch sits above the string, its well on the pin: 0.35 nA
 
 3. Failures in the layout
 =========================
@@ -347,3 +368,25 @@ extraction than the release run's.
        after biasn, and its tail falls at a high input common mode
      - Lags of biasn and of the OTA's bias, fitted from a power-up bench,
        and the OTA's common-mode ceiling from a sweep of its inputs
+   * - After the new core the model's amplitude fell 7 to 10% below the
+       transistors' (283.5 against 305.9 mV at typical)
+     - Each node's peak now lies 8.6 to 10.4 mV below half the
+       differential peak, from the common-mode ripple, while the model's
+       own tank nodes, with no common-mode path, peaked about 8 mV above it
+     - The followers are driven by the half-swing shaped by kripple, fitted
+       at each corner on the core-alone ripple bench (model/ripple.sp):
+       1.29 to 1.51% in the CI run on 5c60a12
+   * - The detector fit's network residual rose from about 0.01 to 0.09
+       to 0.23 after the power-down switches went in
+     - The PMOS setpoint switch, with its well on the pin, moves the
+       replica tap 1.095 times the pin, and the pins' 1 Mohm were not
+       counted in the string current or the bias unit
+     - A pin-dependent switch in the model fitted from the string at 20
+       and 22 uA, with both pin currents counted
+   * - The model's fixed leg was 17% short at code 4
+     - It was fitted at code 0, and the bank bits now switch units in
+     - kbit0 to kbit2, fitted in laws_dc
+   * - model_alone stopped at its first steps at three corners
+     - With the gates driven from the half-swing, the tank's common mode
+       had almost no capacitance at the all-zero start
+     - Copies of the gate networks on the tank nodes keep their load
