@@ -991,6 +991,35 @@ slow_hot, code 7 woke within 68.0 and 69.1 ns with 6.2% of overshoot, 3.6%
 of ripple and the buffers at 80% after 55 ns. The powerdown bench at code 7
 at slow_hot read 0.160 uA.
 
+The model takes en as well. The envelopes record of ``make records`` holds
+a wake-up case beside the start-up and steps: regulation, en and the
+references low from 150 to 250 ns, then the wake-up with the kick, for the
+model and the transistors in the same deck. It was run at typical alone
+(``signoff sim records/records.toml envelopes --corner typical`` on commit
+f4d5696, whose circuit, benches and model are those of 5c60a12), with the
+figures of Table 16. The plot wake.png that doc/figures.py
+draws needs all four corners and was not made.
+
+.. list-table:: Table 16. Wake-up of the model and the transistors at typical (envelopes record)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Amplitude before power-down
+     - 311.0 mV
+     - 305.5 mV
+   * - Amplitude after wake-up
+     - 303.0 mV
+     - 303.9 mV
+   * - Wake-up settling from the en edge
+     - 62.2 ns
+     - 54.1 ns
+   * - Overshoot, ripple
+     - 2.35%, 1.13%
+     - 0.77%, 0.29%
+
 16. Frequency pushing
 =====================
 
@@ -998,9 +1027,9 @@ The varactors hang between the tank, which sits at vdd, and vtune, so the
 supply moves their bias. ``make pushing`` runs osc at code 4 and vtune
 0.6 V at each corner's supply and 50 mV below it (pushing.txt, run on
 commit e36a6d9, whose circuit is that of 5c60a12). The results are given in
-Table 16.
+Table 17.
 
-.. list-table:: Table 16. Frequency pushing at code 4, vtune 0.6 V (make pushing)
+.. list-table:: Table 17. Frequency pushing at code 4, vtune 0.6 V (make pushing)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -1030,9 +1059,9 @@ Table 16.
 
 Every row of the specification and every project row is met at every
 corner in the CI run on 5c60a12. The items that stay open are listed in
-signoff/pending, which CI prints, and in Table 17.
+signoff/pending, which CI prints, and in Table 18.
 
-.. list-table:: Table 17. Open items
+.. list-table:: Table 18. Open items
    :header-rows: 1
    :widths: 22 40 38
 
