@@ -99,7 +99,7 @@ The last pin of vco, en, powers the IP down when low. en opens the setpoint stri
 
 ### Model, layout, faults and CI
 
-The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. It takes en, and its followers see the node's peak offset that a short ripple bench on the core measures. Its regulated amplitude is within 1.29 to 1.51% of the transistors' in the CI run. The model's start-up and step records (make records) were last made on the release's core and were not made again for this step.
+The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. It takes en, and its followers see the node's peak offset that a short ripple bench on the core measures. Its regulated amplitude is within 1.29 to 1.51% of the transistors' in the CI run. The model's records (make records) were last made at every corner on the release's core; on this core only the envelopes record, which now holds a wake-up case beside the start-up and steps, was run, at typical (doc/datasheet.rst, section 15).
 
 The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.area_um2, CI run on commit 5c60a12). It is DRC- and LVS-clean in signoff's run, and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
 
