@@ -22,4 +22,6 @@ fixed-leg run at code 0 and the model's ripple bench.
 After: 200.0 CPU minutes and 29.4 minutes of wall time on 8 cores, in the
 clean-clone CI run on commit 5c60a12 with nothing else on the machine
 (``HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``: 11939.6 s user,
-58.6 s system). The budget is missed by 20 minutes.
+58.6 s system). A second clean-clone run on commit 22a0fd0, whose benches
+give the same figures, took 191.0 CPU minutes and 28.1 minutes. The budget
+is missed by 11 to 20 minutes.
