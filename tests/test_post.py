@@ -75,26 +75,17 @@ def growing(final):
     return shape
 
 
-def test_fixedleg_margin_against_regulated(tmp_path, monkeypatch, capsys):
-    for name, final in (("fixedleg.txt", 0.24), ("regulated.txt", 0.30)):
+@pytest.mark.parametrize("alone, margin", [(0.24, 20.0), (0.33, -10.0)])
+def test_fixedleg_margin_against_regulated(tmp_path, monkeypatch, capsys, alone, margin):
+    for name, final in (("fixedleg.txt", alone), ("regulated.txt", 0.30)):
         time, value = carrier(growing(final), 150 * NS)
         write(tmp_path / name, time, {"vdiff": value})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["fixedleg"]) == 0
     printed = dict(figures(capsys.readouterr().out))
-    assert printed["amplitude_mv"] == pytest.approx(240, rel=2e-3)
+    assert printed["amplitude_mv"] == pytest.approx(alone * 1e3, rel=2e-3)
     assert printed["regulated_mv"] == pytest.approx(300, rel=2e-3)
-    assert printed["codes_margin_pct"] == pytest.approx(20, abs=0.3)
-
-
-def test_fixedleg_margin_goes_negative_above_regulated(tmp_path, monkeypatch, capsys):
-    for name, final in (("fixedleg.txt", 0.33), ("regulated.txt", 0.30)):
-        time, value = carrier(growing(final), 150 * NS)
-        write(tmp_path / name, time, {"vdiff": value})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["fixedleg"]) == 0
-    printed = dict(figures(capsys.readouterr().out))
-    assert printed["codes_margin_pct"] == pytest.approx(-10, abs=0.3)
+    assert printed["codes_margin_pct"] == pytest.approx(margin, abs=0.3)
 
 
 def test_fixedleg_without_regulated_prints_no_margin(tmp_path, monkeypatch, capsys):
