@@ -40,21 +40,57 @@ Xdut       tankp tankn vtune band2 band1 band0 ctrl biasn vdd 0  vco_core
 * 40 ns point by 15 ns.
 Ikick      0  tankp  pulse(0 2m 0.2n 20p 20p 80p 1)
 
+* best code
+* The frequency falls with the code at both vtune ends, so the low end's
+* margin (2400 MHz less f at 0.1 V) grows with the code and the high end's
+* (f at 1.1 V less 2485 MHz) shrinks. The smaller of the two peaks at one
+* code. The search starts at code 5, the best one at typical, steps toward
+* the end that limits, and stops at the first code whose limiting end points
+* back, so every code that it skips has a smaller margin. sweep=1 runs every
+* code.
+.param sweep=0
+.csparam sweep={sweep}
+
 .control
 save v(tankp) v(tankn)
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7
+let code = 5 - 5 * sweep
+let way = sweep
+let inside = 1
+while inside = 1
   foreach tune 0.1 1.1
     alterparam vt = $tune
-    alterparam code = $code
+    alterparam code = $&code
     reset
     tran 3p 15n 0 3p
     let vdiff = v(tankp) - v(tankn)
-    set name = band_{$code}_{$tune}.txt
+    set name = band_{$&const.code}_{$tune}.txt
     wrdata $name vdiff
+    meas tran first when vdiff=0 rise=1 td=10n
+    meas tran last when vdiff=0 rise=11 td=10n
+    let frequency = 10 / (last - first)
+    set point = $curplot
+    setplot const
+    if $tune = 0.1
+      let below = 2400e6 - {$point}.frequency
+    else
+      let above = {$point}.frequency - 2485e6
+    end
     destroy all
   end
+
+  * step toward the limiting end
+  let toward = 2 * (below lt above) - 1
+  if way = 0
+    let way = toward
+  end
+  let turned = (toward ne way) * (sweep eq 0)
+  if turned = 1
+    break
+  end
+  let code = code + way
+  let inside = (code ge 0) * (code le 7)
 end
 .endc
 .end

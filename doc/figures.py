@@ -20,7 +20,9 @@ CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
 
 
 def run_folder(records, bench, corner):
-    return records / f"{bench}.{corner}" / "spec" / bench / corner
+    """The bench's run folder at the corner, named after its --at parameters where it has any."""
+    folders = sorted((records / f"{bench}.{corner}" / "spec" / bench).glob(f"{corner}*"))
+    return folders[0] if folders else records / f"{bench}.{corner}" / "spec" / bench / corner
 
 
 def table(path):

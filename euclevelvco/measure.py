@@ -195,10 +195,14 @@ def swing_time(time, outputs, level, origin, slot=1e-9):
 # Band
 # ======================================================================
 
-def band_margin(tuning, low=2400e6, high=2485e6):
+def band_margin(tuning, low=2400e6, high=2485e6, codes=None, tie=1e6):
     """Best margin (Hz) over codes of min(low - f(lowest vtune), f(highest vtune) - high), and its code.
 
-    tuning maps each code to (frequency at the lowest vtune, frequency at the highest vtune).
+    tuning maps each measured code to (frequency at the lowest vtune, frequency at the highest vtune).
+    With codes, the number of bank codes, tuning may hold only the codes that a search ran. The
+    frequency must then fall with the code at both ends, and the best code's neighbour toward its
+    limiting end must have run, unless the best code is the last one that way or both ends of it are
+    within tie of each other. Every code left out then has a smaller margin.
     """
     if not tuning:
         raise MeasureError("no bank code was measured")
@@ -209,7 +213,29 @@ def band_margin(tuning, low=2400e6, high=2485e6):
         margin = min(low - bottom, top - high)
         if best is None or margin > best[0]:
             best = (margin, code)
+    if codes is not None:
+        _bracketed(tuning, best[1], low, high, codes, tie)
     return best
+
+
+def _bracketed(tuning, code, low, high, codes, tie):
+    """Raise unless the searched codes show that no code left out can beat code."""
+    ran = sorted(tuning)
+    if ran[0] < 0 or ran[-1] >= codes:
+        raise MeasureError(f"codes {ran[0]} to {ran[-1]} lie outside the {codes} bank codes")
+    for lower, upper in zip(ran[:-1], ran[1:]):
+        for end in (0, 1):
+            if not tuning[upper][end] < tuning[lower][end] - tie:
+                raise MeasureError(f"frequency does not fall from code {lower} to code {upper}, "
+                                   "so a search over the codes cannot be trusted")
+    bottom, top = tuning[code]
+    below, above = low - bottom, top - high
+    if abs(below - above) <= tie:
+        return
+    neighbour = code + 1 if below < above else code - 1
+    if 0 <= neighbour < codes and neighbour not in tuning:
+        raise MeasureError(f"code {neighbour}, next to the best code {code} toward its limiting end, "
+                           "did not run")
 
 
 # ======================================================================

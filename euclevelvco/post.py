@@ -123,15 +123,18 @@ def step(arguments):
 def band(arguments):
     tuning = {}
     for code in range(arguments.codes):
+        files = [folder() / f"band_{code}_{tune}.txt" for tune in (arguments.low, arguments.high)]
+        if not any(file.exists() for file in files):
+            continue
         ends = []
-        for tune in (arguments.low, arguments.high):
-            table = waveform.read(folder() / f"band_{code}_{tune}.txt", ["vdiff"])
+        for file in files:
+            table = waveform.read(file, ["vdiff"])
             stop = table["scale"][-1]
             ends.append(measure.frequency(table["scale"], table["vdiff"], stop - arguments.average * NANO, stop))
         tuning[code] = tuple(ends)
         show(f"f{code}_low_mhz", ends[0] / 1e6)
         show(f"f{code}_high_mhz", ends[1] / 1e6)
-    margin, code = measure.band_margin(tuning)
+    margin, code = measure.band_margin(tuning, codes=arguments.codes)
     show("best_code", code)
     show("margin_mhz", margin / 1e6)
 

@@ -253,3 +253,45 @@ def test_band_margin_can_be_negative():
 def test_band_margin_refuses_falling_tuning():
     with pytest.raises(MeasureError, match="does not rise"):
         measure.band_margin({0: (2.50e9, 2.39e9)})
+
+
+# codes 4 to 6 of a search: the low end limits codes 4 and 5, the high end code 6
+SEARCHED = {4: (2.409e9, 2.559e9), 5: (2.374e9, 2.517e9), 6: (2.337e9, 2.473e9)}
+
+
+def test_band_margin_accepts_a_bracketed_search():
+    margin, code = measure.band_margin(SEARCHED, codes=8)
+    assert code == 5
+    assert margin == pytest.approx(26e6)
+
+
+def test_band_margin_refuses_a_search_stopped_short():
+    with pytest.raises(MeasureError, match="code 6, next to the best code 5"):
+        measure.band_margin({4: SEARCHED[4], 5: (2.374e9, 2.530e9)}, codes=8)
+
+
+def test_band_margin_refuses_a_search_stopped_short_below():
+    with pytest.raises(MeasureError, match="code 3, next to the best code 4"):
+        measure.band_margin({4: (2.360e9, 2.500e9), 5: (2.320e9, 2.460e9)}, codes=8)
+
+
+def test_band_margin_needs_no_code_past_the_last():
+    margin, code = measure.band_margin({6: (2.390e9, 2.520e9), 7: (2.350e9, 2.505e9)}, codes=8)
+    assert code == 7
+    assert margin == pytest.approx(20e6)
+
+
+def test_band_margin_needs_no_neighbour_at_a_tie():
+    margin, code = measure.band_margin({4: (2.380e9, 2.5053e9)}, codes=8)
+    assert code == 4
+    assert margin == pytest.approx(20e6, abs=0.5e6)
+
+
+def test_band_margin_refuses_a_search_where_frequency_rises_with_the_code():
+    with pytest.raises(MeasureError, match="does not fall from code 4 to code 5"):
+        measure.band_margin({4: SEARCHED[4], 5: (2.420e9, 2.517e9)}, codes=8)
+
+
+def test_band_margin_refuses_codes_outside_the_bank():
+    with pytest.raises(MeasureError, match="outside the 8 bank codes"):
+        measure.band_margin({8: SEARCHED[5]}, codes=8)

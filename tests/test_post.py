@@ -32,7 +32,7 @@ def test_osc_prints_amplitude_and_frequency(tmp_path, monkeypatch, capsys):
 
 def test_band_prints_best_margin(tmp_path, monkeypatch, capsys):
     for code in range(2):
-        for end, frequency in (("0.1", 2.38e9 + code * 5e6), ("1.1", 2.50e9 - code * 20e6)):
+        for end, frequency in (("0.1", 2.38e9 - code * 20e6), ("1.1", 2.50e9 - code * 20e6)):
             time, value = carrier(0.3, 10 * NS, frequency)
             write(tmp_path / f"band_{code}_{end}.txt", time, {"vdiff": value})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -40,6 +40,37 @@ def test_band_prints_best_margin(tmp_path, monkeypatch, capsys):
     printed = dict(figures(capsys.readouterr().out))
     assert printed["best_code"] == 0
     assert printed["margin_mhz"] == pytest.approx(15, abs=0.5)
+
+
+def write_band(folder, tuning):
+    for code, ends in tuning.items():
+        for end, frequency in zip(("0.1", "1.1"), ends):
+            time, value = carrier(0.3, 10 * NS, frequency)
+            write(folder / f"band_{code}_{end}.txt", time, {"vdiff": value})
+
+
+def test_band_reads_the_codes_a_search_ran(tmp_path, monkeypatch, capsys):
+    write_band(tmp_path, {4: (2.409e9, 2.559e9), 5: (2.374e9, 2.517e9), 6: (2.337e9, 2.473e9)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["band"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert "f3_low_mhz" not in printed
+    assert printed["best_code"] == 5
+    assert printed["margin_mhz"] == pytest.approx(26, abs=0.5)
+
+
+def test_band_fails_on_a_point_without_its_other_end(tmp_path, monkeypatch, capsys):
+    write_band(tmp_path, {4: (2.409e9, 2.559e9), 5: (2.374e9, 2.517e9), 6: (2.337e9, 2.473e9)})
+    (tmp_path / "band_6_1.1.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["band"]) == 1
+    assert "band_6_1.1.txt: waveform file is missing" in capsys.readouterr().err
+
+
+def test_band_fails_with_no_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["band"]) == 1
+    assert "no bank code was measured" in capsys.readouterr().err
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch, cases, capsys):
