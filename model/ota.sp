@@ -6,6 +6,10 @@ euclevelvco model bench: OTA transfer, output, ceiling and ctrl capacitance
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
+* The direct Newton start of every operating point here fails (NaN at
+* biasn) before gmin stepping converges, so it is skipped.
+.option noopiter
+
 * supply and one biasn unit, en high
 Vsupply  vdd   0  {vdd}
 Ibias    vdd   biasn  10u
@@ -44,24 +48,33 @@ op
 let rep_now = v(repsrc)
 set rep_level = "$&rep_now"
 
-* transfer around the balance point
-dc Vdet 0.05 0.6 0.0005
+* transfer, coarsely for the ends, then on a 0.5 mV grid about the balance
+* ctrl falls monotonically with det, so the ceiling and floor are the ends
+* of the sweep and only the crossing needs the fine steps.
+dc Vdet 0.05 0.6 0.005
 meas dc ceiling max v(ctrl)
 meas dc floor min v(ctrl)
-meas dc balance find v(det) when v(ctrl)=0.40
-set balance_v = "$&balance"
+meas dc near find v(det) when v(ctrl)=0.40
 echo ceiling_v = $&ceiling
 echo floor_v = $&floor
+let from = 0.0005 * floor(near / 0.0005) - 0.005
+let to = from + 0.01
+dc Vdet $&from $&to 0.0005
+meas dc balance find v(det) when v(ctrl)=0.40
+set balance_v = "$&balance"
 echo balance_v = $&balance
 
 * output current into ctrl against det less rep, and against ctrl at balance
-dc Vdetheld -0.3 0.3 0.002
+* The fit reads det less rep within 0.2 V and ctrl within 0.1 V of 0.4 V.
+* Each sweep starts one step outside, because its first point is
+* solved from scratch and lands up to 1e-4 away from the swept solution.
+dc Vdetheld -0.21 0.2 0.002
 let current = i(vheld)
 wrdata ota_transfer.txt current
 destroy all
 let offset = $balance_v - $rep_level
 alter Vdetheld dc = $&offset
-dc Vheld 0.1 0.8 0.01
+dc Vheld 0.29 0.5 0.01
 let current = i(vheld)
 wrdata ota_output.txt current
 destroy all
@@ -79,7 +92,7 @@ alter Vrepheld dc = $rep_level
 * capacitance law was made with it. The drive reaches the held copy, which
 * then reads 45 to 90 fF less up to 0.65 V than alone (typical).
 alter Vheld ac = 1
-foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
+foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65
   alter Vheld dc = $level
   ac lin 1 1meg 1meg
   let held_c = -imag(i(vheld))/(2*pi*1e6)
