@@ -7,6 +7,10 @@ euclevelvco model bench: pair and tail laws
 .include SIGNOFF_NETLIST
 .include ROOT/circuit/vco.sp
 
+* The direct Newton start of every operating point here fails (NaN at the
+* iset pin) before gmin stepping converges, so it is skipped.
+.option noopiter
+
 * top cell, references as in the fixture, ctrl held, code 0, en high
 Vsupply    vdd 0  {vdd}
 Iset       vdd  iset   20u
