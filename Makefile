@@ -131,11 +131,20 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, because each one ends on a few long
-# single-threaded benches; their reports are printed in order.
+# single-threaded benches; their reports are printed in order. Each drawn
+# cell's configuration takes one core and the whole circuit the rest, so
+# that the runs never hold more simulations than the machine has cores:
+# an oversubscribed run costs more CPU time for the same work.
+WHOLE := signoff/euclevelvco.toml
+CORES := $(shell nproc)
+
 signoff: setup layout model
-	@runs=""; for config in $(CONFIGS); do \
+	@others=$$(echo $(filter-out $(WHOLE),$(CONFIGS)) | wc -w); \
+	whole=$$(( $(CORES) - others )); [ $$whole -ge 1 ] || whole=1; \
+	runs=""; for config in $(CONFIGS); do \
+		cores=1; [ $$config = $(WHOLE) ] && cores=$$whole; \
 		log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
+		signoff run $$config -j $$cores > $$log 2>&1 & runs="$$runs $$!:$$config:$$log"; \
 	done; status=0; for run in $$runs; do \
 		pid=$${run%%:*}; rest=$${run#*:}; \
 		wait $$pid || status=1; \
