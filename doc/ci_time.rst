@@ -8,13 +8,14 @@ euclevelvco: CPU time of CI
 
 A clean-clone CI run of the release took 242 CPU minutes (user plus system
 time of ``bash .ci/run``). CI must stay at or under 180 CPU minutes and aims
-at 150, with the new rows of the next step (start-up at two more codes, the
-wake-up and power-down benches) adding about 40 to 60 minutes. The benches
-below were shortened where the same figure comes from less simulation. No
-row, limit or gate was changed, and the start-up and step windows are
-those of the definitions in the architecture (section 5, Benches and
-rows). .ci/run now prints its own CPU time at its end, beside the stage
-times.
+at 150. Two rounds of cuts took it to 139.4 CPU minutes with every row of
+the step that added the code ends, power-down and wake-up (section 10).
+The benches were shortened where the same figure comes from less
+simulation. No row, limit, gate or fault was changed, and the start-up and
+step windows are those of the definitions in the architecture (section 5,
+Benches and rows). .ci/run prints its own CPU time at its end, beside the
+stage times. Sections 1 to 8 record the first round and sections 9 and 10
+the second.
 
 1. CPU by bench
 ===============
@@ -416,3 +417,357 @@ bench. The budget of 180 CPU minutes is missed by 20 minutes, and the item
 stands in signoff/pending. The largest items left are the band bench
 (16 points of 30 ns at 3 ps steps at each corner), the 38 osc runs, the 12
 start-up runs, the wake bench and the step bench.
+
+9. Second round of cuts
+=======================
+
+The second round takes the rest of the budget from the band benches, the
+model's block decks, and the step and wake benches. No row, limit, gate or
+fault changed. Table 6 gives each cut's CPU per run, from ``/usr/bin/time
+signoff sim CONFIG BENCH --corner C`` before and after on the same machine,
+with at most eight simulations running on its eight cores.
+
+.. list-table:: Table 6. CPU per run (s), before and after the second round
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - band
+     - 509.5 and 155.7
+     - 156.0
+     - 158.8
+     - 224.3
+   * - core_band
+     - 179.3 and 53.8
+     - 53.6
+     - 54.3
+     - 80.0
+   * - model
+     - 166.0 and 120.0
+     - 151.1 and 119.6
+     - 154.9 and 126.3
+     - 168.9 and 142.2
+   * - model_alone
+     - 106.0 and 66.3
+     - 92.7 and 63.4
+     - 105.2 and 67.6
+     - 96.4 and 67.2
+   * - step
+     - 270.9 and 241.2
+     - 262.2 and 227.7
+     - 269.6 and 237.8
+     - 320.5 and 289.2
+   * - wake
+     - 294.8 and 279.7
+     - 286.9 and 265.2
+     - 291.9 and 279.1
+     - 325.4 and 353.7
+
+The band "before" figures are from section 1 (typical, all sixteen
+points); the band and core_band runs at the other corners now run four or
+six points in place of sixteen. Single runs on a shared machine vary by
+about 3 s.
+
+9.1 Band search
+---------------
+
+band and core_band ran all eight codes at both vtune ends, sixteen points
+a corner, and the figure is the best code's margin. The frequency falls
+with the code at both ends, so the low end's margin (2400 MHz less the
+frequency at 0.1 V) grows with the code and the high end's (the frequency
+at 1.1 V less 2485 MHz) shrinks, and the smaller of the two peaks at one
+code. Each deck now starts at code 5, the best code at typical, steps
+toward the end that limits, and stops at the first code whose limiting
+end points the other way. Every code that it skips has a smaller margin
+than one that it ran. The deck decides from ngspice's own measure of the
+last ten periods; the post-processing measures every point as before and
+fails unless the frequency falls with the code over the codes that ran
+and the best code's neighbour toward its limiting end ran too (or both
+ends lie within 1 MHz, where no neighbour can be better, since a code
+moves the frequency by 29 to 61 MHz in the sweeps of Table 7). Each point
+is the same simulation as before, so the margin is the same to the last
+digit, as Table 7 shows.
+``make records`` still runs every code (``--at sweep=1``) for the
+transistor points on the model's tuning curves.
+
+.. list-table:: Table 7. Band margins of all sixteen points and of the search
+   :header-rows: 1
+   :widths: 16 14 20 14 20 16
+
+   * - Bench
+     - Corner
+     - All codes
+     - Codes run
+     - Search
+     - Points
+   * - band
+     - typical
+     - 25.7724 MHz, code 5
+     - 5, 6
+     - 25.7724 MHz, code 5
+     - 4
+   * - band
+     - slow_hot
+     - 17.9852 MHz, code 4
+     - 5, 4
+     - 17.9852 MHz, code 4
+     - 4
+   * - band
+     - slow_cold
+     - 22.0751 MHz, code 4
+     - 5, 4
+     - 22.0751 MHz, code 4
+     - 4
+   * - band
+     - fast_cold
+     - 30.6677 MHz, code 6
+     - 5, 6, 7
+     - 30.6677 MHz, code 6
+     - 6
+   * - core_band
+     - typical
+     - 26.378 MHz, code 5
+     - 5, 6
+     - 26.378 MHz, code 5
+     - 4
+   * - core_band
+     - slow_hot
+     - 22.929 MHz, code 4
+     - 5, 4
+     - 22.929 MHz, code 4
+     - 4
+   * - core_band
+     - slow_cold
+     - 25.367 MHz, code 4
+     - 5, 4
+     - 25.3671 MHz, code 4
+     - 4
+   * - core_band
+     - fast_cold
+     - 26.132 MHz, code 6
+     - 5, 6, 7
+     - 26.1317 MHz, code 6
+     - 6
+
+The band figures of all codes are those of a ``signoff run`` on commit
+e3c7921 with the sixteen-point deck, the core_band figures those of
+``signoff sim signoff/vco_core.toml core_band --at sweep=1`` runs of the
+new deck. A first version kept the search in one file that both decks
+included, but ngspice substitutes the control language's variables of an
+included file while it reads the netlist, so the loop found none; each
+deck now holds its own copy of the loop.
+
+9.2 Model block decks
+---------------------
+
+The model's time went into its block decks, mostly into operating points,
+and not into the model's own transients (under 2 s). The tank deck now
+sets vtune and the bank code of its 47 points with ``alter`` in place of
+``alterparam`` and ``reset``, which read the netlist and the kit's models
+again at each point (about 0.45 s of 0.65 s). The tank, laws and OTA decks
+skip ngspice's first direct Newton attempt at each operating point
+(``.option noopiter``), which failed there and spent 100 iterations
+before gmin stepping converged. The OTA's transfer sweep is a 5 mV sweep
+with a 0.5 mV sweep about its balance point, and its sweeps stop one point
+past what the fit reads. The fitted card is identical but for the OTA's
+floor (vfloor, 13 to 100 nV) and a few parameters in their sixth or
+seventh digit, as listed in Table 8.
+
+.. list-table:: Table 8. The model's figures before and after
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - model_window (mV)
+     - model_agreement (%)
+     - Card parameters that moved
+   * - typical
+     - 310.481 and 310.481
+     - 1.50937 and 1.50938
+     - gbit0 1.0e-7, vfloor 1.2e-4 (relative)
+   * - slow_hot
+     - 334.230 and 334.230
+     - 1.48546 and 1.48546
+     - vfloor 8.2e-5
+   * - slow_cold
+     - 325.114 and 325.114
+     - 1.35687 and 1.35688
+     - gvar 5.3e-6, vvar 1.8e-7, wvar 9.5e-7, vfloor 2.3e-2
+   * - fast_cold
+     - 286.392 and 286.395
+     - 1.29212 and 1.29312
+     - vfloor 1.4e-2
+
+The planted fault (setpoint resistor at half its width) still fails
+model_window at typical: 566.965 mV after the cut and 566.971 mV before.
+Steps of 100 ps in the power-up deck, 20 ps in the detector deck and
+10 ps in the ripple deck were tried and not kept, because they moved
+fitted parameters by 0.25% to 1.3%.
+
+9.3 Step and wake from the preset
+---------------------------------
+
+The step bench started from all nodes at zero and stepped iset at 120 and
+270 ns. It now starts from the preset of osc_preset.sp (ctrl held near its
+regulated value until 10 ns, det held at rep for the operating point, a
+0.22 pC kick) with the supply standing, steps at 70 and 220 ns, and ends at
+372 ns in place of 422 ns. Each step keeps its 100 ns window and 50 ns
+tail. The zero start had not reached regulation by its up step: over 100
+to 120 ns the envelope lay 1.1, 4.7, 0.8 and 0.7 mV below regulation at
+typical, slow_hot, slow_cold and fast_cold, more than the 3.1 mV settling
+band at slow_hot. The preset start lies within 0.15 mV of regulation over
+the 20 ns before its up step. The down step's figures are the same within
+0.8 ns, 0.07 points and 0.01 mV, and the up step's differ by what the
+unsettled start gave them, as Table 9 shows. The preset deck with the old
+edges at slow_hot gave an up settle of 50.21 ns against 50.58 ns, so the
+earlier edge itself changes nothing.
+
+.. list-table:: Table 9. Step figures, zero start and preset start
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - up move (%)
+     - 8.397 and 8.015
+     - 9.689 and 8.105
+     - 8.421 and 8.156
+     - 7.785 and 7.589
+   * - up settle (ns)
+     - 38.33 and 38.41
+     - 49.20 and 50.58
+     - 32.16 and 32.00
+     - 30.73 and 30.87
+   * - up overshoot (%)
+     - 0.486 and 0.546
+     - 1.117 and 1.185
+     - 0.692 and 0.899
+     - 0.605 and 0.681
+   * - down settle (ns)
+     - 38.41 and 38.49
+     - 50.26 and 51.02
+     - 32.89 and 32.74
+     - 31.10 and 31.03
+   * - down overshoot (%)
+     - 0.838 and 0.818
+     - 1.702 and 1.649
+     - 1.007 and 1.004
+     - 0.985 and 1.021
+   * - ceiling margin (mV)
+     - 329.39 and 329.23
+     - 254.52 and 254.11
+     - 301.82 and 301.42
+     - 376.43 and 376.40
+
+The stale case of the wake bench now also starts from the preset, with
+en falling at 60 ns and rising at 160 ns, 312 ns in place of 332 ns. From
+the zero start the setpoint string still held det and rep about 50 mV
+high when en fell at 80 ns, so the hold capacitors did not keep what
+regulation leaves; from the preset they are 33 to 50 mV lower at every
+corner. The wake figures are the same within 0.4 ns and 0.16 points, and
+the stale amplitude within 0.16 mV but at slow_cold, where it is 0.49 mV
+lower (311.16 against 311.65 mV) from the held state. This cut saves
+little CPU: 13 to 22 s at three corners, while fast_cold took 17 to 28 s
+more in two pairs of runs, with 5% fewer Newton iterations but more CPU
+per iteration. It is kept because its stale case is now the one that
+the definition asks for.
+
+9.4 Cores of the sign-off
+-------------------------
+
+``make signoff`` ran both configurations side by side with eight cores
+each, so up to sixteen simulations shared eight cores at the start. Each
+drawn cell's configuration now takes one core and the whole circuit the
+rest. Eight osc runs at typical side by side took 60.8 to 61.9 CPU
+seconds each, against 66.6 s for one run on a nearly idle machine, so the
+CPU time does not grow with the load, and this change only keeps the
+machine from being oversubscribed.
+
+10. The CI run of the second round
+==================================
+
+The clean-clone CI run on commit acf9e0f (``HOME=$(mktemp -d) /usr/bin/time
+-v bash .ci/run`` in a fresh clone with the shared folder beside it) took
+22.9 minutes on 8 cores and 139.4 CPU minutes (8316.3 s user and 47.2 s
+system), as .ci/run printed, against 200.0 and 191.0 CPU minutes in the
+two runs of section 8. It ended with SIGNOFF PASS for euclevelvco (29 of
+29 specification items, 3 of 3 planted faults, the lock check) and for
+vco_core, and pytest passed 160 cases. A band run at fast_cold, a few
+minutes long, shared the machine with the run's first minutes. Table 10
+gives the time of each bench in that run, read from the first and last
+file times of its run folders. The whole circuit ran on seven cores and
+the core on one, so the machine held at most eight or nine simulations at
+once and a run's time is close to its CPU, except for core_band (below).
+
+.. list-table:: Table 10. Bench time in the CI run on commit acf9e0f
+   :header-rows: 1
+   :widths: 20 16 22 22
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Seconds per run
+   * - osc
+     - 34
+     - 35.6
+     - 62.8
+   * - startup
+     - 12
+     - 22.1
+     - 110.5
+   * - wake
+     - 4
+     - 19.1
+     - 286.8
+   * - step
+     - 4
+     - 16.3
+     - 244.6
+   * - band
+     - 4
+     - 11.2
+     - 168.3
+   * - model
+     - 4
+     - 8.4
+     - 126.4
+   * - core_band (vco_core)
+     - 4
+     - 8.6
+     - 129.7
+   * - fixedleg
+     - 3
+     - 4.9
+     - 98.8
+   * - model_alone
+     - 4
+     - 4.2
+     - 63.3
+   * - noise
+     - 4
+     - 3.8
+     - 57.0
+   * - fixedtail
+     - 1
+     - 3.0
+     - 180.5
+   * - powerdown
+     - 4
+     - 0.2
+     - 2.9
+
+The planted faults reran osc, model_alone and powerdown at the four
+corners in 139 s on up to seven cores. The core_band runs read 129.7 s
+each by their file times against 53.6 to 80.0 CPU seconds in Table 6.
+signoff ran them two at a time and wrote each pair's post-processing logs
+when both were done, so that figure holds waiting time.
+The largest items left are the 34 osc runs (30 of them mismatch samples),
+the twelve start-up runs, whose window the definitions fix, and the wake
+and step benches.

@@ -170,7 +170,7 @@ wcs resistors, capacitors and bipolars, fast corners the bcs ones.
 4. Electrical characteristics
 =============================
 
-The characteristics in Table 4 are from the CI run on commit 5c60a12
+The characteristics in Table 4 are from the CI run on commit acf9e0f
 (``bash .ci/run`` in a fresh clone, SIGNOFF PASS for both configurations). In every whole-circuit bench the
 core vco_core is simulated from its Magic extraction (capacitance only),
 and the detector, OTA and buffers from their schematics with estimated wire
@@ -253,16 +253,16 @@ the four corners of Table 3, and Typ is the typical corner.
      - at most 100
      - extracted core
    * - Setpoint step settling, up and down (step_settle)
-     - 30.7
-     - 38.4
-     - 50.3
+     - 30.9
+     - 38.5
+     - 51.0
      - ns
      - at most 100
      - extracted core
    * - Setpoint step overshoot (step_overshoot)
-     - 0.49
-     - 0.84
-     - 1.70
+     - 0.55
+     - 0.82
+     - 1.65
      - %
      - at most 20
      - extracted core
@@ -274,14 +274,14 @@ the four corners of Table 3, and Typ is the typical corner.
      - at most 5
      - extracted core
    * - Amplitude move for a 10% setpoint step (step_moves)
-     - 7.70
-     - 8.18
-     - 9.69
+     - 7.59
+     - 8.02
+     - 8.31
      - %
      - at least 4
      - extracted core
    * - OTA headroom after the up step (step_ceiling)
-     - 255
+     - 254
      - 329
      - 376
      - mV
@@ -418,11 +418,13 @@ judges it.
 ==================================
 
 Each bank code tunes over 6 to 7% with vtune from 0.1 to 1.1 V, and
-code 0 is the highest band. The band bench runs the whole circuit at the
-eight codes and both vtune ends; the best code covers 2.400 to 2.485 GHz
-with the margins of Table 6.
+code 0 is the highest band. The band bench runs the whole circuit at both
+vtune ends and searches the codes from code 5 until the best one is
+bracketed, two or three codes a corner; the best code covers 2.400 to
+2.485 GHz with the margins of Table 6. The search gives the margin of a
+run over all eight codes to the last digit (doc/ci_time.rst, section 9).
 
-.. list-table:: Table 6. Band coverage (CI run on 5c60a12, extracted core)
+.. list-table:: Table 6. Band coverage (CI runs on 5c60a12 and acf9e0f, extracted core)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -469,7 +471,7 @@ From all nodes at zero, the supply and both reference currents ramp in
 10 ns and a 10 uA, 1 ns pulse into tankp starts the core. The fixed leg
 grows the oscillation while the OTA brings ctrl up, and the amplitude then
 settles on the loop. The start-up rows of Table 4 are met with the margins
-given there; a 10% setpoint step settles the same way within 45 ns.
+given there; a 10% setpoint step settles the same way within 51.0 ns.
 
 The envelopes of the model and the transistors through start-up, a +10%
 step of iset at 120 ns and a -10% step at 270 ns are shown in Figure 3, and
@@ -936,10 +938,12 @@ powerdown bench reads each pin's current from a transient, averaged over
 450 to 500 ns after en falls. The wake bench wakes the circuit with en, both
 references and the 10 uA, 1 ns kick, after 100 ns of power-down from
 regulation (the hold capacitors as regulation left them) and from the
-operating point in power-down (all nodes settled). The results of the CI
-run on 5c60a12 are given in Table 15, the two wake cases in that order.
+operating point in power-down (all nodes settled). Regulation before the
+short power-down is reached from a preset of ctrl and the tank, as in the
+osc bench, and en falls 60 ns into the run. The results of the CI run on
+acf9e0f are given in Table 15, the two wake cases in that order.
 
-.. list-table:: Table 15. Power-down current and wake-up (CI run on 5c60a12)
+.. list-table:: Table 15. Power-down current and wake-up (CI run on acf9e0f)
    :header-rows: 1
    :widths: 24 19 19 19 19
 
@@ -956,18 +960,18 @@ run on 5c60a12 are given in Table 15, the two wake cases in that order.
    * - wake_settle (at most 100 ns)
      - 54.1, 55.4 ns
      - 65.9, 66.9 ns
-     - 70.3, 73.9 ns
-     - 43.6, 44.6 ns
+     - 70.7, 73.9 ns
+     - 43.5, 44.6 ns
    * - wake_overshoot (at most 20%)
      - 0.77, 0.90%
-     - 4.31, 4.77%
-     - 3.06, 5.21%
-     - 0.13, 0.15%
+     - 4.36, 4.76%
+     - 3.22, 5.21%
+     - 0.13, 0.14%
    * - wake_ripple (at most 5%)
-     - 0.32, 0.34%
-     - 2.27, 2.56%
-     - 1.02, 1.88%
-     - 0.18, 0.18%
+     - 0.29, 0.34%
+     - 2.34, 2.56%
+     - 1.04, 1.88%
+     - 0.18, 0.17%
    * - wake_buffer (at most 100 ns)
      - 32 ns
      - 48, 49 ns
@@ -984,7 +988,7 @@ The wake and powerdown benches take the tuning point of the start-up bench,
 and CI runs them at code 4 and vtune 0.6 V. They were run once outside CI
 at the ends of the tuning range with ``signoff sim signoff/euclevelvco.toml
 wake --corner C --at point=P --samples 0`` on the commit that added this
-paragraph. At slow_cold, code 0 with 1.1 V woke within 65.3 and 69.9 ns
+paragraph, whose stale case still started from all nodes at zero. At slow_cold, code 0 with 1.1 V woke within 65.3 and 69.9 ns
 with 1.5 and 2.8% of overshoot, and code 7 with 0.1 V within 72.9 and
 76.4 ns with 4.3 and 7.1% of overshoot and 2.7% of ripple at most. At
 slow_hot, code 7 woke within 68.0 and 69.1 ns with 6.2% of overshoot, 3.6%
@@ -1058,7 +1062,7 @@ Table 17.
 ==============
 
 Every row of the specification and every project row is met at every
-corner in the CI run on 5c60a12. The items that stay open are listed in
+corner in the CI runs on 5c60a12 and acf9e0f. The items that stay open are listed in
 signoff/pending, which CI prints, and in Table 18.
 
 .. list-table:: Table 18. Open items
@@ -1082,11 +1086,6 @@ signoff/pending, which CI prints, and in Table 18.
      - The large-signal point of the core_ac bench stops at its first
        step (timestep too small) on the extracted core at that crossing.
        Three attempts are recorded in doc/attempts/core_ac_*.
-   * - ci_cpu, CI's CPU budget (at most 180 minutes, aim 150)
-     - 200.0 CPU minutes, 29.4 minutes on 8 cores (CI run on 5c60a12)
-     - The shorter benches (ci_time.rst) took off about 80 CPU minutes,
-       while the new rows added about 40 and the release was 62 over. One attempt is recorded in
-       doc/attempts/ci_cpu_1_shorter_benches.rst.
    * - quad_divider
      - not built
      - The quadrature divide-by-two, its LO generator vco_quad, their rows
@@ -1101,13 +1100,16 @@ listed here as a known limit of the model.
 18. Sign-off runs
 =================
 
-The CI run on commit 5c60a12, ``bash .ci/run`` in a fresh clone with the
-shared folder beside it and an empty HOME, with nothing else on the
-machine, ended with SIGNOFF PASS for euclevelvco (29 of 29 specification
-items, 3 of 3 planted faults, the lock check) and for vco_core (DRC, LVS,
-extraction, core_band and its layout fault). It took 29.4 minutes and
-200.0 CPU minutes. The release run below was made before the changes of
-sections 14 and 15.
+The CI run on commit acf9e0f, ``bash .ci/run`` in a fresh clone with the
+shared folder beside it and an empty HOME, ended with SIGNOFF PASS for
+euclevelvco (29 of 29 specification items, 3 of 3 planted faults, the
+lock check) and for vco_core (DRC, LVS, extraction, core_band and its
+layout fault). It took 22.9 minutes and 139.4 CPU minutes, within CI's
+budget of 180 CPU minutes for a two-core machine and its aim of 150
+(doc/ci_time.rst, sections 9 and 10). The CI run on commit 5c60a12, with
+the longer benches, gave the same figures but for the step and wake rows
+and the model's fourth and fifth digits, and took 29.4 minutes and 200.0 CPU minutes. The release run below was
+made before the changes of sections 14 and 15.
 
 
 ``signoff run signoff/euclevelvco.toml --release`` was run once, on commit

@@ -398,7 +398,8 @@ commit 5c60a12 with the core simulated from its extraction at every corner.
      - the divider is not built (signoff/pending, quad_divider)
    * - R18
      - CPU time that .ci/run prints
-     - 200.0 CPU minutes against 180 (signoff/pending, ci_cpu)
+     - 139.4 CPU minutes against 180, clean-clone CI run on acf9e0f (200.0
+       on 5c60a12 before the band search and the model deck cuts)
    * - R19
      - amplitude_codes
      - as R14, without a trough detector

@@ -390,3 +390,33 @@ extraction than the release run's.
      - With the gates driven from the half-swing, the tank's common mode
        had almost no capacitance at the all-zero start
      - Copies of the gate networks on the tank nodes keep their load
+
+5. Failures in the benches
+==========================
+
+The failures found in the benches themselves are listed in Table 5. Their
+figures are from ``signoff sim`` runs of the decks before and after the
+fix, at the corners named.
+
+.. list-table:: Table 5. Bench failures
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The step bench's up step moved the amplitude 9.7% at slow_hot
+       against 8.1% at the other corners
+     - From all nodes at zero the loop had not settled by the up step at
+       120 ns: over 100 to 120 ns the envelope lay 4.7 mV below regulation
+       at slow_hot, more than the 3.1 mV settling band, so the step's
+       "before" level was low
+     - The step bench starts from the preset of osc_preset.sp and steps at
+       70 and 220 ns; the envelope is within 0.15 mV of regulation before
+       the up step, and the move reads 8.1% at slow_hot
+   * - The wake bench's stale case held det and rep 33 to 50 mV above what
+       regulation leaves
+     - From all nodes at zero the setpoint string was still settling when
+       en fell at 80 ns, so det and rep were about 50 mV high at typical
+     - The stale case starts from the same preset, which starts the string
+       at its operating point, and en falls at 60 ns

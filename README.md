@@ -35,7 +35,7 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 
 ## 2 Results
 
-The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The tables below are from the CI run on commit 5c60a12, `bash .ci/run` in a fresh clone with an empty HOME, which ended with SIGNOFF PASS for both configurations (29 of 29 items of euclevelvco, 3 of 3 planted faults). The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
+The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The tables below are from the CI run on commit acf9e0f, `bash .ci/run` in a fresh clone with an empty HOME, which ended with SIGNOFF PASS for both configurations (29 of 29 items of euclevelvco, 3 of 3 planted faults). The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
@@ -49,16 +49,16 @@ The datasheet, doc/datasheet.rst, gives every figure with the run that made it. 
 | startup_overshoot | at most 20% | 0.47% | 2.28% (slow_hot) | startup |
 | startup_ripple | at most 5% | 0.35% | 1.24% (slow_hot) | startup |
 | buffer_start | at most 100 ns | 17 ns | 33 ns (slow_hot) | startup |
-| step_settle | at most 100 ns | 38.4 ns | 50.3 ns (slow_hot) | step |
-| step_overshoot | at most 20% | 0.84% | 1.70% (slow_hot) | step |
+| step_settle | at most 100 ns | 38.5 ns | 51.0 ns (slow_hot) | step |
+| step_overshoot | at most 20% | 0.82% | 1.65% (slow_hot) | step |
 | step_ripple | at most 5% | 0.13% | 0.14% (slow_hot) | step |
 | supply_current | at most 2.4 mA | 1.60 mA |  | osc |
 | model_agreement | at most 10% | 1.51% | 1.51% (typical) | model |
 | model_window (project) | 250 to 350 mV | 310.5 mV | 286.4 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
 | phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
 | tail_ratio (stretch aim 0.6) |  | 1.04 | 0.540 mA over 0.520 mA | osc, fixedtail |
-| step_moves (project) | at least 4% | 8.2% | 7.7% (fast_cold) | step |
-| step_ceiling (project) | at least 0 mV | 329 mV | 255 mV (slow_hot) | step |
+| step_moves (project) | at least 4% | 8.0% | 7.6% (fast_cold) | step |
+| step_ceiling (project) | at least 0 mV | 329 mV | 254 mV (slow_hot) | step |
 | fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.9 mV | fixedleg |
 | fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.82 ns | fixedleg |
 | core_band (vco_core) | at least 0 MHz | 26.4 MHz | 22.9 MHz (slow_hot) | core_band |
@@ -76,14 +76,14 @@ The pair's current pulses drive the tank's common mode at twice the carrier, and
 
 ### Power-down
 
-The last pin of vco, en, powers the IP down when low. en opens the setpoint string at its top and the ibias diode and its copy at their feet, holds pgate at vdd and biasn and ctrl at vss, and holds the buffers' bias off, with their outputs pulled low and the output inverters' PMOS opened by a header. The powerdown bench reads the current of vdd and both reference pins 450 ns after en falls, from a transient. The wake bench wakes the circuit twice from the en edge: after 100 ns of power-down from regulation, with the detector's hold capacitors as regulation left them, and after a long power-down that starts from the operating point. The wake figures give both cases, short power-down first (one figure where both read the same).
+The last pin of vco, en, powers the IP down when low. en opens the setpoint string at its top and the ibias diode and its copy at their feet, holds pgate at vdd and biasn and ctrl at vss, and holds the buffers' bias off, with their outputs pulled low and the output inverters' PMOS opened by a header. The powerdown bench reads the current of vdd and both reference pins 450 ns after en falls, from a transient. The wake bench wakes the circuit twice from the en edge: after 100 ns of power-down from regulation, reached from a preset of ctrl and the tank, with the detector's hold capacitors as regulation left them, and after a long power-down that starts from the operating point. The wake figures give both cases, short power-down first (one figure where both read the same).
 
 | Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | pd_current | at most 1 uA | 0.076 uA | 0.156 uA | 0.033 uA | 0.044 uA |
-| wake_settle | at most 100 ns | 54.1, 55.4 ns | 65.9, 66.9 ns | 70.3, 73.9 ns | 43.6, 44.6 ns |
-| wake_overshoot | at most 20% | 0.77, 0.90% | 4.31, 4.77% | 3.06, 5.21% | 0.13, 0.15% |
-| wake_ripple | at most 5% | 0.32, 0.34% | 2.27, 2.56% | 1.02, 1.88% | 0.18, 0.18% |
+| wake_settle | at most 100 ns | 54.1, 55.4 ns | 65.9, 66.9 ns | 70.7, 73.9 ns | 43.5, 44.6 ns |
+| wake_overshoot | at most 20% | 0.77, 0.90% | 4.36, 4.76% | 3.22, 5.21% | 0.13, 0.14% |
+| wake_ripple | at most 5% | 0.29, 0.34% | 2.34, 2.56% | 1.04, 1.88% | 0.18, 0.17% |
 | wake_buffer | at most 100 ns | 32 ns | 48, 49 ns | 23, 24 ns | 19, 20 ns |
 
 ### Frequency pushing
@@ -105,7 +105,7 @@ The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.
 
 ![vco_core](doc/vco_core.png)
 
-Four planted faults are caught in the CI run: swapped OTA inputs fail oscillation (410.5 to 1365.4 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), and a missing TopVia2 under the tank trunks fails LVS. The CI run took 29.4 minutes on 8 cores and 200.0 CPU minutes, which .ci/run prints, against a budget of 180 CPU minutes for a two-core machine; doc/ci_time.rst gives the time by bench, and the miss stands in signoff/pending.
+Four planted faults are caught in the CI run: swapped OTA inputs fail oscillation (410.5 to 1365.4 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), and a missing TopVia2 under the tank trunks fails LVS. The CI run took 22.9 minutes on 8 cores and 139.4 CPU minutes, which .ci/run prints, within the budget of 180 CPU minutes for a two-core machine and the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
 
 Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step. Open items are listed in signoff/pending, which CI prints.
 
