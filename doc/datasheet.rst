@@ -985,15 +985,18 @@ microvolts. With en high the switches drop about 20 mV (the setpoint
 switch) and 2 mV (the reference feet).
 
 The wake and powerdown benches take the tuning point of the start-up bench,
-and CI runs them at code 4 and vtune 0.6 V. They were run once outside CI
-at the ends of the tuning range with ``signoff sim signoff/euclevelvco.toml
-wake --corner C --at point=P --samples 0`` on the commit that added this
-paragraph, whose stale case still started from all nodes at zero. At slow_cold, code 0 with 1.1 V woke within 65.3 and 69.9 ns
-with 1.5 and 2.8% of overshoot, and code 7 with 0.1 V within 72.9 and
-76.4 ns with 4.3 and 7.1% of overshoot and 2.7% of ripple at most. At
-slow_hot, code 7 woke within 68.0 and 69.1 ns with 6.2% of overshoot, 3.6%
-of ripple and the buffers at 80% after 55 ns. The powerdown bench at code 7
-at slow_hot read 0.160 uA.
+and CI runs them at code 4 and vtune 0.6 V. The wake bench was run outside
+CI at the ends of the tuning range with ``signoff sim
+signoff/euclevelvco.toml wake --corner C --at point=P --samples 0`` on
+commit acf9e0f, whose stale case starts from the preset. At slow_cold,
+code 0 with 1.1 V woke within 65.8 and 69.9 ns with 1.6 and 2.8% of
+overshoot, and code 7 with 0.1 V within 73.3 and 76.4 ns with 4.5 and
+7.1% of overshoot and 2.7% of ripple at most. At slow_hot, code 7 woke
+within 68.2 and 69.1 ns with 6.2% of overshoot, 3.6% of ripple and the
+buffers at 80% after 55 ns. The same runs of the earlier deck, whose stale
+case started from all nodes at zero, read within 0.6 ns and 0.2 points of
+these. The powerdown bench, which did not change, read 0.160 uA at code 7
+at slow_hot on commit 65b44df.
 
 The model takes en as well. The envelopes record of ``make records`` holds
 a wake-up case beside the start-up and steps: regulation, en and the
