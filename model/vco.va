@@ -267,3 +267,97 @@ module vco_model(vdd, vss, tankp, tankn, vtune, band2, band1, band0, iset, ibias
         I(vdd, vss) <+ (istat + 2 * ibuf) * unit;
     end
 endmodule
+
+// ----------------------------------------------------------------------
+// Quadrature divide-by-two
+// ----------------------------------------------------------------------
+// Each latch is one differential state, +1 V with its p output high and
+// -1 V with it low, charged by its write drive while its own clock is
+// above the threshold and held by regeneration in between.
+
+module vco_divider_model(clkp, clkn, en, ip, in, qp, qn, vdd, vss);
+    inout clkp, clkn, en, ip, in, qp, qn, vdd, vss;
+    electrical clkp, clkn, en, ip, in, qp, qn, vdd, vss;
+    electrical master, slave;
+
+    // ==================================================================
+    // Parameters
+    // ==================================================================
+    // Design values at typical; no bench fits them yet.
+
+    // latches, state in volts with a 1 S unit conductance
+    (* units = "s" *)   parameter real tlatch = 20e-12    from (0:inf);    // state time constant under full write drive
+    (* units = "" *)    parameter real kregen = 0.5       from (0:1);      // regeneration over the write drive
+    (* units = "V" *)   parameter real wstate = 0.1       from (0:1);      // width of the data and regeneration tanh
+    (* units = "" *)    parameter real kreset = 4         from (0:inf);    // reset drive with en low, over the write drive
+    (* units = "" *)    parameter real kleak  = 1e-3      from (0:0.1);    // reset drive with en high, its device's leakage
+
+    // clock pins
+    (* units = "" *)    parameter real kclk   = 0.5       from (0:1);      // write threshold, fraction of the supply
+    (* units = "V" *)   parameter real wclk   = 0.05      from (0:1);      // write threshold width
+    (* units = "F" *)   parameter real cclk   = 5e-15     from [0:inf);    // clock pin load
+
+    // outputs
+    (* units = "Ohm" *) parameter real rout   = 1e3       from (0:inf);    // pull-up and pull-down resistance
+    (* units = "V" *)   parameter real wout   = 0.1       from (0:1);      // state width of the output swing
+
+    // en input, as in vco_model
+    (* units = "V" *)   parameter real ven    = 0.2       from [0:1);      // en threshold below half the supply
+    (* units = "V" *)   parameter real wen    = 0.01      from (0:1);      // en input transition width
+
+    // ==================================================================
+    // Variables
+    // ==================================================================
+    real supply, running, writem, writes, highi, highq;
+
+    analog begin
+        supply  = V(vdd, vss);
+        running = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply + ven) / wen));
+
+        // ==============================================================
+        // Clock pins and write windows
+        // ==============================================================
+        I(clkp, vss) <+ ddt(cclk * V(clkp, vss));
+        I(clkn, vss) <+ ddt(cclk * V(clkn, vss));
+        writem = running * 0.5 * (1 + tanh((V(clkp, vss) - kclk * supply) / wclk));
+        writes = running * 0.5 * (1 + tanh((V(clkn, vss) - kclk * supply) / wclk));
+
+        // ==============================================================
+        // Latch states
+        // ==============================================================
+        // tlatch dx/dt = write tanh(data / wstate)
+        //              + kregen (tanh(x / wstate) - x) - reset (x + 1)
+        // At rest x sits at +-1 V. A written latch heads for
+        // +-(1 + 1/kregen) V and returns to +-1 V once its clock falls.
+        // The master writes I <= not Q and the slave Q <= I; en low drives
+        // both states to -1 V, so ip and qp rest low. The small reset drive
+        // with en high breaks the symmetry of an operating point with both
+        // states at 0 V, where an exactly balanced model would stay.
+        I(master, vss) <+ ddt(tlatch * V(master, vss));
+        I(master, vss) <+ -writem * tanh(-V(slave, vss) / wstate)
+                          - kregen * (tanh(V(master, vss) / wstate) - V(master, vss))
+                          + ((1 - running) * kreset + kleak) * (V(master, vss) + 1);
+
+        I(slave, vss)  <+ ddt(tlatch * V(slave, vss));
+        I(slave, vss)  <+ -writes * tanh(V(master, vss) / wstate)
+                          - kregen * (tanh(V(slave, vss) / wstate) - V(slave, vss))
+                          + ((1 - running) * kreset + kleak) * (V(slave, vss) + 1);
+
+        // ==============================================================
+        // Outputs
+        // ==============================================================
+        // Each output is pulled to vdd or vss through rout in proportion
+        // to the state, as an inverter is, so the loads' charge is drawn
+        // from the supply and nothing flows at rest.
+        highi = 0.5 * (1 + tanh(V(master, vss) / wout));
+        highq = 0.5 * (1 + tanh(V(slave, vss) / wout));
+        I(vdd, ip) <+ highi * V(vdd, ip) / rout;
+        I(ip, vss) <+ (1 - highi) * V(ip, vss) / rout;
+        I(vdd, in) <+ (1 - highi) * V(vdd, in) / rout;
+        I(in, vss) <+ highi * V(in, vss) / rout;
+        I(vdd, qp) <+ highq * V(vdd, qp) / rout;
+        I(qp, vss) <+ (1 - highq) * V(qp, vss) / rout;
+        I(vdd, qn) <+ (1 - highq) * V(vdd, qn) / rout;
+        I(qn, vss) <+ highq * V(qn, vss) / rout;
+    end
+endmodule
