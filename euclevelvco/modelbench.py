@@ -84,10 +84,11 @@ class Runner:
             text = text.replace(token, value)
         return self.run(name, text.replace("ROOT/", f"{ROOT}/"))
 
-    def whole(self, name, bench, model, replace=None):
+    def whole(self, name, bench, model, replace=None, top="vco"):
         """A whole-circuit deck on the fixture, with the transistors or the model as the top cell.
 
-        replace maps lines of the fixture to the lines that stand in for them.
+        replace maps lines of the fixture to the lines that stand in for them. top names the cell
+        whose file the fixture then includes, from circuit/ or, for the model, from model/.
         """
         text = bench.read_text()
         include = ".include vco_fixture.sp"
@@ -101,10 +102,10 @@ class Runner:
             fixture = fixture.replace(old, new)
         fixture = fixture.replace(".include tank_inductor.sp", f".include {BENCH / 'tank_inductor.sp'}")
         if model:
-            dut = ".include ../circuit/vco.sp"
+            dut = f".include ../circuit/{top}.sp"
             if dut not in fixture:
-                raise BenchError("vco_fixture.sp does not include ../circuit/vco.sp")
-            fixture = fixture.replace(dut, f".include {MODEL / 'vco.sp'}")
+                raise BenchError(f"vco_fixture.sp does not include ../circuit/{top}.sp")
+            fixture = fixture.replace(dut, f".include {MODEL / f'{top}.sp'}")
             lines = [title, ".control", f"pre_osdi {OSDI}", ".endc", f".include {self.header}", ".include model.card"]
         else:
             fixture = fixture.replace("../circuit/", f"{ROOT}/circuit/")
