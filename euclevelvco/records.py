@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 """Command bench at one corner: fits the model from its block benches, then runs one record.
 
-tuning     frequency over eight codes and 21 vtune points
-envelopes  start-up and setpoint steps of +10% and -10%; wake-up after 100 ns of power-down
-modes      bank code 0 to 7 and back, vtune steps of 1 V
+tuning      frequency over eight codes and 21 vtune points
+envelopes   start-up and setpoint steps of +10% and -10%; wake-up after 100 ns of power-down
+modes       bank code 0 to 7 and back, vtune steps of 1 V
+quadrature  the LO generator vco_quad at code 4, vtune 0.6 V: carrier, I and Q
 
-With --transistors, envelopes and modes run the transistors in the same deck too.
+With --transistors, envelopes, modes and quadrature run the transistors in the same deck too.
 Each record writes its table into the run folder and prints its figures.
 """
 
@@ -29,11 +30,80 @@ SLEEP, WAKE = 150e-9, 250e-9
 EVENTS = ((150e-9, "code_0_to_7"), (300e-9, "vtune_up"), (450e-9, "vtune_down"), (600e-9, "code_7_to_0"))
 RECOVERY = 150e-9
 
+# vco_quad in place of the fixture's vco, with the 20 fF loads moved to its outputs
+QUAD_FIXTURE = {
+    ".include ../circuit/vco.sp": ".include ../circuit/vco_quad.sp",
+    "Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn en   vco":
+        "Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias en ip in qp qn   vco_quad",
+    "Xloadp     outp  0  cparasitic  c=20f":
+        "Xloadip    ip  0  cparasitic  c=20f\nXloadin    in  0  cparasitic  c=20f",
+    "Xloadn     outn  0  cparasitic  c=20f":
+        "Xloadqp    qp  0  cparasitic  c=20f\nXloadqn    qn  0  cparasitic  c=20f",
+}
+QUAD_OUTPUTS = ("iplus", "iminus", "qplus", "qminus")
+QUAD_WINDOW = 20e-9
+QUAD_PERIODS = 10
+
 
 def write_table(path, header, rows):
     lines = ["  ".join(f"{name:>14}" for name in header)]
     lines += ["  ".join(f"{value:14.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+# ======================================================================
+# Quadrature figures
+# ======================================================================
+
+def quadrature_lag(time, inphase, quadrature, periods=QUAD_PERIODS):
+    """Lag of Q behind I (degrees) and the span (s) of the last whole output periods.
+
+    Each of the last periods rising zero crossings of I is paired with the next rising crossing of Q,
+    and the mean delay is taken over the mean period of I there.
+    """
+    edges = measure.crossings(time, inphase)
+    if len(edges) < periods + 1:
+        raise measure.MeasureError(f"{len(edges)} rising crossings of I, {periods + 1} needed")
+    edges = edges[-periods - 1:]
+    period = (edges[-1] - edges[0]) / periods
+    later = measure.crossings(time, quadrature)
+    delays = []
+    for edge in edges[:-1]:
+        following = later[later > edge]
+        if not len(following) or following[0] > edge + period:
+            raise measure.MeasureError(f"no rising crossing of Q within one period after {edge * 1e9:.3f} ns")
+        delays.append(following[0] - edge)
+    return float(np.mean(delays) / period * 360), (edges[0], edges[-1])
+
+
+def duty_pct(time, value, threshold, start, stop, step=0.05e-12):
+    """Share of [start, stop] in which value is above threshold, in percent."""
+    if not stop > start or time[0] > start or time[-1] < stop:
+        raise measure.MeasureError("the duty window must lie inside the record")
+    grid = np.arange(start, stop, step)
+    return float(np.mean(np.interp(grid, time, value) > threshold) * 100)
+
+
+def quadrature_figures(table, supply):
+    """Carrier, I, ratio, quadrature error, duty and swing from a quad.sp table."""
+    time = table["scale"]
+    inphase = table["iplus"] - table["iminus"]
+    quadrature = table["qplus"] - table["qminus"]
+    carrier = measure.frequency(time, table["vdiff"], time[-1] - QUAD_WINDOW, time[-1])
+    divided = measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1])
+    lag, (start, stop) = quadrature_lag(time, inphase, quadrature)
+    figures = {
+        "carrier_mhz": carrier / 1e6,
+        "i_mhz": divided / 1e6,
+        "ratio": carrier / divided,
+        "q_lag_deg": lag,
+        "quad_error_deg": abs(lag - 90),
+    }
+    for name in QUAD_OUTPUTS + ("clockp", "clockn"):
+        figures[f"duty_{name}_pct"] = duty_pct(time, table[name], 0.5 * supply, start, stop)
+    inside = (time >= start) & (time <= stop)
+    figures["swing_pct"] = min(np.ptp(table[name][inside]) for name in QUAD_OUTPUTS) / supply * 100
+    return figures
 
 
 # ======================================================================
@@ -159,14 +229,35 @@ def modes(runner, transistors):
                 np.column_stack(columns))
 
 
+def quadrature(runner, transistors):
+    supply = float(environment("SIGNOFF_VDD"))
+    labels = ["model"] + (["transistors"] if transistors else [])
+    results = {}
+    for label in labels:
+        runner.whole(f"quad_{label}", MODEL / "quad.sp", label == "model", QUAD_FIXTURE, top="vco_quad")
+        path = runner.folder / f"quad_{label}.txt"
+        (runner.folder / "quad.txt").rename(path)
+        table = waveform.read(path, ("vdiff", "clockp", "clockn") + QUAD_OUTPUTS)
+        results[label] = quadrature_figures(table, supply)
+
+    names = list(results["model"])
+    lines = [f"{'figure':<20}" + "".join(f"{label:>14}" for label in labels)]
+    lines += [f"{name:<20}" + "".join(f"{results[label][name]:14.6g}" for label in labels) for name in names]
+    (runner.folder / "quadrature.txt").write_text("\n".join(lines) + "\n")
+    for label in labels:
+        for name in names:
+            show(f"{label}_{name}", results[label][name])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m euclevelvco.records")
-    parser.add_argument("record", choices=("tuning", "envelopes", "modes"))
+    parser.add_argument("record", choices=("tuning", "envelopes", "modes", "quadrature"))
     parser.add_argument("--transistors", action="store_true", help="run the transistors in the same deck too")
     arguments = parser.parse_args(argv)
     try:
         runner, _ = modelbench.fitted()
-        {"tuning": tuning, "envelopes": envelopes, "modes": modes}[arguments.record](runner, arguments.transistors)
+        records = {"tuning": tuning, "envelopes": envelopes, "modes": modes, "quadrature": quadrature}
+        records[arguments.record](runner, arguments.transistors)
     except modelbench.FAILURES as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

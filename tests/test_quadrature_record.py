@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# test_quadrature_record.py    quadrature record on written waveforms
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from euclevelvco import measure, records
+
+NS = 1e-9
+STEP = 1e-12
+SUPPLY = 1.2
+
+
+def square(time, frequency, delay=0.0, duty=0.5, edge=20e-12):
+    """Rail-to-rail square wave with linear edges, rising at delay."""
+    phase = np.mod((time - delay) * frequency, 1.0) / frequency
+    high = duty / frequency
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return SUPPLY * (rise - fall)
+
+
+def lo_table(lag_deg=90.0, duty=0.5, carrier=2.44e9, stop=30 * NS):
+    time = np.arange(0, stop, STEP)
+    output = carrier / 2
+    delay = lag_deg / 360 / output
+    inphase = square(time, output, duty=duty)
+    quadrature = square(time, output, delay=delay, duty=duty)
+    clock = square(time, carrier)
+    return {
+        "scale": time,
+        "vdiff": 0.3 * np.sin(2 * np.pi * carrier * time + 0.3),
+        "iplus": inphase,
+        "iminus": SUPPLY - inphase,
+        "qplus": quadrature,
+        "qminus": SUPPLY - quadrature,
+        "clockp": clock,
+        "clockn": SUPPLY - clock,
+    }
+
+
+def test_ideal_quadrature():
+    figures = records.quadrature_figures(lo_table(), SUPPLY)
+    assert figures["carrier_mhz"] == pytest.approx(2440, rel=1e-4)
+    assert figures["i_mhz"] == pytest.approx(1220, rel=1e-4)
+    assert figures["ratio"] == pytest.approx(2, rel=1e-4)
+    assert figures["q_lag_deg"] == pytest.approx(90, abs=0.05)
+    assert figures["quad_error_deg"] < 0.05
+    for name in records.QUAD_OUTPUTS:
+        assert figures[f"duty_{name}_pct"] == pytest.approx(50, abs=0.05)
+    assert figures["swing_pct"] == pytest.approx(100, abs=0.1)
+
+
+def test_quadrature_error_known_answer():
+    figures = records.quadrature_figures(lo_table(lag_deg=93.0), SUPPLY)
+    assert figures["q_lag_deg"] == pytest.approx(93, abs=0.05)
+    assert figures["quad_error_deg"] == pytest.approx(3, abs=0.05)
+
+
+def test_duty_known_answer():
+    figures = records.quadrature_figures(lo_table(duty=0.52), SUPPLY)
+    assert figures["duty_iplus_pct"] == pytest.approx(52, abs=0.05)
+    assert figures["duty_iminus_pct"] == pytest.approx(48, abs=0.05)
+    assert figures["duty_qplus_pct"] == pytest.approx(52, abs=0.05)
+
+
+def test_lag_needs_ten_periods():
+    table = lo_table(stop=6 * NS)
+    inphase = table["iplus"] - table["iminus"]
+    quadrature = table["qplus"] - table["qminus"]
+    with pytest.raises(measure.MeasureError, match="rising crossings of I"):
+        records.quadrature_lag(table["scale"], inphase, quadrature)
+
+
+def test_lag_needs_q_edges():
+    table = lo_table()
+    inphase = table["iplus"] - table["iminus"]
+    with pytest.raises(measure.MeasureError, match="no rising crossing of Q"):
+        records.quadrature_lag(table["scale"], inphase, np.full_like(inphase, -SUPPLY))
+
+
+def test_duty_window_outside_record():
+    time = np.arange(0, 5 * NS, STEP)
+    with pytest.raises(measure.MeasureError, match="inside the record"):
+        records.duty_pct(time, square(time, 1.22e9), 0.6, 1 * NS, 6 * NS)
+
+
+def test_fixture_holds_the_replaced_lines():
+    fixture = (records.modelbench.BENCH / "vco_fixture.sp").read_text().splitlines()
+    for line in records.QUAD_FIXTURE:
+        assert line in fixture
