@@ -192,6 +192,120 @@ def swing_time(time, outputs, level, origin, slot=1e-9):
 
 
 # ======================================================================
+# Quadrature outputs
+# ======================================================================
+
+def divide_ratio(time, clock, outputs, periods=10):
+    """Output period over clock period, the one farthest from 2 over the last periods of every output.
+
+    clock and each output are differential (crossing zero). An output with fewer than two rising
+    crossings over the window of the last periods output periods that a divide-by-two would take
+    did not toggle there: its period is then at least that window, which is returned in clock periods.
+    """
+    if not outputs:
+        raise MeasureError("no divider output given")
+    edges = crossings(time, clock)
+    if len(edges) < 2 * periods + 1:
+        raise MeasureError(f"{len(edges)} rising clock crossings, {2 * periods + 1} needed")
+    clock_period = (edges[-1] - edges[-2 * periods - 1]) / (2 * periods)
+    window = 2 * periods * clock_period
+    worst = None
+    for output in outputs:
+        rising = crossings(time, output)
+        rising = rising[rising >= time[-1] - window - 2 * clock_period]
+        if len(rising) < 2:
+            return window / clock_period
+        ratios = np.diff(rising[-periods - 1:]) / clock_period
+        far = ratios[np.argmax(np.abs(ratios - 2))]
+        if worst is None or abs(far - 2) > abs(worst - 2):
+            worst = far
+    return float(worst)
+
+
+def quadrature_error(time, in_phase, quadrature, periods=10):
+    """Quadrature error (degrees): |t(Q) - t(I) - T/4| / T x 360, over the last periods of I.
+
+    Each rising and falling zero crossing of I is paired with the first crossing of Q the same way
+    after it, so Q must lag I. Q leading I by a quarter period reads as 180 degrees.
+    """
+    errors = []
+    for rising in (True, False):
+        edges_i = crossings(time, in_phase, rising)
+        edges_q = crossings(time, quadrature, rising)
+        if len(edges_i) < periods + 2 or len(edges_q) < 2:
+            raise MeasureError(f"{len(edges_i)} crossings of I and {len(edges_q)} of Q, "
+                               f"at least {periods + 2} of I needed for a quadrature error")
+        starts = edges_i[-periods - 2:-1]
+        for start, stop in zip(starts[:-1], starts[1:]):
+            later = edges_q[(edges_q > start) & (edges_q <= stop)]
+            if not len(later):
+                raise MeasureError(f"no crossing of Q within the I period from {start * 1e9:.3f} ns")
+            period = stop - start
+            errors.append((later[0] - start - period / 4) / period * 360)
+    return float(abs(np.mean(errors)))
+
+
+def duty_pct(time, value, periods=10):
+    """Share of the period (%) that a single-ended output spends above the middle of its own swing."""
+    time, value = _pair(time, value)
+    middle = (np.max(value) + np.min(value)) / 2
+    rising = crossings(time, value - middle, True)
+    falling = crossings(time, value - middle, False)
+    if len(rising) < periods + 1:
+        raise MeasureError(f"{len(rising)} rising crossings, {periods + 1} needed for a duty cycle")
+    starts = rising[-periods - 1:]
+    lengths = np.diff(starts)
+    if np.any(np.abs(lengths / np.median(lengths) - 1) > 0.1):
+        raise MeasureError("the periods differ by more than 10%, so the output is not a clean clock")
+    high = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        fall = falling[(falling > start) & (falling < stop)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling crossings within the period from {start * 1e9:.3f} ns")
+        high.append((fall[0] - start) / (stop - start))
+    return float(np.mean(high) * 100)
+
+
+def wake_time(time, carrier, in_phase, quadrature, origin, hold=110e-9, periods=10):
+    """Time from origin after which every period of I spans two carrier periods and Q lags I.
+
+    Each period of I, rising crossing to rising crossing, must hold twice the mean period of the
+    carrier edges that span it within 5%, and the next rising crossing of Q must come within its first half. The record must
+    reach hold and then periods more periods of I beyond it. If the last period fails, the whole
+    record after origin is returned, which fails any limit under it.
+    """
+    time = np.asarray(time, dtype=float)
+    edges_i = crossings(time, in_phase)
+    edges_i = edges_i[edges_i >= origin]
+    edges_c = crossings(time, carrier)
+    edges_q = crossings(time, quadrature)
+    if len(edges_i) < periods + 2:
+        raise MeasureError(f"{len(edges_i)} rising crossings of I after the en edge, {periods + 2} needed")
+    late = edges_i[edges_i > origin + hold]
+    if len(late) < periods + 1:
+        raise MeasureError(f"the record holds {max(len(late) - 1, 0)} periods of I after "
+                           f"{hold * 1e9:.0f} ns, {periods} needed")
+    last_bad = None
+    for start, stop in zip(edges_i[:-1], edges_i[1:]):
+        first = np.searchsorted(edges_c, start) - 1
+        last = np.searchsorted(edges_c, stop)
+        if first >= 0 and last < len(edges_c) and last > first:
+            carrier_period = (edges_c[last] - edges_c[first]) / (last - first)
+        else:
+            carrier_period = np.inf
+        lag = edges_q[(edges_q > start) & (edges_q < stop)]
+        good = (abs((stop - start) / (2 * carrier_period) - 1) < 0.05
+                and len(lag) > 0 and lag[0] - start < (stop - start) / 2)
+        if not good:
+            last_bad = stop
+    if last_bad is None:
+        return float(edges_i[0] - origin)
+    if last_bad >= edges_i[-1]:
+        return float(time[-1] - origin)
+    return float(last_bad - origin)
+
+
+# ======================================================================
 # Band
 # ======================================================================
 

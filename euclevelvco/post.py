@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, waveform
 
 NANO = 1e-9
@@ -40,6 +42,53 @@ def osc(arguments):
     time, vdiff = table["scale"], table["vdiff"]
     show("amplitude_mv", measure.final_amplitude(time, vdiff) * 1e3)
     show("frequency_mhz", measure.frequency(time, vdiff, time[-1] - 20 * NANO, time[-1]) / 1e6)
+    if arguments.quad:
+        table = waveform.read(folder() / arguments.quad, CLOCKS + OUTPUTS)
+        clock = table["v(outp)"] - table["v(outn)"]
+        show("quad_ratio", measure.divide_ratio(table["scale"], clock, differential(table)))
+        quad_figures(table)
+
+
+def divide(arguments):
+    table = waveform.read(folder() / arguments.file, ["v(clkp)", "v(clkn)"] + OUTPUTS)
+    ratio = measure.divide_ratio(table["scale"], table["v(clkp)"] - table["v(clkn)"], differential(table))
+    show("ratio", ratio)
+    # A divider that does not divide has no quadrature to measure; its ratio fails the row.
+    if abs(ratio - 2) < 0.01:
+        quad_figures(table)
+    else:
+        print(f"post divide: the outputs do not divide by two, so only the ratio is given", file=sys.stderr)
+
+
+def quadwake(arguments):
+    table = waveform.read(folder() / arguments.file, ["vdiff"] + OUTPUTS)
+    time = table["scale"]
+    in_phase, quadrature = differential(table)
+    wake = measure.wake_time(time, table["vdiff"], in_phase, quadrature, arguments.edge * NANO)
+    show("wake_ns", wake / NANO)
+    show("ratio", measure.divide_ratio(time, table["vdiff"], [in_phase, quadrature]))
+    quad_figures(table)
+
+
+OUTPUTS = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
+CLOCKS = ["v(outp)", "v(outn)"]
+
+
+def differential(table):
+    return [table["v(ip)"] - table["v(in)"], table["v(qp)"] - table["v(qn)"]]
+
+
+def quad_figures(table):
+    """Quadrature error, worst duty distance from 50% and worst swing of the divider's four outputs."""
+    time = table["scale"]
+    show("quad_error_deg", measure.quadrature_error(time, *differential(table)))
+    duties = [measure.duty_pct(time, table[name]) for name in OUTPUTS]
+    for name, duty in zip(OUTPUTS, duties):
+        show(f"duty_{name[2:-1]}_pct", duty)
+    show("duty_dev_pct", max(abs(duty - 50) for duty in duties))
+    window = time >= time[-1] - 5 * NANO
+    swing = min(float(np.ptp(table[name][window])) for name in OUTPUTS)
+    show("swing_pct", swing / supply() * 100)
 
 
 def fixedleg(arguments):
@@ -144,6 +193,12 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     one = benches.add_parser("osc")
     one.add_argument("--file", default="osc.txt")
+    one.add_argument("--quad", help="the divider's outputs and clocks, when the deck drives the divider")
+    one = benches.add_parser("divide")
+    one.add_argument("--file", default="divide.txt")
+    one = benches.add_parser("quadwake")
+    one.add_argument("--file", default="quad_wake.txt")
+    one.add_argument("--edge", type=float, required=True, help="en edge, ns")
     one = benches.add_parser("fixedleg")
     one.add_argument("--file", default="fixedleg.txt")
     one.add_argument("--regulated", default="regulated.txt")
@@ -169,7 +224,7 @@ def main(argv=None):
     one.add_argument("--high", default="1.1", help="highest vtune, as the deck names its file")
     one.add_argument("--average", type=float, default=5.0, help="ns at the end of each point")
     arguments = parser.parse_args(argv)
-    run = {"osc": osc, "fixedleg": fixedleg, "startup": startup, "step": step, "powerdown": powerdown, "wake": wake,
+    run = {"osc": osc, "divide": divide, "quadwake": quadwake, "fixedleg": fixedleg, "startup": startup, "step": step, "powerdown": powerdown, "wake": wake,
            "band": band}
     try:
         run[arguments.bench](arguments)

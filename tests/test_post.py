@@ -218,3 +218,89 @@ def test_wake_needs_the_settled_case(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["wake", "--stale-edge", "180", "--settled-edge", "5"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# ======================================================================
+# Divider
+# ======================================================================
+
+def square(time, frequency, delay=0.0):
+    return 0.6 + 0.6 * np.tanh(np.sin(2 * np.pi * frequency * (time - delay)) * 20)
+
+
+def divider_columns(time, clock, stalled=False):
+    output = clock / 2
+    lag = 0.25 / output
+    columns = {"v(clkp)": square(time, clock), "v(clkn)": square(time, clock, 0.5 / clock),
+               "v(ip)": square(time, output), "v(in)": square(time, output, 0.5 / output),
+               "v(qp)": square(time, output, lag), "v(qn)": square(time, output, lag + 0.5 / output)}
+    if stalled:
+        columns["v(qp)"] = np.full_like(time, 1.2)
+        columns["v(qn)"] = np.zeros_like(time)
+    return columns
+
+
+def test_divide_prints_ratio_and_quadrature(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 20 * NS, 1e-12)
+    write(tmp_path / "divide.txt", time, divider_columns(time, 3e9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["divide"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert printed["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert printed["duty_dev_pct"] == pytest.approx(0.0, abs=0.05)
+    assert printed["swing_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_divide_of_a_stalled_output_prints_a_failing_ratio(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 20 * NS, 1e-12)
+    write(tmp_path / "divide.txt", time, divider_columns(time, 3e9, stalled=True))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["divide"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert list(printed) == ["ratio"]
+    assert printed["ratio"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_divide_needs_every_output(tmp_path, monkeypatch):
+    time = np.arange(0, 20 * NS, 1e-12)
+    columns = divider_columns(time, 3e9)
+    del columns["v(qn)"]
+    write(tmp_path / "divide.txt", time, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["divide"]) == 1
+
+
+def test_osc_with_the_divider(tmp_path, monkeypatch, capsys):
+    time, value = carrier(0.3, 90 * NS, 2.44e9)
+    write(tmp_path / "osc.txt", time, {"vdiff": value})
+    quad = np.arange(80 * NS, 90 * NS, 1e-12)
+    columns = divider_columns(quad, 2.44e9)
+    columns["v(outp)"] = columns.pop("v(clkp)")
+    columns["v(outn)"] = columns.pop("v(clkn)")
+    write(tmp_path / "quad.txt", quad, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["osc", "--quad", "quad.txt"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["quad_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert printed["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_quadwake_prints_wake_time(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 140 * NS, 1e-12)
+    columns = divider_columns(time, 2.44e9)
+    start = time < 30 * NS
+    for name in ("v(ip)", "v(in)", "v(qp)", "v(qn)"):
+        columns[name][start] = 0.0
+    vdiff = columns.pop("v(clkp)") - columns.pop("v(clkn)")
+    write(tmp_path / "quad_wake.txt", time, {"vdiff": vdiff, **columns})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["quadwake", "--edge", "5"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert printed["wake_ns"] == pytest.approx(25.0, abs=1.0)
+    assert printed["ratio"] == pytest.approx(2.0, abs=1e-3)
