@@ -42,7 +42,7 @@ QUAD_FIXTURE = {
 }
 QUAD_OUTPUTS = ("iplus", "iminus", "qplus", "qminus")
 QUAD_WINDOW = 20e-9
-QUAD_PERIODS = 10
+QUAD_SWING = 5e-9
 
 
 def write_table(path, header, rows):
@@ -55,54 +55,24 @@ def write_table(path, header, rows):
 # Quadrature figures
 # ======================================================================
 
-def quadrature_lag(time, inphase, quadrature, periods=QUAD_PERIODS):
-    """Lag of Q behind I (degrees) and the span (s) of the last whole output periods.
-
-    Each of the last periods rising zero crossings of I is paired with the next rising crossing of Q,
-    and the mean delay is taken over the mean period of I there.
-    """
-    edges = measure.crossings(time, inphase)
-    if len(edges) < periods + 1:
-        raise measure.MeasureError(f"{len(edges)} rising crossings of I, {periods + 1} needed")
-    edges = edges[-periods - 1:]
-    period = (edges[-1] - edges[0]) / periods
-    later = measure.crossings(time, quadrature)
-    delays = []
-    for edge in edges[:-1]:
-        following = later[later > edge]
-        if not len(following) or following[0] > edge + period:
-            raise measure.MeasureError(f"no rising crossing of Q within one period after {edge * 1e9:.3f} ns")
-        delays.append(following[0] - edge)
-    return float(np.mean(delays) / period * 360), (edges[0], edges[-1])
-
-
-def duty_pct(time, value, threshold, start, stop, step=0.05e-12):
-    """Share of [start, stop] in which value is above threshold, in percent."""
-    if not stop > start or time[0] > start or time[-1] < stop:
-        raise measure.MeasureError("the duty window must lie inside the record")
-    grid = np.arange(start, stop, step)
-    return float(np.mean(np.interp(grid, time, value) > threshold) * 100)
-
-
 def quadrature_figures(table, supply):
-    """Carrier, I, ratio, quadrature error, duty and swing from a quad.sp table."""
+    """Carrier, I, division ratio, quadrature error, duty and swing from a quad.sp table.
+
+    Ratio, error and duty are the divider rows' own measurements, over the last ten output periods.
+    """
     time = table["scale"]
     inphase = table["iplus"] - table["iminus"]
     quadrature = table["qplus"] - table["qminus"]
-    carrier = measure.frequency(time, table["vdiff"], time[-1] - QUAD_WINDOW, time[-1])
-    divided = measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1])
-    lag, (start, stop) = quadrature_lag(time, inphase, quadrature)
     figures = {
-        "carrier_mhz": carrier / 1e6,
-        "i_mhz": divided / 1e6,
-        "ratio": carrier / divided,
-        "q_lag_deg": lag,
-        "quad_error_deg": abs(lag - 90),
+        "carrier_mhz": measure.frequency(time, table["vdiff"], time[-1] - QUAD_WINDOW, time[-1]) / 1e6,
+        "i_mhz": measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1]) / 1e6,
+        "ratio": measure.divide_ratio(time, table["vdiff"], [inphase, quadrature]),
+        "quad_error_deg": measure.quadrature_error(time, inphase, quadrature),
     }
     for name in QUAD_OUTPUTS + ("clockp", "clockn"):
-        figures[f"duty_{name}_pct"] = duty_pct(time, table[name], 0.5 * supply, start, stop)
-    inside = (time >= start) & (time <= stop)
-    figures["swing_pct"] = min(np.ptp(table[name][inside]) for name in QUAD_OUTPUTS) / supply * 100
+        figures[f"duty_{name}_pct"] = measure.duty_pct(time, table[name])
+    last = time >= time[-1] - QUAD_SWING
+    figures["swing_pct"] = min(np.ptp(table[name][last]) for name in QUAD_OUTPUTS) / supply * 100
     return figures
 
 

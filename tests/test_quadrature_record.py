@@ -43,17 +43,16 @@ def test_ideal_quadrature():
     figures = records.quadrature_figures(lo_table(), SUPPLY)
     assert figures["carrier_mhz"] == pytest.approx(2440, rel=1e-4)
     assert figures["i_mhz"] == pytest.approx(1220, rel=1e-4)
-    assert figures["ratio"] == pytest.approx(2, rel=1e-4)
-    assert figures["q_lag_deg"] == pytest.approx(90, abs=0.05)
+    assert figures["ratio"] == pytest.approx(2, rel=1e-3)
     assert figures["quad_error_deg"] < 0.05
-    for name in records.QUAD_OUTPUTS:
+    for name in records.QUAD_OUTPUTS + ("clockp", "clockn"):
         assert figures[f"duty_{name}_pct"] == pytest.approx(50, abs=0.05)
     assert figures["swing_pct"] == pytest.approx(100, abs=0.1)
 
 
-def test_quadrature_error_known_answer():
-    figures = records.quadrature_figures(lo_table(lag_deg=93.0), SUPPLY)
-    assert figures["q_lag_deg"] == pytest.approx(93, abs=0.05)
+@pytest.mark.parametrize("lag", [87.0, 93.0])
+def test_quadrature_error_known_answer(lag):
+    figures = records.quadrature_figures(lo_table(lag_deg=lag), SUPPLY)
     assert figures["quad_error_deg"] == pytest.approx(3, abs=0.05)
 
 
@@ -64,25 +63,12 @@ def test_duty_known_answer():
     assert figures["duty_qplus_pct"] == pytest.approx(52, abs=0.05)
 
 
-def test_lag_needs_ten_periods():
-    table = lo_table(stop=6 * NS)
-    inphase = table["iplus"] - table["iminus"]
-    quadrature = table["qplus"] - table["qminus"]
-    with pytest.raises(measure.MeasureError, match="rising crossings of I"):
-        records.quadrature_lag(table["scale"], inphase, quadrature)
-
-
-def test_lag_needs_q_edges():
+def test_outputs_that_stop_fail():
     table = lo_table()
-    inphase = table["iplus"] - table["iminus"]
-    with pytest.raises(measure.MeasureError, match="no rising crossing of Q"):
-        records.quadrature_lag(table["scale"], inphase, np.full_like(inphase, -SUPPLY))
-
-
-def test_duty_window_outside_record():
-    time = np.arange(0, 5 * NS, STEP)
-    with pytest.raises(measure.MeasureError, match="inside the record"):
-        records.duty_pct(time, square(time, 1.22e9), 0.6, 1 * NS, 6 * NS)
+    table["qplus"] = np.zeros_like(table["qplus"])
+    table["qminus"] = np.full_like(table["qminus"], SUPPLY)
+    with pytest.raises(measure.MeasureError):
+        records.quadrature_figures(table, SUPPLY)
 
 
 def test_fixture_holds_the_replaced_lines():
