@@ -43,6 +43,10 @@ QUAD_FIXTURE = {
 QUAD_OUTPUTS = ("iplus", "iminus", "qplus", "qminus")
 QUAD_WINDOW = 20e-9
 QUAD_SWING = 5e-9
+QUAD_PERIODS = 10
+QUAD_RATIO_TOLERANCE = 0.01
+QUAD_FIGURES = ("carrier_mhz", "i_mhz", "ratio", "quad_error_deg") \
+    + tuple(f"duty_{name}_pct" for name in QUAD_OUTPUTS + ("clockp", "clockn")) + ("swing_pct",)
 
 
 def write_table(path, header, rows):
@@ -59,21 +63,40 @@ def quadrature_figures(table, supply):
     """Carrier, I, division ratio, quadrature error, duty and swing from a quad.sp table.
 
     Ratio, error and duty are the divider rows' own measurements, over the last ten output periods.
+    Outputs that do not divide by two get no I frequency, quadrature error or output duty.
     """
     time = table["scale"]
     inphase = table["iplus"] - table["iminus"]
     quadrature = table["qplus"] - table["qminus"]
     figures = {
         "carrier_mhz": measure.frequency(time, table["vdiff"], time[-1] - QUAD_WINDOW, time[-1]) / 1e6,
-        "i_mhz": measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1]) / 1e6,
         "ratio": measure.divide_ratio(time, table["vdiff"], [inphase, quadrature]),
-        "quad_error_deg": measure.quadrature_error(time, inphase, quadrature),
     }
-    for name in QUAD_OUTPUTS + ("clockp", "clockn"):
+    if abs(figures["ratio"] - 2) < QUAD_RATIO_TOLERANCE:
+        figures["i_mhz"] = measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1]) / 1e6
+        figures["quad_error_deg"] = measure.quadrature_error(time, inphase, quadrature)
+        for name in QUAD_OUTPUTS:
+            figures[f"duty_{name}_pct"] = measure.duty_pct(time, table[name])
+    for name in ("clockp", "clockn"):
         figures[f"duty_{name}_pct"] = measure.duty_pct(time, table[name])
     last = time >= time[-1] - QUAD_SWING
     figures["swing_pct"] = min(np.ptp(table[name][last]) for name in QUAD_OUTPUTS) / supply * 100
     return figures
+
+
+def quadrature_table(results):
+    """The record's table, one column a run; a dash marks a figure that a run could not give."""
+    labels = list(results)
+    lines = [f"{'figure':<20}" + "".join(f"{label:>14}" for label in labels)]
+    for name in QUAD_FIGURES:
+        values = [results[label].get(name) for label in labels]
+        lines.append(f"{name:<20}" + "".join(f"{'-':>14}" if value is None else f"{value:14.6g}"
+                                             for value in values))
+    for label in labels:
+        if "i_mhz" not in results[label]:
+            lines += ["", f"{label}: the outputs do not divide by two over the last {2 * QUAD_PERIODS} carrier periods,"
+                          f" and a ratio of {2 * QUAD_PERIODS} means that they did not toggle there."]
+    return "\n".join(lines) + "\n"
 
 
 # ======================================================================
@@ -210,13 +233,10 @@ def quadrature(runner, transistors):
         table = waveform.read(path, ("vdiff", "clockp", "clockn") + QUAD_OUTPUTS)
         results[label] = quadrature_figures(table, supply)
 
-    names = list(results["model"])
-    lines = [f"{'figure':<20}" + "".join(f"{label:>14}" for label in labels)]
-    lines += [f"{name:<20}" + "".join(f"{results[label][name]:14.6g}" for label in labels) for name in names]
-    (runner.folder / "quadrature.txt").write_text("\n".join(lines) + "\n")
+    (runner.folder / "quadrature.txt").write_text(quadrature_table(results))
     for label in labels:
-        for name in names:
-            show(f"{label}_{name}", results[label][name])
+        for name, value in results[label].items():
+            show(f"{label}_{name}", value)
 
 
 def main(argv=None):

@@ -63,12 +63,30 @@ def test_duty_known_answer():
     assert figures["duty_qplus_pct"] == pytest.approx(52, abs=0.05)
 
 
-def test_outputs_that_stop_fail():
-    table = lo_table()
+def stopped(table):
     table["qplus"] = np.zeros_like(table["qplus"])
     table["qminus"] = np.full_like(table["qminus"], SUPPLY)
-    with pytest.raises(measure.MeasureError):
-        records.quadrature_figures(table, SUPPLY)
+    return table
+
+
+def test_outputs_that_stop_give_no_quadrature():
+    figures = records.quadrature_figures(stopped(lo_table()), SUPPLY)
+    assert figures["ratio"] == pytest.approx(20, rel=1e-3)
+    assert "quad_error_deg" not in figures and "duty_iplus_pct" not in figures
+    assert figures["duty_clockp_pct"] == pytest.approx(50, abs=0.05)
+    assert figures["swing_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_table_marks_missing_figures():
+    results = {"model": records.quadrature_figures(lo_table(), SUPPLY),
+               "transistors": records.quadrature_figures(stopped(lo_table()), SUPPLY)}
+    lines = records.quadrature_table(results).splitlines()
+    assert lines[0].split() == ["figure", "model", "transistors"]
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:len(records.QUAD_FIGURES) + 1]}
+    assert list(rows) == list(records.QUAD_FIGURES)
+    assert rows["quad_error_deg"][1] == "-"
+    assert float(rows["ratio"][0]) == pytest.approx(2, rel=1e-3)
+    assert lines[-1].startswith("transistors: the outputs do not divide by two")
 
 
 def test_fixture_holds_the_replaced_lines():

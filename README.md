@@ -129,7 +129,7 @@ The tests run pytest on the measurement, fit and rule code, build the layout and
 
     make test
 
-Records too long for CI are make targets whose output is committed in doc/, failures included. `make records` fits the model at each corner and runs its tuning curves over all eight codes at 21 vtune points, the start-up, setpoint-step and wake-up envelopes and the bank-code and vtune changes, with the transistors beside it (doc/records.txt and the plots of doc/datasheet.rst). `make pushing` runs osc at each corner's supply and 50 mV below it (doc/pushing.txt). `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
+Records too long for CI are make targets whose output is committed in doc/, failures included. `make records` fits the model at each corner and runs its tuning curves over all eight codes at 21 vtune points, the start-up, setpoint-step and wake-up envelopes and the bank-code and vtune changes, with the transistors beside it (doc/records.txt and the plots of doc/datasheet.rst). `make pushing` runs osc at each corner's supply and 50 mV below it (doc/pushing.txt). `make mismatch` runs 30 fixed-seed samples of osc at slow_hot and fast_cold (doc/mismatch_corners.txt). `make quadrature` runs the LO generator vco_quad at code 4, vtune 0.6 V and typical, once on the model, whose divider is the second module of model/vco.va, and once on the transistors (doc/quadrature_model.txt). `make crossings` runs the shortest bench of each block and the whole circuit at the crossed corners of crossings/crossings.toml (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives) into doc/crossings.txt.
 
 CI runs .ci/run, which installs the system packages, checks the tools, runs `make setup` and `make test`, prints signoff/pending and the time each stage took.
 
@@ -140,7 +140,7 @@ CI runs .ci/run, which installs the system packages, checks the tools, runs `mak
 | circuit/ | the top cell and one hand-written subcircuit per block |
 | bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
 | layout/ | the core's layout script on the kit's PCells, its rule measurements and the script that draws its picture |
-| model/ | the Verilog-A model, the top cell on it, its block benches and the decks of its records |
+| model/ | the Verilog-A model, the top cell and the LO generator on it, its block benches and the decks of its records |
 | euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing, the fixedtail command, the model's fit, its bench and its records |
 | tests/ | pytest cases, with written inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
