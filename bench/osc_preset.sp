@@ -1,4 +1,4 @@
-euclevelvco regulated oscillation, started from a preset of ctrl and the tank
+euclevelvco regulated oscillation from a preset, driving the divider
 * ----------------------------------------------------------------------
 * osc_preset.sp    regulated amplitude, supply and tail current
 * ----------------------------------------------------------------------
@@ -22,8 +22,21 @@ Bctrl      xdut.ctrl 0  i = 0.1 * max(0, min(1, (11n - time) / 1n))
 Bdet       xdut.det 0   i = time > 0 ? 0 : 0.1 * (v(xdut.det) - v(xdut.rep))
 Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 
+* divider as the buffers' next stage
+* Its own supply keeps it out of supply_ma. Each clock pin takes CLOCKPIN
+* of the 20 fF (clock_load of the divider's configuration at typical),
+* and the fixture's loads make up the rest.
+.param clockpin=8f
+.param cnext={20f - clockpin}
+Vdivider   vddlo 0  {vdd}
+Xdivider   outp outn en ip in qp qn vddlo 0   vco_divider
+Xloadip    ip  0  cparasitic  c=20f
+Xloadin    in  0  cparasitic  c=20f
+Xloadqp    qp  0  cparasitic  c=20f
+Xloadqn    qn  0  cparasitic  c=20f
+
 .control
-save v(tankp) v(tankn) i(Vsupply) i(Vtap)
+save v(tankp) v(tankn) i(Vsupply) i(Vtap) i(Vdivider) v(outp) v(outn) v(ip) v(in) v(qp) v(qn)
 * Steps up to 6 ps: the amplitude is within 0.1 mV of 3 ps steps (osc, typical),
 * the frequency 0.2% low, which only the band benches judge.
 tran 3p 90n 0 6p
@@ -31,12 +44,16 @@ let vdiff = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt vdiff
+wrdata quad.txt v(outp) v(outn) v(ip) v(in) v(qp) v(qn)
 
 * final window, last 20 ns
 meas tran supply_mean avg i(Vsupply) from=70n to=90n
 meas tran tail_mean avg i(Vtap) from=70n to=90n
+meas tran divider_mean avg i(Vdivider) from=70n to=90n
 let supply_ma = -supply_mean * 1000
 let tail_ma = tail_mean * 1000
-print supply_ma tail_ma
+let divider_ma = -divider_mean * 1000
+let lo_supply_ma = supply_ma + divider_ma
+print supply_ma tail_ma divider_ma lo_supply_ma
 .endc
 .end

@@ -36,6 +36,8 @@ Renable    ensrc  en  1k
 Riset      vdd  iset   1meg
 Ribias     vdd  ibias  1meg
 
-* next stages
-Xloadp     outp  0  cparasitic  c=20f
-Xloadn     outn  0  cparasitic  c=20f
+* next stages, 20 fF each
+* A deck that drives a real next stage sets cnext to the rest of the 20 fF.
+.param cnext=20f
+Xloadp     outp  0  cparasitic  c={cnext}
+Xloadn     outn  0  cparasitic  c={cnext}
