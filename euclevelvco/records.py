@@ -35,9 +35,9 @@ QUAD_FIXTURE = {
     ".include ../circuit/vco.sp": ".include ../circuit/vco_quad.sp",
     "Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias outp outn en   vco":
         "Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias en ip in qp qn   vco_quad",
-    "Xloadp     outp  0  cparasitic  c=20f":
+    "Xloadp     outp  0  cparasitic  c={cnext}":
         "Xloadip    ip  0  cparasitic  c=20f\nXloadin    in  0  cparasitic  c=20f",
-    "Xloadn     outn  0  cparasitic  c=20f":
+    "Xloadn     outn  0  cparasitic  c={cnext}":
         "Xloadqp    qp  0  cparasitic  c=20f\nXloadqn    qn  0  cparasitic  c=20f",
 }
 QUAD_OUTPUTS = ("iplus", "iminus", "qplus", "qminus")
