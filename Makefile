@@ -32,7 +32,7 @@ startup: setup layout
 	$(PYTHON) -m euclevelvco.plot $(STARTUP) build/plots/startup_envelope.png
 
 # ======================================================================
-# Drawn core: layout and its picture
+# Drawn cells: layouts and their pictures
 # ======================================================================
 # The kit's PCells need the klayout module, which only $(PYTHON_EXE) has.
 
@@ -40,9 +40,12 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/vco_core.py
 	$(PYTHON_EXE) layout/rules.py build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/vco_divider.py
+	$(PYTHON_EXE) layout/rules.py build/layout/vco_divider.gds
 
 plot-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds doc/vco_core.png
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_divider.gds doc/vco_divider.png
 
 # ======================================================================
 # Verilog-A model

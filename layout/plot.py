@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# plot.py    picture of the drawn VCO core
+# plot.py    picture of a drawn cell
 # ----------------------------------------------------------------------
 
 import os
@@ -10,7 +10,7 @@ import pya
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/vco_core.png"
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-WIDTH = 1000
+SIZE = 1000                # pixels along the longer side
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -22,6 +22,9 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
-height = int(WIDTH * box.height() / box.width())
-view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, box.enlarged(2, 2), False)
-print(f"{PNG}: {WIDTH} x {height} px")
+if box.width() >= box.height():
+    width, height = SIZE, int(SIZE * box.height() / box.width())
+else:
+    width, height = int(SIZE * box.width() / box.height()), SIZE
+view.save_image_with_options(PNG, width, height, 0, 0, 0, box.enlarged(2, 2), False)
+print(f"{PNG}: {width} x {height} px")

@@ -1,0 +1,384 @@
+# ----------------------------------------------------------------------
+# vco_divider.py    layout of the quadrature divider
+# ----------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from kit import M1, M2, M3, METALS, VIAS, fill, pcell, shapes_of, snap, stack, vias  # noqa: E402
+from kit import pya  # noqa: E402
+
+# ======================================================================
+# Sizes, equal to circuit/vco_divider.sp
+# ======================================================================
+# The master and the slave are one drawn latch, so their devices share
+# one entry each, and so do the two halves of every pair.
+# role        model   W (um)  L (um)  fingers   instances
+
+MOS = {
+    "tail":   ("nmos",  2.0,    0.13,   2),     # XMmt XMst
+    "data":   ("nmos",  2.0,    0.13,   2),     # XMmdp XMmdn XMsdp XMsdn
+    "pulln":  ("nmos",  1.0,    0.13,   1),     # XMmnp XMmnn XMsnp XMsnn
+    "pullp":  ("pmos",  2.0,    0.13,   2),     # XMmpp XMmpn XMspp XMspn
+    "reset":  ("nmos",  0.5,    0.13,   1),     # XMmrst XMsrst
+    "enn":    ("nmos",  0.5,    0.13,   1),     # XMenn
+    "enp":    ("pmos",  1.0,    0.13,   1),     # XMenp
+}
+
+OUTPUT = "build/layout/vco_divider.gds"
+
+# ======================================================================
+# Layers
+# ======================================================================
+
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("vco_divider")
+latch = layout.create_cell("vco_divider_latch")
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*layer)).insert(box)
+    return box
+
+
+def metal(cell, level, x1, y1, x2, y2):
+    return rect(cell, METALS[level], x1, y1, x2, y2)
+
+
+def via(cell, level, x, y):
+    """One via centred at x, y, from metal level to the one above."""
+    layer, size, _, _ = VIAS[level]
+    return rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def landing(cell, x, y, high=M2):
+    """Metal pads and single vias at x, y from Metal1 up to metal high."""
+    metal(cell, M1, x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+    # Metal2 is taller to reach its least area (M2.d)
+    for level in range(M2, high + 1):
+        metal(cell, level, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    for level in range(M1, high):
+        via(cell, level, x, y)
+
+
+def label(level, text, x, y):
+    """A net label on the metal's text layer (x/25) with a small pin shape (x/2)."""
+    number = METALS[level][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, snap(x), snap(y)))
+    rect(top, (number, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+# ======================================================================
+# Transistors
+# ======================================================================
+
+class Mos:
+    """One PCell transistor in a cell, placed by the lower left of its Activ."""
+
+    def __init__(self, cell, role, x, y, mirror=False):
+        kind, w, l, ng = MOS[role]
+        device = pcell(layout, kind, {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": ng})
+        active = pya.DBox()
+        for box in shapes_of(device, ACTIV):
+            active += box
+        shift = x + active.right if mirror else x - active.left
+        trans = pya.DCplxTrans(1, 180 if mirror else 0, mirror, shift, y - active.bottom)
+        cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        move = lambda box: box.transformed(trans)
+        self.cell = cell
+        self.active = move(active)
+        self.stripes = sorted({move(box) for box in shapes_of(device, METALS[M1])}, key=lambda b: b.left)
+        self.gates = sorted({move(box) for box in shapes_of(device, POLY)}, key=lambda b: b.left)
+        self.mirror = mirror
+
+    def centre(self, index):
+        """Centre of a source or drain stripe, counted from the PCell's source side."""
+        stripes = self.stripes[::-1] if self.mirror else self.stripes
+        return stripes[index].center().x
+
+
+def finger(role):
+    kind, w, l, ng = MOS[role]
+    return w / ng
+
+
+def width_of(role):
+    kind, w, l, ng = MOS[role]
+    active = pya.DBox()
+    for box in shapes_of(pcell(layout, kind, {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": ng}), ACTIV):
+        active += box
+    return active.width()
+
+
+def drain_offset(role):
+    """Distance from the Activ's left edge to the centre of the first drain stripe."""
+    kind, w, l, ng = MOS[role]
+    device = pcell(layout, kind, {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": ng})
+    stripes = sorted(shapes_of(device, METALS[M1]), key=lambda b: b.left)
+    return stripes[1].center().x - min(b.left for b in shapes_of(device, ACTIV))
+
+
+def gate_bar(dev, side):
+    """Poly bar across every gate at one end, contacted to a Metal1 bus."""
+    cell = dev.cell
+    left, right = dev.gates[0].left, dev.gates[-1].right
+    if right - left < 0.5:
+        # a single short gate is too narrow for a contact row
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    edge = dev.active.top if side > 0 else dev.active.bottom
+    rect(cell, POLY, left, edge + side * 0.15, right, edge + side * 0.61)
+    contacts = rect(cell, POLY, left, edge + side * 0.31, right, edge + side * 0.47)
+    fill(cell, CONT, contacts, 0.16, 0.20, 0.08, 0)
+    return metal(cell, M1, left, edge + side * 0.21, right, edge + side * 0.57)
+
+
+def drain_column(dev, index):
+    """Metal1 widened over one stripe across the channel, with a column of Via1 onto Metal2."""
+    xc = dev.centre(index)
+    box = metal(dev.cell, M1, xc - 0.125, dev.active.bottom, xc + 0.125, dev.active.top)
+    metal(dev.cell, M2, xc - 0.125, dev.active.bottom, xc + 0.125, dev.active.top)
+    vias(dev.cell, M1, box, 0.03, 0.05)
+    return xc
+
+
+def stub(dev, index, y):
+    """Metal1 from a stripe's nearer end straight on to height y."""
+    xc = dev.centre(index)
+    edge = dev.active.top if y > dev.active.top else dev.active.bottom
+    return metal(dev.cell, M1, xc - 0.08, edge, xc + 0.08, y)
+
+
+# ======================================================================
+# Floorplan
+# ======================================================================
+# The master latch lies above the cell's horizontal axis and the slave,
+# the same latch mirrored, below it. The outputs and their shields run
+# along the axis, the clocks just outside them. Heights below are the
+# master's; the slave's are their negatives.
+
+PITCH = 0.6                # Metal3 tracks along the axis
+TRACK_W = 0.3
+SHIELDS = [0.0, 1.2, 2.4]  # vss lines between the outputs
+OUTER, INNER = 1.8, 0.6    # ip and qp outside, in and qn inside
+CLOCK = 3.0
+
+STRIP = 1.0                # height of the tie strips
+GATE_GAP = 2.0             # pull-down Activ to pull-up Activ
+BUS_REACH = 1.65           # data gate buses beyond the pair, for the gate vias
+VIA_MASTER, VIA_SLAVE = 1.4, 0.9   # data gate vias outside the pair's drains
+
+w_tail, w_data = width_of("tail"), width_of("data")
+row1 = max(finger("tail"), finger("data"), finger("reset"))
+row2 = max(finger("pulln"), finger("enn"))
+row3 = max(finger("pullp"), finger("enp"))
+
+Y1 = 3.9                                   # Activ bottom of tail and data pair
+Y_TAIL = Y1 + row1 + 0.45                  # Metal3 tail track
+Y_PTAP = Y1 + row1 + 0.95                  # substrate-tie strip
+Y2 = Y_PTAP + STRIP + 0.4                  # pull-down row
+Y3 = Y2 + row2 + GATE_GAP                  # pull-up row
+Y_NTAP = Y3 + row3 + 0.6                   # well-tie strip
+Y_TOP = Y_NTAP + STRIP + 0.24
+
+pair = w_tail / 2 + 0.3 + w_data / 2      # |x| of the drain columns
+CROSS_A = Y2 + row2 + 0.6                  # N line, pull-up gate of the left half
+CROSS_B = Y3 - 0.6                         # P line, pull-up gate of the right half
+
+# ======================================================================
+# Latch, drawn once
+# ======================================================================
+# The left half drives P (ip in the master, qp in the slave), the right
+# half N. Every drain of a half lies on one column at x = -pair or
+# +pair, so its Metal2 runs straight through the three rows.
+
+tail = Mos(latch, "tail", -w_tail / 2, Y1)
+halves = {}
+for side in (-1, 1):
+    mirror = side > 0
+    column = side * pair
+    data = Mos(latch, "data", column - w_data / 2, Y1, mirror)
+    x = column - drain_offset("pulln") if side < 0 else column + drain_offset("pulln") - width_of("pulln")
+    pulln = Mos(latch, "pulln", x, Y2, mirror)
+    x = column - drain_offset("pullp") if side < 0 else column + drain_offset("pullp") - width_of("pullp")
+    pullp = Mos(latch, "pullp", x, Y3, mirror)
+    halves[side] = (data, pulln, pullp)
+
+# tail and data gates face the axis
+buses = {"clock": gate_bar(tail, -1)}
+for side in (-1, 1):
+    data = halves[side][0]
+    bar = gate_bar(data, -1)
+    reach = side * (pair + BUS_REACH)
+    buses[side] = metal(latch, M1, min(bar.left, reach), bar.bottom, max(bar.right, reach), bar.top)
+
+# tail node on Metal3
+landings = [tail.centre(1)]
+for side in (-1, 1):
+    data = halves[side][0]
+    landings += [data.centre(0), data.centre(2)]
+for x in landings:
+    metal(latch, M1, x - 0.08, Y1 + row1 - 0.05, x + 0.08, Y_TAIL)
+    landing(latch, x, Y_TAIL, M3)
+metal(latch, M3, min(landings) - 0.145, Y_TAIL - 0.15, max(landings) + 0.145, Y_TAIL + 0.15)
+
+# tail sources up to the tie strip
+for index in (0, 2):
+    stub(tail, index, Y_PTAP + 0.1)
+
+# pull-down sources down to the strip, pull-up sources up to the well tie
+for side in (-1, 1):
+    data, pulln, pullp = halves[side]
+    stub(pulln, 0, Y_PTAP + STRIP - 0.1)
+    for index in range(0, len(pullp.stripes), 2):
+        stub(pullp, index, Y_NTAP + 0.1)
+
+# drain columns, down to the output tracks
+for side, low in ((-1, OUTER), (1, INNER)):
+    data, pulln, pullp = halves[side]
+    x = side * pair
+    for dev in (data, pulln, pullp):
+        drain_column(dev, 1)
+    metal(latch, M2, x - 0.125, low - 0.15, x + 0.125, pullp.active.top)
+    via(latch, M2, x, low)
+
+# cross-coupled gates: one Metal1 block a half, reached over Metal3
+for side in (-1, 1):
+    data, pulln, pullp = halves[side]
+    lower, upper = gate_bar(pulln, 1), gate_bar(pullp, -1)
+    outer = side * (max(abs(pulln.active.left), abs(pulln.active.right), abs(pullp.active.left),
+                        abs(pullp.active.right)) + 0.45)
+    inner = min(lower.right, upper.right) if side < 0 else max(lower.left, upper.left)
+    far = max(lower.right, upper.right) if side < 0 else min(lower.left, upper.left)
+    metal(latch, M1, outer + side * 0.25, lower.bottom, far, upper.top)
+    height = CROSS_A if side < 0 else CROSS_B
+    landing(latch, outer, height, M3)
+    # the other half's drain column lands on this line
+    via(latch, M2, -side * pair, height)
+    metal(latch, M3, min(outer, -side * pair) - 0.15, height - 0.15, max(outer, -side * pair) + 0.15, height + 0.15)
+    half_reach = abs(outer) + 0.4
+
+LATCH_HALF = max(half_reach, pair + BUS_REACH + 0.2)
+
+# ======================================================================
+# Master and slave
+# ======================================================================
+
+top.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(0, False, 0, 0)))
+top.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DTrans.M0)))
+
+BUS_Y = Y1 - 0.39          # centre of the gate buses
+
+# ======================================================================
+# Reset, enable inverter and supply straps, left of the latches
+# ======================================================================
+
+X_RESET = -(LATCH_HALF + 1.1)              # Activ left of the reset devices
+X_ENABLE = X_RESET - 0.6                    # enb column on Metal2
+X_EN_STACK = X_ENABLE - 1.0
+X_VSS = X_EN_STACK - 0.8
+X_VDD = X_VSS - 0.7
+X_LEFT = X_VDD - 0.45
+X_RIGHT = LATCH_HALF + 0.3
+
+resets = {}
+for sign in (1, -1):
+    w = finger("reset")
+    y = Y1 if sign > 0 else -Y1 - w
+    dev = Mos(top, "reset", X_RESET, y)
+    bar = gate_bar(dev, -sign)
+    metal(top, M1, X_ENABLE - 0.2, bar.bottom, bar.right, bar.top)
+    via(top, M1, X_ENABLE, sign * BUS_Y)
+    stub(dev, 0, sign * (Y_PTAP + 0.1))
+    x = drain_column(dev, 1)
+    near = dev.active.bottom if sign > 0 else dev.active.top
+    metal(top, M2, x - 0.125, sign * OUTER, x + 0.125, near + sign * 0.05)
+    metal(top, M2, x - 0.125, sign * OUTER - 0.15, x + 0.125, sign * OUTER + 0.15)
+    via(top, M2, x, sign * OUTER)
+    resets[sign] = x
+
+enn = Mos(top, "enn", X_ENABLE - drain_offset("enn"), Y2)
+enp = Mos(top, "enp", X_ENABLE - drain_offset("enp"), Y3)
+stub(enn, 0, Y_PTAP + STRIP - 0.1)
+stub(enp, 0, Y_NTAP + 0.1)
+for dev in (enn, enp):
+    drain_column(dev, 1)
+metal(top, M2, X_ENABLE - 0.125, -BUS_Y - 0.15, X_ENABLE + 0.125, enp.active.top)
+lower, upper = gate_bar(enn, 1), gate_bar(enp, -1)
+Y_EN = (lower.top + upper.bottom) / 2
+metal(top, M1, X_EN_STACK - 0.25, lower.bottom, max(lower.right, upper.right), upper.top)
+landing(top, X_EN_STACK, Y_EN, M3)
+metal(top, M3, X_LEFT, Y_EN - 0.15, X_EN_STACK + 0.15, Y_EN + 0.15)
+
+# ======================================================================
+# Tracks along the axis
+# ======================================================================
+# Every output track has the same length and a vss line on each side.
+# Each output reaches the other latch's data gate through a Metal2 run
+# from its track, and those runs cross the axis, so the master's gate
+# vias stand farther out than the slave's to keep them apart.
+
+x_start = min(resets.values()) - 0.2
+outputs = {"ip": OUTER, "in": INNER, "qn": -INNER, "qp": -OUTER}
+for net, y in outputs.items():
+    metal(top, M3, x_start, y - TRACK_W / 2, X_RIGHT, y + TRACK_W / 2)
+    label(M3, net, X_RIGHT - 0.2, y)
+for y in sorted({s * v for s in (1, -1) for v in SHIELDS}):
+    metal(top, M3, X_VSS - 0.2, y - TRACK_W / 2, X_RIGHT, y + TRACK_W / 2)
+    via(top, M2, X_VSS, y)
+
+# data gates: master from the slave's outputs, slave from the master's
+gates = [(-1, 1, "qp"), (1, 1, "qn"), (-1, -1, "in"), (1, -1, "ip")]
+for side, sign, net in gates:
+    x = side * (pair + (VIA_MASTER if sign > 0 else VIA_SLAVE))
+    y_bus, y_track = sign * BUS_Y, outputs[net]
+    via(top, M1, x, y_bus)
+    metal(top, M2, x - 0.125, min(y_bus, y_track) - 0.15, x + 0.125, max(y_bus, y_track) + 0.15)
+    via(top, M2, x, y_track)
+
+# clocks from the left edge to the tail gates
+for net, sign in (("clkp", 1), ("clkn", -1)):
+    y = sign * CLOCK
+    metal(top, M3, X_LEFT, y - TRACK_W / 2, 0.15, y + TRACK_W / 2)
+    via(top, M2, 0, y)
+    metal(top, M2, -0.125, min(y, sign * BUS_Y) - 0.15, 0.125, max(y, sign * BUS_Y) + 0.15)
+    via(top, M1, 0, sign * BUS_Y)
+    label(M3, net, X_LEFT + 0.2, y)
+label(M3, "en", X_LEFT + 0.2, Y_EN)
+
+# ======================================================================
+# Supplies: tie strips, wells and the straps that join both halves
+# ======================================================================
+
+for sign in (1, -1):
+    y_ptap = Y_PTAP if sign > 0 else -Y_PTAP - STRIP
+    y_ntap = Y_NTAP if sign > 0 else -Y_NTAP - STRIP
+    tie = pcell(layout, "ptap1", {"w": f"{snap(X_RIGHT - X_LEFT - 0.6):.4g}u", "l": f"{STRIP:.4g}u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(snap(X_LEFT + 0.3), snap(y_ptap))))
+    metal(top, M1, X_LEFT, y_ptap, X_RIGHT, y_ptap + STRIP)
+    tie = pcell(layout, "ntap1", {"w": f"{snap(X_RIGHT - X_LEFT - 0.6):.4g}u", "l": f"{STRIP:.4g}u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(snap(X_LEFT + 0.3), snap(y_ntap))))
+    metal(top, M1, X_LEFT, y_ntap, X_RIGHT, y_ntap + STRIP)
+    well_low, well_high = Y3 - 0.6, Y_TOP
+    rect(top, NWELL, X_LEFT, sign * well_low, X_RIGHT, sign * well_high)
+    vias(top, M1, pya.DBox(X_VSS - 0.2, y_ptap, X_VSS + 0.2, y_ptap + STRIP))
+    vias(top, M1, pya.DBox(X_VDD - 0.2, y_ntap, X_VDD + 0.2, y_ntap + STRIP))
+
+metal(top, M2, X_VSS - 0.2, -Y_PTAP - STRIP, X_VSS + 0.2, Y_PTAP + STRIP)
+metal(top, M2, X_VDD - 0.2, -Y_NTAP - STRIP, X_VDD + 0.2, Y_NTAP + STRIP)
+label(M1, "vdd", X_RIGHT - 0.5, Y_NTAP + STRIP / 2)
+label(M1, "vss", X_RIGHT - 0.5, Y_PTAP + STRIP / 2)
+
+# ======================================================================
+# Output
+# ======================================================================
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+width, height = X_RIGHT - X_LEFT, 2 * Y_TOP
+print(f"{OUTPUT}: {width:.2f} x {height:.2f} um, {width * height:.1f} um2")
