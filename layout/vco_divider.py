@@ -341,14 +341,16 @@ for side, sign, net in gates:
     metal(top, M2, x - 0.125, min(y_bus, y_track) - 0.15, x + 0.125, max(y_bus, y_track) + 0.15)
     via(top, M2, x, y_track)
 
-# clocks from the left edge to the tail gates
-for net, sign in (("clkp", 1), ("clkn", -1)):
-    y = sign * CLOCK
+# clocks from the left edge to the tail gates, master on clkp
+clocks = {"clkp": CLOCK, "clkn": -CLOCK}
+for net, y in clocks.items():
     metal(top, M3, X_LEFT, y - TRACK_W / 2, 0.15, y + TRACK_W / 2)
-    via(top, M2, 0, y)
-    metal(top, M2, -0.125, min(y, sign * BUS_Y) - 0.15, 0.125, max(y, sign * BUS_Y) + 0.15)
-    via(top, M1, 0, sign * BUS_Y)
     label(M3, net, X_LEFT + 0.2, y)
+for net, y_bus in (("clkp", BUS_Y), ("clkn", -BUS_Y)):
+    y = clocks[net]
+    via(top, M2, 0, y)
+    metal(top, M2, -0.125, min(y, y_bus) - 0.15, 0.125, max(y, y_bus) + 0.15)
+    via(top, M1, 0, y_bus)
 label(M3, "en", X_LEFT + 0.2, Y_EN)
 
 # ======================================================================
