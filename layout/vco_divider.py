@@ -164,9 +164,9 @@ def stub(dev, index, y):
 
 PITCH = 0.6                # Metal3 tracks along the axis
 TRACK_W = 0.3
-SHIELDS = [0.0, 1.2, 2.4]  # vss lines between the outputs
-OUTER, INNER = 1.8, 0.6    # ip and qp outside, in and qn inside
-CLOCK = 3.0
+SHIELDS = [0, 2 * PITCH, 4 * PITCH]    # vss lines between the outputs
+OUTER, INNER = 3 * PITCH, PITCH         # ip and qp outside, in and qn inside
+CLOCK = 5 * PITCH
 
 STRIP = 1.0                # height of the tie strips
 GATE_GAP = 2.0             # pull-down Activ to pull-up Activ
@@ -197,44 +197,47 @@ CROSS_B = Y3 - 0.6                         # P line, pull-up gate of the right h
 # half N. Every drain of a half lies on one column at x = -pair or
 # +pair, so its Metal2 runs straight through the three rows.
 
+for role in ("data", "pulln", "pullp"):
+    if MOS[role][3] > 2:
+        raise ValueError(f"{role}: the drain column takes one drain stripe, so at most two fingers")
+
 tail = Mos(latch, "tail", -w_tail / 2, Y1)
 halves = {}
 for side in (-1, 1):
-    mirror = side > 0
-    column = side * pair
-    data = Mos(latch, "data", column - w_data / 2, Y1, mirror)
-    x = column - drain_offset("pulln") if side < 0 else column + drain_offset("pulln") - width_of("pulln")
-    pulln = Mos(latch, "pulln", x, Y2, mirror)
-    x = column - drain_offset("pullp") if side < 0 else column + drain_offset("pullp") - width_of("pullp")
-    pullp = Mos(latch, "pullp", x, Y3, mirror)
-    halves[side] = (data, pulln, pullp)
+    column, mirror = side * pair, side > 0
+    devices = []
+    for role, y in (("data", Y1), ("pulln", Y2), ("pullp", Y3)):
+        x = column - drain_offset(role) if side < 0 else column + drain_offset(role) - width_of(role)
+        devices.append(Mos(latch, role, x, y, mirror))
+    halves[side] = devices
 
 # tail and data gates face the axis
-buses = {"clock": gate_bar(tail, -1)}
+gate_bar(tail, -1)
 for side in (-1, 1):
-    data = halves[side][0]
-    bar = gate_bar(data, -1)
+    bar = gate_bar(halves[side][0], -1)
     reach = side * (pair + BUS_REACH)
-    buses[side] = metal(latch, M1, min(bar.left, reach), bar.bottom, max(bar.right, reach), bar.top)
+    metal(latch, M1, min(bar.left, reach), bar.bottom, max(bar.right, reach), bar.top)
 
 # tail node on Metal3
-landings = [tail.centre(1)]
+landings = [(tail, index) for index in range(1, len(tail.stripes), 2)]
 for side in (-1, 1):
     data = halves[side][0]
-    landings += [data.centre(0), data.centre(2)]
-for x in landings:
-    metal(latch, M1, x - 0.08, Y1 + row1 - 0.05, x + 0.08, Y_TAIL)
-    landing(latch, x, Y_TAIL, M3)
-metal(latch, M3, min(landings) - 0.145, Y_TAIL - 0.15, max(landings) + 0.145, Y_TAIL + 0.15)
+    landings += [(data, index) for index in range(0, len(data.stripes), 2)]
+for dev, index in landings:
+    stub(dev, index, Y_TAIL)
+    landing(latch, dev.centre(index), Y_TAIL, M3)
+xs = [dev.centre(index) for dev, index in landings]
+metal(latch, M3, min(xs) - 0.145, Y_TAIL - 0.15, max(xs) + 0.145, Y_TAIL + 0.15)
 
 # tail sources up to the tie strip
-for index in (0, 2):
+for index in range(0, len(tail.stripes), 2):
     stub(tail, index, Y_PTAP + 0.1)
 
 # pull-down sources down to the strip, pull-up sources up to the well tie
 for side in (-1, 1):
     data, pulln, pullp = halves[side]
-    stub(pulln, 0, Y_PTAP + STRIP - 0.1)
+    for index in range(0, len(pulln.stripes), 2):
+        stub(pulln, index, Y_PTAP + STRIP - 0.1)
     for index in range(0, len(pullp.stripes), 2):
         stub(pullp, index, Y_NTAP + 0.1)
 
@@ -253,7 +256,6 @@ for side in (-1, 1):
     lower, upper = gate_bar(pulln, 1), gate_bar(pullp, -1)
     outer = side * (max(abs(pulln.active.left), abs(pulln.active.right), abs(pullp.active.left),
                         abs(pullp.active.right)) + 0.45)
-    inner = min(lower.right, upper.right) if side < 0 else max(lower.left, upper.left)
     far = max(lower.right, upper.right) if side < 0 else min(lower.left, upper.left)
     metal(latch, M1, outer + side * 0.25, lower.bottom, far, upper.top)
     height = CROSS_A if side < 0 else CROSS_B
