@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from kit import M1, M2, M3, METALS, VIAS, fill, pcell, shapes_of, snap, stack, vias  # noqa: E402
+from kit import M1, M2, M3, METALS, VIAS, fill, pcell, shapes_of, snap, vias  # noqa: E402
 from kit import pya  # noqa: E402
 
 # ======================================================================
