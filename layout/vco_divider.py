@@ -18,11 +18,13 @@ from kit import pya  # noqa: E402
 # role        model   W (um)  L (um)  fingers   instances
 
 MOS = {
-    "tail":   ("nmos",  2.0,    0.13,   2),     # XMmt XMst
-    "data":   ("nmos",  2.0,    0.13,   2),     # XMmdp XMmdn XMsdp XMsdn
-    "pulln":  ("nmos",  1.0,    0.13,   1),     # XMmnp XMmnn XMsnp XMsnn
-    "pullp":  ("pmos",  2.0,    0.13,   2),     # XMmpp XMmpn XMspp XMspn
-    "reset":  ("nmos",  0.5,    0.13,   1),     # XMmrst XMsrst
+    "tail":   ("nmos",  8.0,    0.13,   2),     # XMmt XMst
+    "data":   ("nmos",  4.0,    0.13,   2),     # XMmdp XMmdn XMsdp XMsdn
+    "pulln":  ("nmos",  0.5,    0.13,   1),     # XMmnp XMmnn XMsnp XMsnn
+    "pullp":  ("pmos",  1.75,   0.13,   1),     # XMmpp XMmpn XMspp XMspn
+    "reset":  ("nmos",  1.5,    0.13,   1),     # XMmrst XMsrst
+    "outn":   ("nmos",  2.5,    0.13,   1),     # XMoipn XMoinn XMoqpn XMoqnn
+    "outp":   ("pmos",  1.0,    0.13,   1),     # XMoipp XMoinp XMoqpp XMoqnp
     "enn":    ("nmos",  0.5,    0.13,   1),     # XMenn
     "enp":    ("pmos",  1.0,    0.13,   1),     # XMenp
 }
@@ -158,58 +160,77 @@ def stub(dev, index, y):
 # Floorplan
 # ======================================================================
 # The master latch lies above the cell's horizontal axis and the slave,
-# the same latch mirrored, below it. The outputs and their shields run
-# along the axis, the clocks just outside them. Heights below are the
-# master's; the slave's are their negatives.
+# the same latch mirrored, below it. The latch nodes that cross between
+# the two run along the axis with vss lines between them, the clocks
+# just outside. Heights below are the master's; the slave's are their
+# negatives.
 
 PITCH = 0.6                # Metal3 tracks along the axis
 TRACK_W = 0.3
-SHIELDS = [0, 2 * PITCH, 4 * PITCH]    # vss lines between the outputs
-OUTER, INNER = 3 * PITCH, PITCH         # ip and qp outside, in and qn inside
+SHIELDS = [0, 2 * PITCH, 4 * PITCH]    # vss lines between the latch nodes
+OUTER, INNER = 3 * PITCH, PITCH         # P nodes (mp, sp) outside, N nodes inside
 CLOCK = 5 * PITCH
 
 STRIP = 1.0                # height of the tie strips
 GATE_GAP = 2.0             # pull-down Activ to pull-up Activ
 BUS_REACH = 1.65           # data gate buses beyond the pair, for the gate vias
 VIA_MASTER, VIA_SLAVE = 1.4, 0.9   # data gate vias outside the pair's drains
+TAP = 0.9                  # output inverter's gate landing, left of its drain
+INVERTER_STEP = 1.5        # drain to drain of the two output inverters
 
-w_tail, w_data = width_of("tail"), width_of("data")
 row1 = max(finger("tail"), finger("data"), finger("reset"))
-row2 = max(finger("pulln"), finger("enn"))
-row3 = max(finger("pullp"), finger("enp"))
+row2 = max(finger("pulln"), finger("outn"), finger("enn"))
+row3 = max(finger("pullp"), finger("outp"), finger("enp"))
 
-Y1 = 3.9                                   # Activ bottom of tail and data pair
+Y1 = 3.9                                   # bottom of tail, data pair and reset
 Y_TAIL = Y1 + row1 + 0.45                  # Metal3 tail track
 Y_PTAP = Y1 + row1 + 0.95                  # substrate-tie strip
-Y2 = Y_PTAP + STRIP + 0.4                  # pull-down row
-Y3 = Y2 + row2 + GATE_GAP                  # pull-up row
+Y2 = Y_PTAP + STRIP + 0.4                  # pull-down row, devices top-aligned
+Y2T = Y2 + row2
+Y3 = Y2T + GATE_GAP                        # pull-up row, devices bottom-aligned
 Y_NTAP = Y3 + row3 + 0.6                   # well-tie strip
 Y_TOP = Y_NTAP + STRIP + 0.24
 
+CROSS_A = Y2T + 0.6                        # N line: left pull-up gates, ip or qp inverter
+CROSS_B = Y3 - 0.6                         # P line: right pull-up gates, in or qn inverter
+Y_OUT_N = Y2 + row2 / 2                    # output of the inverter on N
+Y_OUT_P = Y3 + row3 / 2                    # output of the inverter on P
+BUS_Y = Y1 - 0.39                          # centre of the row's gate buses
+
+for role in ("data", "pulln", "pullp", "outn", "outp"):
+    if MOS[role][3] > 2:
+        raise ValueError(f"{role}: the drain column takes one drain stripe, so at most two fingers")
+
+w_tail, w_data = width_of("tail"), width_of("data")
 pair = w_tail / 2 + 0.3 + w_data / 2      # |x| of the drain columns
-CROSS_A = Y2 + row2 + 0.6                  # N line, pull-up gate of the left half
-CROSS_B = Y3 - 0.6                         # P line, pull-up gate of the right half
+pulls = max(drain_offset(role) for role in ("pulln", "pullp"))
+outer = pair + pulls + 0.45                # |x| of the pull-up gate landings
+X_INVERTER_N = outer + 0.25 + 0.3 + TAP + 0.2
+X_INVERTER_P = X_INVERTER_N + INVERTER_STEP
+X_RIGHT = X_INVERTER_P + 0.6
+LATCH_LEFT = max(outer + 0.25, pair + BUS_REACH)
+
+
+def place(cell, role, drain_x, y, mirror=False):
+    """A transistor whose first drain stripe lies at drain_x."""
+    if mirror:
+        return Mos(cell, role, drain_x + drain_offset(role) - width_of(role), y, True)
+    return Mos(cell, role, drain_x - drain_offset(role), y)
+
 
 # ======================================================================
 # Latch, drawn once
 # ======================================================================
-# The left half drives P (ip in the master, qp in the slave), the right
-# half N. Every drain of a half lies on one column at x = -pair or
-# +pair, so its Metal2 runs straight through the three rows.
-
-for role in ("data", "pulln", "pullp"):
-    if MOS[role][3] > 2:
-        raise ValueError(f"{role}: the drain column takes one drain stripe, so at most two fingers")
+# The left half drives P (mp in the master, sp in the slave), the right
+# half N (mn, sn). Every drain of a half lies on one column at x = -pair
+# or +pair, so its Metal2 runs straight through the three rows.
 
 tail = Mos(latch, "tail", -w_tail / 2, Y1)
 halves = {}
 for side in (-1, 1):
-    column, mirror = side * pair, side > 0
-    devices = []
-    for role, y in (("data", Y1), ("pulln", Y2), ("pullp", Y3)):
-        x = column - drain_offset(role) if side < 0 else column + drain_offset(role) - width_of(role)
-        devices.append(Mos(latch, role, x, y, mirror))
-    halves[side] = devices
+    halves[side] = [place(latch, "data", side * pair, Y1, side > 0),
+                    place(latch, "pulln", side * pair, Y2T - finger("pulln"), side > 0),
+                    place(latch, "pullp", side * pair, Y3, side > 0)]
 
 # tail and data gates face the axis
 gate_bar(tail, -1)
@@ -229,11 +250,9 @@ for dev, index in landings:
 xs = [dev.centre(index) for dev, index in landings]
 metal(latch, M3, min(xs) - 0.145, Y_TAIL - 0.15, max(xs) + 0.145, Y_TAIL + 0.15)
 
-# tail sources up to the tie strip
+# sources to the tie strips
 for index in range(0, len(tail.stripes), 2):
     stub(tail, index, Y_PTAP + 0.1)
-
-# pull-down sources down to the strip, pull-up sources up to the well tie
 for side in (-1, 1):
     data, pulln, pullp = halves[side]
     for index in range(0, len(pulln.stripes), 2):
@@ -241,31 +260,53 @@ for side in (-1, 1):
     for index in range(0, len(pullp.stripes), 2):
         stub(pullp, index, Y_NTAP + 0.1)
 
-# drain columns, down to the output tracks
+# drain columns, down to the node tracks on the axis
 for side, low in ((-1, OUTER), (1, INNER)):
-    data, pulln, pullp = halves[side]
     x = side * pair
-    for dev in (data, pulln, pullp):
+    for dev in halves[side]:
         drain_column(dev, 1)
-    metal(latch, M2, x - 0.125, low - 0.15, x + 0.125, pullp.active.top)
+    metal(latch, M2, x - 0.125, low - 0.15, x + 0.125, halves[side][2].active.top)
     via(latch, M2, x, low)
 
-# cross-coupled gates: one Metal1 block a half, reached over Metal3
-for side in (-1, 1):
+# output inverters at the right end, the one on N first
+inverters = {}
+for net, x in (("N", X_INVERTER_N), ("P", X_INVERTER_P)):
+    lower = place(latch, "outn", x, Y2T - finger("outn"))
+    upper = place(latch, "outp", x, Y3)
+    stub(lower, 0, Y_PTAP + STRIP - 0.1)
+    stub(upper, 0, Y_NTAP + 0.1)
+    for dev in (lower, upper):
+        drain_column(dev, 1)
+    metal(latch, M2, x - 0.125, lower.active.bottom, x + 0.125, upper.active.top)
+    inverters[net] = (lower, upper, x - TAP)
+
+# gates of each half and of its inverter on one Metal3 line: N on
+# CROSS_A, P on CROSS_B
+for side, net, height in ((-1, "N", CROSS_A), (1, "P", CROSS_B)):
     data, pulln, pullp = halves[side]
     lower, upper = gate_bar(pulln, 1), gate_bar(pullp, -1)
-    outer = side * (max(abs(pulln.active.left), abs(pulln.active.right), abs(pullp.active.left),
-                        abs(pullp.active.right)) + 0.45)
     far = max(lower.right, upper.right) if side < 0 else min(lower.left, upper.left)
-    metal(latch, M1, outer + side * 0.25, lower.bottom, far, upper.top)
-    height = CROSS_A if side < 0 else CROSS_B
-    landing(latch, outer, height, M3)
-    # the other half's drain column lands on this line
-    via(latch, M2, -side * pair, height)
-    metal(latch, M3, min(outer, -side * pair) - 0.15, height - 0.15, max(outer, -side * pair) + 0.15, height + 0.15)
-    half_reach = abs(outer) + 0.4
+    metal(latch, M1, side * (outer + 0.25), lower.bottom, far, upper.top)
+    landing(latch, side * outer, height, M3)
 
-LATCH_HALF = max(half_reach, pair + BUS_REACH + 0.2)
+    low, high, tap = inverters[net]
+    lower, upper = gate_bar(low, 1), gate_bar(high, -1)
+    metal(latch, M1, tap - 0.2, lower.bottom, max(lower.right, upper.right), upper.top)
+    landing(latch, tap, height, M3)
+
+    # the other half's drain column lands on the line
+    via(latch, M2, -side * pair, height)
+    start = min(side * outer, -side * pair)
+    metal(latch, M3, start - 0.15, height - 0.15, tap + 0.15, height + 0.15)
+
+# outputs to the right edge, both lines as long as each other
+x_out = X_INVERTER_N - 0.15
+for net, height in (("N", Y_OUT_N), ("P", Y_OUT_P)):
+    x = X_INVERTER_N if net == "N" else X_INVERTER_P
+    metal(latch, M3, x_out, height - 0.15, X_RIGHT, height + 0.15)
+    for level in (M2, M3):
+        metal(latch, level, x - 0.145, height - 0.25, x + 0.145, height + 0.25)
+    via(latch, M2, x, height)
 
 # ======================================================================
 # Master and slave
@@ -274,19 +315,16 @@ LATCH_HALF = max(half_reach, pair + BUS_REACH + 0.2)
 top.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(0, False, 0, 0)))
 top.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DTrans.M0)))
 
-BUS_Y = Y1 - 0.39          # centre of the gate buses
-
 # ======================================================================
 # Reset, enable inverter and supply straps, left of the latches
 # ======================================================================
 
-X_RESET = -(LATCH_HALF + 1.1)              # Activ left of the reset devices
+X_RESET = -(LATCH_LEFT + 0.2 + 1.1)        # Activ left of the reset devices
 X_ENABLE = X_RESET - 0.6                    # enb column on Metal2
 X_EN_STACK = X_ENABLE - 1.0
 X_VSS = X_EN_STACK - 0.8
 X_VDD = X_VSS - 0.7
 X_LEFT = X_VDD - 0.45
-X_RIGHT = LATCH_HALF + 0.3
 
 resets = {}
 for sign in (1, -1):
@@ -304,8 +342,8 @@ for sign in (1, -1):
     via(top, M2, x, sign * OUTER)
     resets[sign] = x
 
-enn = Mos(top, "enn", X_ENABLE - drain_offset("enn"), Y2)
-enp = Mos(top, "enp", X_ENABLE - drain_offset("enp"), Y3)
+enn = place(top, "enn", X_ENABLE, Y2T - finger("enn"))
+enp = place(top, "enp", X_ENABLE, Y3)
 stub(enn, 0, Y_PTAP + STRIP - 0.1)
 stub(enp, 0, Y_NTAP + 0.1)
 for dev in (enn, enp):
@@ -320,25 +358,25 @@ metal(top, M3, X_LEFT, Y_EN - 0.15, X_EN_STACK + 0.15, Y_EN + 0.15)
 # ======================================================================
 # Tracks along the axis
 # ======================================================================
-# Every output track has the same length and a vss line on each side.
-# Each output reaches the other latch's data gate through a Metal2 run
-# from its track, and those runs cross the axis, so the master's gate
-# vias stand farther out than the slave's to keep them apart.
+# The four node tracks have the same length and a vss line on each
+# side. Each node reaches the other latch's data gate through a Metal2
+# run from its track, and those runs cross the axis, so the master's
+# gate vias stand farther out than the slave's to keep them apart.
 
 x_start = min(resets.values()) - 0.2
-outputs = {"ip": OUTER, "in": INNER, "qn": -INNER, "qp": -OUTER}
-for net, y in outputs.items():
-    metal(top, M3, x_start, y - TRACK_W / 2, X_RIGHT, y + TRACK_W / 2)
-    label(M3, net, X_RIGHT - 0.2, y)
+x_end = pair + VIA_MASTER + 0.3
+nodes = {"mp": OUTER, "mn": INNER, "sn": -INNER, "sp": -OUTER}
+for y in nodes.values():
+    metal(top, M3, x_start, y - TRACK_W / 2, x_end, y + TRACK_W / 2)
 for y in sorted({s * v for s in (1, -1) for v in SHIELDS}):
-    metal(top, M3, X_VSS - 0.2, y - TRACK_W / 2, X_RIGHT, y + TRACK_W / 2)
+    metal(top, M3, X_VSS - 0.2, y - TRACK_W / 2, x_end, y + TRACK_W / 2)
     via(top, M2, X_VSS, y)
 
-# data gates: master from the slave's outputs, slave from the master's
-gates = [(-1, 1, "qp"), (1, 1, "qn"), (-1, -1, "in"), (1, -1, "ip")]
+# data gates: master from the slave's nodes, slave from the master's
+gates = [(-1, 1, "sp"), (1, 1, "sn"), (-1, -1, "mn"), (1, -1, "mp")]
 for side, sign, net in gates:
     x = side * (pair + (VIA_MASTER if sign > 0 else VIA_SLAVE))
-    y_bus, y_track = sign * BUS_Y, outputs[net]
+    y_bus, y_track = sign * BUS_Y, nodes[net]
     via(top, M1, x, y_bus)
     metal(top, M2, x - 0.125, min(y_bus, y_track) - 0.15, x + 0.125, max(y_bus, y_track) + 0.15)
     via(top, M2, x, y_track)
@@ -347,13 +385,11 @@ for side, sign, net in gates:
 clocks = {"clkp": CLOCK, "clkn": -CLOCK}
 for net, y in clocks.items():
     metal(top, M3, X_LEFT, y - TRACK_W / 2, 0.15, y + TRACK_W / 2)
-    label(M3, net, X_LEFT + 0.2, y)
 for net, y_bus in (("clkp", BUS_Y), ("clkn", -BUS_Y)):
     y = clocks[net]
     via(top, M2, 0, y)
     metal(top, M2, -0.125, min(y, y_bus) - 0.15, 0.125, max(y, y_bus) + 0.15)
     via(top, M1, 0, y_bus)
-label(M3, "en", X_LEFT + 0.2, Y_EN)
 
 # ======================================================================
 # Supplies: tie strips, wells and the straps that join both halves
@@ -368,15 +404,25 @@ for sign in (1, -1):
     tie = pcell(layout, "ntap1", {"w": f"{snap(X_RIGHT - X_LEFT - 0.6):.4g}u", "l": f"{STRIP:.4g}u"})
     top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(snap(X_LEFT + 0.3), snap(y_ntap))))
     metal(top, M1, X_LEFT, y_ntap, X_RIGHT, y_ntap + STRIP)
-    well_low, well_high = Y3 - 0.6, Y_TOP
-    rect(top, NWELL, X_LEFT, sign * well_low, X_RIGHT, sign * well_high)
+    rect(top, NWELL, X_LEFT, sign * (Y3 - 0.6), X_RIGHT, sign * Y_TOP)
     vias(top, M1, pya.DBox(X_VSS - 0.2, y_ptap, X_VSS + 0.2, y_ptap + STRIP))
     vias(top, M1, pya.DBox(X_VDD - 0.2, y_ntap, X_VDD + 0.2, y_ntap + STRIP))
 
 metal(top, M2, X_VSS - 0.2, -Y_PTAP - STRIP, X_VSS + 0.2, Y_PTAP + STRIP)
 metal(top, M2, X_VDD - 0.2, -Y_NTAP - STRIP, X_VDD + 0.2, Y_NTAP + STRIP)
-label(M1, "vdd", X_RIGHT - 0.5, Y_NTAP + STRIP / 2)
-label(M1, "vss", X_RIGHT - 0.5, Y_PTAP + STRIP / 2)
+
+# ======================================================================
+# Pins
+# ======================================================================
+# Clocks and en on the left edge, the outputs on the right, I above the
+# axis and Q below it.
+
+pins = [("clkp", M3, X_LEFT + 0.2, CLOCK), ("clkn", M3, X_LEFT + 0.2, -CLOCK), ("en", M3, X_LEFT + 0.2, Y_EN),
+        ("ip", M3, X_RIGHT - 0.2, Y_OUT_N), ("in", M3, X_RIGHT - 0.2, Y_OUT_P),
+        ("qp", M3, X_RIGHT - 0.2, -Y_OUT_N), ("qn", M3, X_RIGHT - 0.2, -Y_OUT_P),
+        ("vdd", M1, X_RIGHT - 0.5, Y_NTAP + STRIP / 2), ("vss", M1, X_RIGHT - 0.5, Y_PTAP + STRIP / 2)]
+for net, level, x, y in pins:
+    label(level, net, x, y)
 
 # ======================================================================
 # Output
