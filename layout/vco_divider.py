@@ -161,20 +161,21 @@ def stub(dev, index, y):
 # ======================================================================
 # The master latch lies above the cell's horizontal axis and the slave,
 # the same latch mirrored, below it. The latch nodes that cross between
-# the two run along the axis with vss lines between them, the clocks
-# just outside. Heights below are the master's; the slave's are their
+# the two run along the axis with a vss line on it, the clocks just
+# outside. Heights below are the master's; the slave's are their
 # negatives.
 
 PITCH = 0.6                # Metal3 tracks along the axis
 TRACK_W = 0.3
-SHIELDS = [0, 2 * PITCH, 4 * PITCH]    # vss lines between the latch nodes
+SHIELDS = [0]              # vss line between master and slave nodes
 OUTER, INNER = 3 * PITCH, PITCH         # P nodes (mp, sp) outside, N nodes inside
 CLOCK = 5 * PITCH
 
 STRIP = 1.0                # height of the tie strips
 GATE_GAP = 2.0             # pull-down Activ to pull-up Activ
-BUS_REACH = 1.65           # data gate buses beyond the pair, for the gate vias
-VIA_MASTER, VIA_SLAVE = 1.4, 0.9   # data gate vias outside the pair's drains
+BUS_REACH = 2.25           # data gate buses beyond the pair, for the gate vias
+VIA_MASTER, VIA_SLAVE = 2.0, 1.0   # data gate runs outside the pair's drains
+SHIELD_RUNS = [0.5, 1.5, 2.5]      # vss runs beside the drains and between the gate runs
 TAP = 0.9                  # output inverter's gate landing, left of its drain
 INVERTER_STEP = 1.5        # drain to drain of the two output inverters
 
@@ -182,7 +183,7 @@ row1 = max(finger("tail"), finger("data"), finger("reset"))
 row2 = max(finger("pulln"), finger("outn"), finger("enn"))
 row3 = max(finger("pullp"), finger("outp"), finger("enp"))
 
-Y1 = 3.9                                   # bottom of tail, data pair and reset
+Y1 = CLOCK + 0.9                           # bottom of tail, data pair and reset
 Y_TAIL = Y1 + row1 + 0.45                  # Metal3 tail track
 Y_PTAP = Y1 + row1 + 0.95                  # substrate-tie strip
 Y2 = Y_PTAP + STRIP + 0.4                  # pull-down row, devices top-aligned
@@ -208,7 +209,7 @@ outer = pair + pulls + 0.45                # |x| of the pull-up gate landings
 X_INVERTER_N = outer + 0.25 + 0.3 + TAP + 0.2
 X_INVERTER_P = X_INVERTER_N + INVERTER_STEP
 X_RIGHT = X_INVERTER_P + 0.6
-LATCH_LEFT = max(outer + 0.25, pair + BUS_REACH)
+LATCH_LEFT = max(outer + 0.25, pair + BUS_REACH, pair + SHIELD_RUNS[-1] + 0.1)
 
 
 def place(cell, role, drain_x, y, mirror=False):
@@ -319,7 +320,7 @@ top.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DTrans.M0)))
 # Reset, enable inverter and supply straps, left of the latches
 # ======================================================================
 
-X_RESET = -(LATCH_LEFT + 0.2 + 1.1)        # Activ left of the reset devices
+X_RESET = -(LATCH_LEFT + 0.4) - drain_offset("reset")   # Activ left of the reset devices
 X_ENABLE = X_RESET - 0.6                    # enb column on Metal2
 X_EN_STACK = X_ENABLE - 1.0
 X_VSS = X_EN_STACK - 0.8
@@ -358,19 +359,33 @@ metal(top, M3, X_LEFT, Y_EN - 0.15, X_EN_STACK + 0.15, Y_EN + 0.15)
 # ======================================================================
 # Tracks along the axis
 # ======================================================================
-# The four node tracks have the same length and a vss line on each
-# side. Each node reaches the other latch's data gate through a Metal2
+# The four node tracks have the same length, and a vss line on the axis
+# parts the master's from the slave's. A latch's own two nodes get no
+# line between them, because it would add about 2 fF to each node and
+# their coupling is the same in both latches.
+# Each node reaches the other latch's data gate through a Metal2
 # run from its track, and those runs cross the axis, so the master's
-# gate vias stand farther out than the slave's to keep them apart.
+# runs stand farther out than the slave's to keep them apart.
 
 x_start = min(resets.values()) - 0.2
-x_end = pair + VIA_MASTER + 0.3
+x_end = pair + SHIELD_RUNS[-1] + 0.3
 nodes = {"mp": OUTER, "mn": INNER, "sn": -INNER, "sp": -OUTER}
 for y in nodes.values():
     metal(top, M3, x_start, y - TRACK_W / 2, x_end, y + TRACK_W / 2)
-for y in sorted({s * v for s in (1, -1) for v in SHIELDS}):
+shield_lines = sorted({sign * height for sign in (1, -1) for height in SHIELDS})
+for y in shield_lines:
     metal(top, M3, X_VSS - 0.2, y - TRACK_W / 2, x_end, y + TRACK_W / 2)
     via(top, M2, X_VSS, y)
+
+# The data gate runs of the master and the slave would couple master
+# nodes to slave nodes unevenly, so vss runs on Metal2 part them from
+# each other and from the drain columns.
+for side in (-1, 1):
+    for offset in SHIELD_RUNS:
+        x = side * (pair + offset)
+        metal(top, M2, x - 0.1, -BUS_Y - 0.2, x + 0.1, BUS_Y + 0.2)
+        for y in shield_lines:
+            via(top, M2, x, y)
 
 # data gates: master from the slave's nodes, slave from the master's
 gates = [(-1, 1, "sp"), (1, 1, "sn"), (-1, -1, "mn"), (1, -1, "mp")]
