@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP  := build/signoff/euclevelvco.sim.startup/spec/startup/typical
 JOBS     ?= 3
 
-.PHONY: setup startup layout plot-layout model records records-report quadrature mismatch pushing test pytest signoff crossings clean
+.PHONY: setup startup layout plot-layout plot-quad model records records-report quadrature mismatch pushing test pytest signoff crossings clean
 
 # ======================================================================
 # Python environment
@@ -46,6 +46,16 @@ layout:
 plot-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds doc/vco_core.png
 	$(PYTHON_EXE) layout/plot.py build/layout/vco_divider.gds doc/vco_divider.png
+
+# ======================================================================
+# Divider outputs: the clocks, I and Q of an osc run at typical
+# ======================================================================
+
+QUAD := build/sim/quad/spec/osc/typical
+
+plot-quad: setup layout
+	signoff sim signoff/euclevelvco.toml osc --corner typical --samples 0 --out build/sim/quad
+	$(PYTHON) -m euclevelvco.plot $(QUAD) doc/quadrature.png
 
 # ======================================================================
 # Verilog-A model
