@@ -20,41 +20,48 @@ XMenp   enb   en    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=
 * node's partner rises later by regeneration. The latch nodes therefore
 * carry no load but the output inverters and the other latch's data
 * gates, which keeps the regeneration fast enough at slow_cold and 3 GHz.
-XMmt    mtail  clkp  vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u   ; 12 fF pin load; 6u divided at slow_cold and 3 GHz with no margin
-XMmdp   mn     sn    mtail  vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
-XMmdn   mp     sp    mtail  vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
-XMmnp   mp     mn    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   ; holds the low node, small so it barely fights the rise
-XMmpp   mp     mn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=1  as=0.595p ad=0.595p ps=4.18u  pd=4.18u   ; regeneration, the least that divides at slow_cold and 3 GHz
-XMmnn   mn     mp    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMmpn   mn     mp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=1  as=0.595p ad=0.595p ps=4.18u  pd=4.18u
-XMmrst  mp     enb   vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   ; overpowers XMmpp from either state
+* The PMOS and the reset device put their drains between two fingers
+* for the same reason.
+XMmt    mtail  clkp  vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u   ; 14.6 fF pin load at fast_cold; narrower writes later, lifting slow_cold duty at 3 GHz
+XMmdp   mn     sn    mtail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u   ; 4u fought the PMOS and loaded the other latch; 2.5u pulls slow_hot duty low
+XMmdn   mp     sp    mtail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
+XMmnp   mp     mn    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u   ; holds the low node; wider fights the regenerated rise and lifts the duty
+XMmpp   mp     mn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u   ; regeneration; 1.5u divides, but slow_cold duty at 3 GHz passes 2%
+XMmnn   mn     mp    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
+XMmpn   mn     mp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMmrst  mp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u   ; overpowers XMmpp from either state
 
 * ----------------------------------------------------------------------
 * Slave latch, transparent while clkn is high, sp follows mp
 * ----------------------------------------------------------------------
 XMst    stail  clkn  vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-XMsdp   sn     mp    stail  vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
-XMsdn   sp     mn    stail  vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
-XMsnp   sp     sn    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMspp   sp     sn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=1  as=0.595p ad=0.595p ps=4.18u  pd=4.18u
-XMsnn   sn     sp    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMspn   sn     sp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=1  as=0.595p ad=0.595p ps=4.18u  pd=4.18u
-XMsrst  sp     enb   vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+XMsdp   sn     mp    stail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
+XMsdn   sp     mn    stail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
+XMsnp   sp     sn    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
+XMspp   sp     sn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMsnn   sn     sp    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
+XMspn   sn     sp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMsrst  sp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u
 
 * ----------------------------------------------------------------------
 * Output inverters
 * ----------------------------------------------------------------------
 * Each output is driven from the opposite latch node, so it rises on the
 * written edge and falls on the regenerated one, which comes later. The
-* inverters are skewed low (PMOS 0.4 of the NMOS) to delay the rise by about
-* as much, which holds each output's duty within 2% at every corner.
-XMoipp  ip     mn    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; weak rise against the regeneration lag
-XMoipn  ip     mn    vss    vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-XMoinp  in     mp    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMoinn  in     mp    vss    vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-XMoqpp  qp     sn    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMoqpn  qp     sn    vss    vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-XMoqnp  qn     sp    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMoqnn  qn     sp    vss    vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+* inverters are skewed low to delay the rise by about as much.
+*
+* In the slow corners the rise reaches mid-swing about half a clock
+* period after the write. At 3 GHz the other clock's edge comes first and
+* kicks the low latch node below ground, which hastens the rise, so the
+* duty there is about 2% higher than at 2.44 GHz. The PMOS width is
+* trimmed to centre slow_hot at 2.44 GHz against slow_cold at 3 GHz.
+XMoipp  ip     mn    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u   ; weak rise against the regeneration lag, trimmed for duty
+XMoipn  ip     mn    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   ; narrow to keep the latch node light
+XMoinp  in     mp    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoinn  in     mp    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+XMoqpp  qp     sn    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoqpn  qp     sn    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+XMoqnp  qn     sp    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoqnn  qn     sp    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
 
 .ends vco_divider
