@@ -158,7 +158,7 @@ signoff: setup layout model
 # crossing is kept in the record too.
 
 CROSSINGS        := fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := core_ac detector_tran ota_ac buffer_run osc
+CROSSING_BENCHES := core_ac detector_tran ota_ac buffer_run divide osc
 
 crossings: setup layout
 	mkdir -p build/crossings doc
