@@ -420,3 +420,63 @@ fix, at the corners named.
        en fell at 80 ns, so det and rep were about 50 mV high at typical
      - The stale case starts from the same preset, which starts the string
        at its operating point, and en falls at 60 ns
+
+6. Failures in the divider
+==========================
+
+The failures met while the quadrature divider was designed on its own
+bench (bench/divider.sp, clocks of 52% duty from copies of the buffer's
+output inverter) are listed in Table 6. Figures are from ``signoff sim
+signoff/vco_divider.toml divide`` on the schematic unless a line says
+otherwise.
+
+.. list-table:: Table 6. Divider failures
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first latches, 2u tails and data pairs against 2u PMOS, never
+       toggled in the osc bench; the master held in near 0.55 V
+     - The write stack could not pull a node below the other side's
+       PMOS trip point
+     - Tails of 8u and data pairs of 4u, later 3u
+   * - With the outputs on the latch nodes, each output's duty read 36 to
+       43% at every corner, and slow_cold did not divide at 3 GHz
+     - An output falls with the write but rises only by regeneration into
+       20 fF and the other latch's gates, 60 to 90 ps later; at ss, 1.08 V
+       and -40 C the rising side barely conducts until the written node is
+       almost at 0 V
+     - Output inverters take the 20 fF off the latch nodes, each driven
+       from the opposite node and skewed low, so its slow rise offsets the
+       regeneration's lag
+   * - A small latch behind the inverters (tails of 3 to 6u, PMOS 1u)
+       divided by 3 to 6 at slow_cold and 3 GHz
+     - The stack held the written node near 0.2 V against the other side's
+       PMOS, so the rising node stalled near 0.35 V and the next latch
+       sampled half-settled data
+     - Tails of 8u and a stronger regeneration (PMOS 1.75u)
+   * - The reset could not flip a latch with 2.25u PMOS in power-down
+       (426 uA)
+     - A 1u reset NMOS does not overpower the PMOS that holds the node high
+     - A wider reset; the power-down current is then leakage alone
+   * - Latch PMOS of 1.0 or 1.25u cut the current to 0.37 to 0.39 mA but
+       stopped the division at 3 GHz at both slow corners, with 3 to 5.7%
+       of duty error
+     - The regeneration is too slow for the latch node's load
+     - 1.75u in two fingers with the drain between them
+   * - The duty at 3 GHz at the slow corners read about 2% above its value
+       at 2.44 GHz
+     - The output rises slowly and reaches mid-swing about half a clock
+       period after the write, when the other clock's edge kicks the low
+       latch node about 0.13 V below ground and speeds the output PMOS
+     - No size removes it; the output PMOS is trimmed to balance slow_hot
+       at 2.44 GHz against slow_cold at 3 GHz
+   * - On the first drawn cell the duty error read 2.87% at typical and
+       3 GHz (0.80% on the schematic) and slow_cold did not divide at
+       3 GHz (extracted, signoff sim without --schematic)
+     - Each latch node carried about 10 fF of wiring along the cell's
+       axis and mp and mn coupled by about 2 fF, which slowed the
+       regeneration that the output inverters' skew was tuned against
+     - See the drawn divider's entry below
