@@ -1061,6 +1061,47 @@ Table 17.
      - 2445.8 MHz
      - -72 MHz/V
 
+The pushing is two to two and a half times the mean tuning gain at code 4
+(133 MHz/V at slow_hot), because the varactors see vdd less vtune and the
+pair's junctions and the bank switches see vdd too. A sinusoidal supply
+ripple of amplitude A at a frequency fm frequency-modulates the carrier
+with an index of K A / fm, where K is the pushing, and each first sideband
+lies 20 log10(K A / (2 fm)) below the carrier. The ripple that a sideband
+level L allows is therefore A = 2 fm 10^(L/20) / K, given for a ripple at
+1 MHz in Table 18. It scales with fm, so a ripple at 100 kHz is allowed a
+tenth of it. 1 mV at 1 MHz gives sidebands near -18 dBc at typical, so
+the VCO must be fed from a quiet regulator.
+
+.. list-table:: Table 18. Supply ripple at 1 MHz for a given sideband level (from Table 17)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Pushing
+     - -40 dBc
+     - -60 dBc
+     - -80 dBc
+   * - typical
+     - 260 MHz/V
+     - 76.9 uV
+     - 7.69 uV
+     - 0.769 uV
+   * - slow_hot
+     - 340 MHz/V
+     - 58.8 uV
+     - 5.88 uV
+     - 0.588 uV
+   * - slow_cold
+     - 346 MHz/V
+     - 57.8 uV
+     - 5.78 uV
+     - 0.578 uV
+   * - fast_cold
+     - 72 MHz/V
+     - 278 uV
+     - 27.8 uV
+     - 2.78 uV
+
 17. Open items
 ==============
 
