@@ -54,14 +54,15 @@ XMsrst  sp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  a
 * period after the write. At 3 GHz the other clock's edge comes first and
 * kicks the low latch node below ground, which hastens the rise, so the
 * duty there is about 2% higher than at 2.44 GHz. The PMOS width is
-* trimmed to centre slow_hot at 2.44 GHz against slow_cold at 3 GHz.
-XMoipp  ip     mn    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u   ; weak rise against the regeneration lag, trimmed for duty
+* trimmed on the extracted cell to centre slow_hot at 2 GHz against
+* slow_cold at 3 GHz.
+XMoipp  ip     mn    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u   ; weak rise against the regeneration lag, trimmed for duty on the extraction
 XMoipn  ip     mn    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   ; narrow to keep the latch node light
-XMoinp  in     mp    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoinp  in     mp    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u
 XMoinn  in     mp    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XMoqpp  qp     sn    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoqpp  qp     sn    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u
 XMoqpn  qp     sn    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
-XMoqnp  qn     sp    vdd    vdd  sg13_lv_pmos  w=1.02u l=0.13u ng=1  as=0.347p ad=0.347p ps=2.72u  pd=2.72u
+XMoqnp  qn     sp    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u
 XMoqnn  qn     sp    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
 
 .ends vco_divider

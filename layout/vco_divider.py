@@ -24,7 +24,7 @@ MOS = {
     "pullp":  ("pmos",  1.75,   0.13,   2),     # XMmpp XMmpn XMspp XMspn
     "reset":  ("nmos",  1.0,    0.13,   2),     # XMmrst XMsrst
     "outn":   ("nmos",  1.5,    0.13,   1),     # XMoipn XMoinn XMoqpn XMoqnn
-    "outp":   ("pmos",  1.02,   0.13,   1),     # XMoipp XMoinp XMoqpp XMoqnp
+    "outp":   ("pmos",  0.86,   0.13,   1),     # XMoipp XMoinp XMoqpp XMoqnp
     "enn":    ("nmos",  0.5,    0.13,   1),     # XMenn
     "enp":    ("pmos",  1.0,    0.13,   1),     # XMenp
 }
@@ -285,8 +285,9 @@ for side in (-1, 1):
     source = half["outn"].sources()[0]
     low = half["outn"].active.bottom
     metal(latch, M1, min(source, side * EDGE_TIE) - 0.08, low + 0.05, max(source, side * EDGE_TIE), low + 0.25)
-    for x in half["pullp"].sources() + half["outp"].sources():
-        stub(latch, x, half["pullp"].active.top, Y_NTAP + 0.1)
+    for dev in (half["pullp"], half["outp"]):
+        for x in dev.sources():
+            stub(latch, x, dev.active.top, Y_NTAP + 0.1)
 
 # substrate ties at the sides, joined to the axis strip
 for side in (-1, 1):
@@ -347,6 +348,14 @@ for side, node in ((1, "P"), (-1, "N")):
     via(top, M2, x, y)
     metal(top, M2, x - 0.125, -BAR - 0.145, x + 0.125, y + 0.15)
     via(top, M1, x, -BAR)
+
+# The master's drops are longer than the slave's straight runs, so each
+# slave spur ends in a Metal2 stub of about the difference.
+for side, node in ((1, "P"), (-1, "N")):
+    x, y = side * DROP, Y_TRACK[node]
+    length = max(0.5, y - Y_DATA + 0.15)
+    via(top, M2, x, -y)
+    metal(top, M2, x - 0.145, -y + 0.15 - length, x + 0.145, -y + 0.15)
 
 # clocks from the left edge to the tail gates, master on clkp
 clocks = {"clkp": CLOCK, "clkn": -CLOCK}
