@@ -214,7 +214,6 @@ halves = {}
 for side in (-1, 1):
     mirror = side < 0
     x = side * COLUMN
-    pulln_y = Y_PULLN + 0.3 - MOS["pulln"][1] - 0.1
     halves[side] = {"data": Mos(latch, "data", x, Y_DATA),
                     "pulln": Mos(latch, "pulln", x, Y_PULLN, mirror),
                     "pullp": Mos(latch, "pullp", x, Y_PULLP),
