@@ -23,10 +23,10 @@ Bdet       xdut.det 0   i = time > 0 ? 0 : 0.1 * (v(xdut.det) - v(xdut.rep))
 Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 
 * divider as the buffers' next stage
-* Its own supply keeps it out of supply_ma. Each clock pin takes CLOCKPIN
-* of the 20 fF (clock_load of the divider's configuration at typical),
-* and the fixture's loads make up the rest.
-.param clockpin=8f
+* Its own supply keeps it out of supply_ma. Each clock pin takes clockpin
+* of the 20 fF (clock_load on the divider's extraction at typical and
+* 2.44 GHz), and the fixture's loads make up the rest.
+.param clockpin=12.7f
 .param cnext={20f - clockpin}
 Vdivider   vddlo 0  {vdd}
 Xdivider   outp outn en ip in qp qn vddlo 0   vco_divider

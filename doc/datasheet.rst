@@ -1102,7 +1102,59 @@ the VCO must be fed from a quiet regulator.
      - 27.8 uV
      - 2.78 uV
 
-17. Open items
+17. Quadrature divider and LO generator
+=======================================
+
+The LO generator vco_quad (circuit/vco_quad.sp) holds vco and the
+quadrature divider vco_divider, which runs from outp and outn and gives I
+(ip, in) and Q (qp, qn) at half the carrier, each output for 20 fF. Two
+static CMOS latches form a master-slave loop: the master, clocked by outp,
+writes I from Q inverted, and the slave, clocked by outn, writes Q from I,
+so Q lags I by a quarter of the output period. Each latch is written only
+through an NMOS on its own clock, on that clock's rising edge. outn is outp
+half a carrier period later, because the two buffers are alike, so the
+latches switch exactly half a period apart whatever the buffers' common
+duty error (50.6% at typical and 52.1% at slow_cold). The master and the
+slave are mirror images in the schematic and the layout, and every
+connection between them is a swap of the differential pair, so the
+quadrature holds by symmetry. A latch writes one node low against the
+other side's PMOS, and its partner rises later by regeneration; each output
+is driven by an inverter from the opposite latch node, skewed low so that
+its slow rise offsets the regeneration's lag, which holds each output's
+duty near 50%. With en low the resets pull ip and qp low, the clocks rest
+low and the divider draws leakage alone.
+
+The pins of vco_quad are those of vco with outp and outn replaced by the
+four phases, as listed in Table 19.
+
+.. list-table:: Table 19. Pins of vco_quad and vco_divider
+   :header-rows: 1
+   :widths: 22 12 16 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss, tankp, tankn, vtune, band2 to band0, iset, ibias, en
+     - as vco
+     - as vco
+     - as Table 1
+   * - ip, in
+     - output
+     - CMOS
+     - I at half the carrier, each for 20 fF
+   * - qp, qn
+     - output
+     - CMOS
+     - Q, a quarter period behind I, each for 20 fF
+   * - clkp, clkn (vco_divider)
+     - input
+     - CMOS
+     - clocks from outp and outn, @@CIN@@ fF each at the carrier
+
+@@DIVIDER_RESULTS@@
+
+18. Open items
 ==============
 
 Every row of the specification and every project row is met at every
@@ -1141,7 +1193,7 @@ The model's start-up settling differs from the transistors' by more than
 typical on this core. No row judges it, and it is
 listed here as a known limit of the model.
 
-18. Sign-off runs
+19. Sign-off runs
 =================
 
 The CI run on commit acf9e0f, ``bash .ci/run`` in a fresh clone with the
