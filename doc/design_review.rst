@@ -351,8 +351,12 @@ Table 5, and the figures that cover them in Table 6.
      - The buffers' duty cycle (50.6% at typical, 52.1% at slow_cold)
        reaches a divider that switches on each clock's own threshold.
      - misses quad_phase at slow_cold
-     - Belongs to the divider, which is not built yet.
-     - listed in signoff/pending
+     - Each of the divider's latches is written only through an NMOS on
+       its own clock's rising edge. outn is outp half a carrier period
+       later, so the two latches switch exactly half a period apart and
+       the buffers' common duty error cancels.
+     - rows quad_phase and quad_duty at code 4 (osc) and
+       quad_phase_code0 and quad_duty_code0 at code 0 (quad_wake)
    * - R18
      - A clean-clone CI run of the release took 242 CPU minutes, over
        120 minutes on two cores, with no room for the new rows.
@@ -394,8 +398,8 @@ commit 5c60a12 with the core simulated from its extraction at every corner.
      - at most 60.3 ns and 6.60%; 15.0% (fixed leg alone 242.4 mV against
        285.1 mV regulated)
    * - R17
-     - none yet
-     - the divider is not built (signoff/pending, quad_divider)
+     - quad_phase and quad_phase_code0, four corners
+     - see Table 8
    * - R18
      - CPU time that .ci/run prints
      - 139.4 CPU minutes against 180, clean-clone CI run on acf9e0f (200.0
@@ -403,3 +407,66 @@ commit 5c60a12 with the core simulated from its extraction at every corner.
    * - R19
      - amplitude_codes
      - as R14, without a trough detector
+
+6. Review of the code ends and power-down
+=========================================
+
+The step that held the amplitude over the codes and added power-down was
+reviewed by a clean-clone CI run, by runs of the extracted whole circuit at
+all eight codes at both vtune ends at slow_hot and fast_cold, by thirty
+mismatch samples at slow_hot, and by reading the wake-up waveforms. A fresh
+reviewer then read the plan for the divider and the drawn blocks and worked
+their CPU budgets by hand (R23). The findings are listed in Table 7, and
+the figures that cover them in Table 8.
+
+.. list-table:: Table 7. Findings on the code ends and power-down
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R20
+     - Supply pushing is two to two and a half times the tuning gain:
+       -260 MHz/V at typical and -346 MHz/V at slow_cold against a mean
+       tuning gain of 133 MHz/V at code 4, so 1 mV of supply ripple at
+       1 MHz gives sidebands near -18 dBc.
+     - no row fails; an integrator must know it
+     - The datasheet states the pushing at every corner and the supply
+       ripple that a given sideband level allows. A vss-referenced
+       varactor bias is left for a later step.
+     - make pushing at the four corners; the datasheet's ripple table
+   * - R21
+     - The buffers pass a few full-swing pulses in the 20 ns after en,
+       before the carrier's edges begin.
+     - no row fails; the divider sees edges that do not come from the
+       carrier
+     - The divider is judged coming out of power-down behind the VCO's
+       own wake-up, pulses included: I and Q must be at half the carrier,
+       I leading Q, within 110 ns of the en edge.
+     - bench quad_wake (vco_quad from a long power-down at code 0, vtune
+       1.1 V), row quad_wake
+   * - R22
+     - Thirty samples of osc at slow_hot read 317.3 to 343.6 mV, mean +-
+       3 sigma 312.5 to 347.6 mV, 2.4 mV inside the window.
+     - no row fails; a 3 sigma part at slow_hot sits at the limit
+     - Not fixed in this step. The amplitude is to be centred over the
+       corners when the detector, OTA and buffers are drawn, with the
+       project row amplitude_centred.
+     - none yet
+   * - R23
+     - The divider's rows as separate decks (two tuning points at four
+       corners and ten mismatch samples) would cost about 21 CPU minutes
+       on top of the 194 of that CI run.
+     - the divider step could not land within the budget
+     - The osc bench drives the divider as the buffers' real next stage,
+       on its own supply and with a capacitor that makes each clock's
+       load 20 fF, so the rows at code 4 and quad_mismatch come from runs
+       that CI makes anyway; only code 0 has a deck of its own, the
+       wake-up of R21.
+     - the CPU line of .ci/run; rows quad_phase, quad_duty, quad_swing,
+       quad_mismatch and lo_supply from osc
+
+@@REVIEW_FIGURES@@

@@ -479,4 +479,20 @@ otherwise.
      - Each latch node carried about 10 fF of wiring along the cell's
        axis and mp and mn coupled by about 2 fF, which slowed the
        regeneration that the output inverters' skew was tuned against
-     - See the drawn divider's entry below
+     - The cell was redrawn compact (10.65 by 17.20 um): each half of a
+       latch has one Metal2 column that carries every drain on its node,
+       the N and P gates of a half share one Metal1 bar, and the
+       substrate ties run on the axis between master and slave. About
+       5 fF of wiring is left on each node, and the extracted cell divides
+       at 3 GHz at every corner (doc/attempts/quad_divides_*)
+   * - The compact cell's first cut, 6.8 fF a node, divided by 3.67 at
+       slow_cold and 3 GHz
+     - A tie strip between the NMOS and PMOS rows forced a Metal2 gate
+       strap 0.24 um from the output drain, 0.8 fF to the output and
+       1.8 fF to the partner node
+     - Shared N and P gate bars, ties moved to the axis, strap removed
+   * - With the latch nodes lighter, the duty error read 5% high with an
+       output PMOS of 0.7u
+     - Near these widths the duty moves about 1.7% per 0.1 um of output
+       PMOS
+     - The output PMOS trimmed to 0.86u on the extraction

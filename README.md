@@ -18,13 +18,13 @@ euclevelvco is an amplitude-regulated LC VCO for the 2.400 to 2.485 GHz band of 
         |  vco_core (drawn)       vco_detector   vco_buffer x2
  vtune ----> varactors  M1, M2       followers      |       |
  band[2:0] -> MIM bank  fixed leg <-- biasn <- ibias outp    outn
-                        regulated     replica <- iset
-                        leg <-- ctrl     det   rep
-                                 ^        |     |
-                                 +----- vco_ota -+
+                        regulated     replica <- iset   |       |
+                        leg <-- ctrl     det   rep     vco_divider (drawn)
+                                 ^        |     |       ip in   qp qn
+                                 +----- vco_ota -+      (vco_quad only)
 ```
 
-The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buffer and the estimated wire loads outside the core. Its last pin, en, powers the IP down when low. The core has no enable of its own, because its tail legs stop with ctrl and biasn held at vss. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
+The top cell `vco` (circuit/vco.sp) holds the first four blocks below, the second buffer and the estimated wire loads outside the core. The LO generator `vco_quad` (circuit/vco_quad.sp) holds vco and the divider, which gives I and Q at half the carrier. Its last pin, en, powers the IP down when low. The core has no enable of its own, because its tail legs stop with ctrl and biasn held at vss. The inductor is a bench model (bench/tank_inductor.sp) and is not part of the IP.
 
 | Block | File | Content |
 |---|---|---|
@@ -32,6 +32,7 @@ The top cell `vco` (circuit/vco.sp) holds the four blocks below, the second buff
 | vco_detector | circuit/vco_detector.sp | followers, replica at twice their density, setpoint string, bias reference with a x8 mirror, power-down switches on both references, pgate and biasn |
 | vco_ota | circuit/vco_ota.sp | PMOS-input five-transistor OTA, dominant pole on ctrl, power-down clamp on ctrl |
 | vco_buffer | circuit/vco_buffer.sp | three split-gate gain stages on a biasn replica, AC-coupled self-biased output inverter for 20 fF with a power-down header and output clamp |
+| vco_divider | circuit/vco_divider.sp, layout/vco_divider.py | quadrature divide-by-two for the LO generator vco_quad: two static CMOS latches in a master-slave loop, each written through an NMOS on its own clock, skewed output inverters for 20 fF, resets on en |
 
 ## 2 Results
 
