@@ -3,13 +3,8 @@
 # ----------------------------------------------------------------------
 
 import os
-import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-
-import pya                 # noqa: E402
-import sg13g2_pycell_lib   # noqa: E402,F401
+from kit import M1, M2, M3, M4, M5, METALS, TM1, TM2, VIAS, pya, snap
 
 # ======================================================================
 # Sizes, equal to circuit/vco_core.sp
@@ -61,27 +56,10 @@ OUTPUT = "build/layout/vco_core.gds"
 # ======================================================================
 
 ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-M1, M2, M3, M4, M5, TM1, TM2 = range(7)
-
-# via layer, size, space, enclosure; from the metal below to the one above
-# Every array keeps the larger space that big via arrays need (V1.b1).
-VIAS = [((19, 0), 0.19, 0.29, 0.05),
-        ((29, 0), 0.19, 0.29, 0.05),
-        ((49, 0), 0.19, 0.29, 0.05),
-        ((66, 0), 0.19, 0.29, 0.05),
-        ((125, 0), 0.42, 0.42, 0.42),
-        ((133, 0), 0.90, 1.06, 0.50)]
-
-GRID = 0.005
 
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("vco_core")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def rect(layer, x1, y1, x2, y2):

@@ -51,22 +51,15 @@ def test_quadrature_error_when_q_leads(square):
     assert measure.quadrature_error(time, i, q) == pytest.approx(180.0, abs=0.1)
 
 
-def test_quadrature_error_ignores_duty_of_differential_outputs():
-    time = axis()
-    output = CARRIER / 2
-    i = wave(time, output, duty=0.5, square=True)
-    q = wave(time, output, delay=0.25 / output, duty=0.5, square=True)
-    assert measure.quadrature_error(time, i, q) == pytest.approx(0.0, abs=0.05)
-
-
-def test_quadrature_error_with_unequal_duty_reads_its_edges():
+@pytest.mark.parametrize("duty, error", [(0.5, 0.0), (0.52, 3.6), (0.48, 3.6)])
+def test_quadrature_error_with_unequal_duty_reads_its_edges(duty, error):
     # A 52% duty I moves its falling edges 2% of the period late, so the falling pairs read
     # 7.2 degrees early and the rising pairs none: 3.6 degrees on average.
     time = axis()
     output = CARRIER / 2
-    i = wave(time, output, duty=0.52, square=True)
+    i = wave(time, output, duty=duty, square=True)
     q = wave(time, output, delay=0.25 / output, duty=0.5, square=True)
-    assert measure.quadrature_error(time, i, q) == pytest.approx(3.6, abs=0.1)
+    assert measure.quadrature_error(time, i, q) == pytest.approx(error, abs=0.1)
 
 
 def test_quadrature_error_needs_q():
