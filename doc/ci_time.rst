@@ -771,3 +771,27 @@ when both were done, so that figure holds waiting time.
 The largest items left are the 34 osc runs (30 of them mismatch samples),
 the twelve start-up runs, whose window the definitions fix, and the wake
 and step benches.
+
+11. The divider's share
+=======================
+
+The divider adds three things to CI: its own configuration (DRC, LVS,
+extraction, the divide bench at two clocks and four corners, and its
+fault, which rebuilds the layout and reruns quad_divides), the divider
+inside every osc run, and the quad_wake bench at four corners. The osc
+bench drives the divider as the buffers' next stage, so the code-4 rows
+and quad_mismatch come from the 34 osc runs that CI makes anyway, and only
+code 0 has a deck of its own (design review, R23).
+
+Measured alone at typical with ``/usr/bin/time``, an osc run with the
+extracted divider took 77.6 CPU seconds against 61.8 s without it, and
+quad_wake at fast_cold 138.8 s. The extracted divider holds 38 device
+fingers, about an eighth of the whole circuit's, but its rail-to-rail
+edges also shorten ngspice's steps. Over 34 osc runs that is about 9 CPU
+minutes, and quad_wake adds about 8; the divider's configuration ran in
+about 3 minutes on one core. ``make signoff`` on commit 86680aa took
+167.9 CPU minutes (10019.8 s user and 54.3 s system) and 29.7 minutes on
+8 cores, against 134 or so for the signoff part of the CI run on acf9e0f,
+with up to four other simulations on the machine for part of the time.
+The expected share of under 10 CPU minutes is therefore missed by about
+10 to 20 minutes. @@CI_CPU@@

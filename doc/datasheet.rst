@@ -176,7 +176,11 @@ core vco_core is simulated from its Magic extraction (capacitance only),
 and the detector, OTA and buffers from their schematics with estimated wire
 loads; the column Source says so as "extracted core". Rows marked model
 come from the Verilog-A model fitted at the corner. Min and Max are over
-the four corners of Table 3, and Typ is the typical corner.
+the four corners of Table 3, and Typ is the typical corner. Since commit
+86680aa the osc bench drives the quadrature divider as the buffers' next
+stage (section 17). ``make signoff`` on that commit gave the same osc
+figures to 0.1 mV and 0.01%, but for the supply current, which rose from
+1.60 to 1.61 mA, as given here.
 
 .. list-table:: Table 4. Electrical characteristics
    :header-rows: 1
@@ -290,7 +294,7 @@ the four corners of Table 3, and Typ is the typical corner.
    * - Supply current with iset and ibias, 27 C (supply_current)
      -
      -
-     - 1.60
+     - 1.61
      -
      - at most 2.4
      - extracted core
@@ -1150,18 +1154,183 @@ four phases, as listed in Table 19.
    * - clkp, clkn (vco_divider)
      - input
      - CMOS
-     - clocks from outp and outn, @@CIN@@ fF each at the carrier
+     - clocks from outp and outn, 11.2 to 14.5 fF each (Table 20)
 
-@@DIVIDER_RESULTS@@
+The divider is drawn by layout/vco_divider.py as one cell of 10.65 by
+17.20 um (182.3 um2, signoff's figure vco_divider.area_um2), shown in
+Figure 6. The master lies above the cell's axis and the slave is its
+mirror image below it, with the substrate ties on the axis. Each half of a
+latch has one Metal2 column that carries every drain on its node, and the
+N and P gates of a half share one Metal1 bar, which leaves about 5 fF of
+wiring on each latch node. The rows carry no dummy fingers, because
+every matched pair is mirrored about its own latch's axis and each extra
+finger costs simulation time in every whole-circuit bench. Clocks and en
+enter on the left and the four
+outputs leave on the right. The cell is DRC- and LVS-clean, and
+layout/rules.py finds no LU.b or wide-metal spacing violation. Its
+extraction holds 38 device fingers, and every bench that holds the
+divider, in both configurations, simulates that extraction.
+
+.. figure:: vco_divider.png
+
+   Figure 6. vco_divider, drawn by layout/vco_divider.py (layout/plot.py)
+
+The configuration vco_divider judges the cell alone, clocked by two copies
+of the buffer's output inverter with 52% duty and 30 ps edges, crossing at
+50%, with 20 fF on each output (bench/divider.sp). Its rows are the
+project's own, since the specification gives the divider no numbers. The
+results of ``make signoff`` on commit 86680aa are given in Table 20, the
+2.0 GHz figure first.
+
+.. list-table:: Table 20. Divider alone on its extraction (configuration vco_divider)
+   :header-rows: 1
+   :widths: 28 16 14 14 14 14
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - quad_divides, output over clock period at 2.0 and 3.0 GHz
+     - 1.99 to 2.01
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - 2, 2
+   * - clock_load, each clock pin
+     - at most 20 fF
+     - 13.1, 12.3 fF
+     - 11.5, 11.2 fF
+     - 11.5, 11.2 fF
+     - 14.5, 13.8 fF
+   * - divider_off_current, en and clocks low
+     - at most 0.1 uA
+     - 0.0011 uA
+     - 0.0010 uA
+     - 0.00003 uA
+     - 0.0016 uA
+
+On the same bench at 2.44 GHz the divider draws 0.419 mA at typical, above
+the 0.4 mA that was expected of it (signoff/pending). At 3.2 GHz at
+slow_cold it divides by 2.95, so 3.0 GHz is its limit there. The planted
+fault tests/faults/divider_clock_phase.patch ties the slave's tail to clkp
+in both the schematic and the layout, so LVS stays clean while the two
+latches are transparent together. It is caught by quad_divides, which
+reads 1 to 4 with seven of the eight points outside.
+
+In the whole circuit the osc bench drives the divider as the buffers' next
+stage, on a supply of its own so that supply_current still counts the VCO
+alone, with a capacitor on each clock pin that makes the next stage 20 fF
+(bench/osc_preset.sp). The bench quad_wake wakes vco_quad from a long
+power-down at code 0 and vtune 1.1 V, the fastest clock, and holds the
+divider to the VCO's own wake-up, including the buffers' pulses before the
+carrier is established. Quadrature error is the mean of |t(Q) - t(I) -
+T/4| / T x 360 deg over the rising and falling zero crossings of the
+differential outputs in the last ten output periods. Duty is each
+output's time above the middle of its own swing. The results of ``make
+signoff`` on commit 86680aa are given in Table 21.
+
+.. list-table:: Table 21. LO generator rows, divider extracted
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - quad_phase, code 4, vtune 0.6 V (osc)
+     - at most 2 deg
+     - 0.17 deg
+     - 0.47 deg
+     - 0.52 deg
+     - 0.08 deg
+   * - quad_duty, worst output from 50%
+     - at most 2%
+     - 0.81%
+     - 1.00%
+     - 0.38%
+     - 0.06%
+   * - quad_swing, smallest output, share of vdd
+     - at least 90%
+     - 103.3%
+     - 101.1%
+     - 102.8%
+     - 103.3%
+   * - lo_supply, VCO and divider
+     - at most 2.4 mA at typical
+     - 2.02 mA
+     - 1.85 mA
+     - 1.78 mA
+     - 2.17 mA
+   * - quad_phase_code0, code 0, vtune 1.1 V (quad_wake)
+     - at most 2 deg
+     - 0.23 deg
+     - 0.41 deg
+     - 0.44 deg
+     - 0.10 deg
+   * - quad_duty_code0
+     - at most 2%
+     - 0.99%
+     - 0.99%
+     - 0.66%
+     - 0.06%
+   * - quad_swing_code0
+     - at least 90%
+     - 103.0%
+     - 99.4%
+     - 101.6%
+     - 103.2%
+   * - quad_wake, from the en edge
+     - at most 110 ns
+     - 25.0 ns
+     - 41.9 ns
+     - 24.3 ns
+     - 16.7 ns
+   * - quad_mismatch, ten samples at typical
+     - at most 3 deg
+     - 0.23 to 5.72 deg
+     -
+     -
+     -
+
+The divider takes 0.417 mA at typical in the osc bench (0.355 to 0.470 mA
+over the corners), so the LO generator draws 2.02 mA against the VCO's
+1.61 mA. quad_mismatch is missed: in four of the ten samples the
+quadrature error exceeds 3 deg. The two buffers' rising edges lie up to
+14.6 ps from half a period apart under mismatch, and each latch is clocked
+by its own buffer, at about 0.43 deg a ps, while the divider alone reads
+0.06 to 1.24 deg in ten samples. The row stays in signoff/pending until a
+clock stage that switches on the crossing of the two clocks, or buffers
+with less skew, is in place (doc/attempts/quad_mismatch_*).
+
+The clocks and the four outputs over the last 3 ns of osc at typical are
+shown in Figure 7. Each output rises more slowly than it falls, because
+its inverter is skewed to offset the latch's regeneration.
+
+.. figure:: quadrature.png
+
+   Figure 7. Buffer clocks and the divider's I and Q at typical (make plot-quad)
+
+The Verilog-A model holds the divider as a second module, vco_divider_model,
+in continuous time: each latch is one state that its clock's weight drives
+toward its data and that regenerates through a tanh, and each output is
+pulled to vdd or vss through an output resistance from that state. With
+``make quadrature`` the model's LO generator and the transistors' run at
+code 4, vtune 0.6 V and typical, as recorded in doc/quadrature_model.txt.
+
 
 18. Open items
 ==============
 
-Every row of the specification and every project row is met at every
-corner in the CI runs on 5c60a12 and acf9e0f. The items that stay open are listed in
-signoff/pending, which CI prints, and in Table 18.
+Every row of the specification is met at every corner in the CI runs on
+5c60a12 and acf9e0f and in ``make signoff`` on 86680aa, and so is every
+project row but quad_mismatch. The items that stay open are listed in
+signoff/pending, which CI prints, and in Table 22.
 
-.. list-table:: Table 18. Open items
+.. list-table:: Table 22. Open items
    :header-rows: 1
    :widths: 22 40 38
 
@@ -1182,11 +1351,18 @@ signoff/pending, which CI prints, and in Table 18.
      - The large-signal point of the core_ac bench stops at its first
        step (timestep too small) on the extracted core at that crossing.
        Three attempts are recorded in doc/attempts/core_ac_*.
-   * - quad_divider
-     - not built
-     - The quadrature divide-by-two, its LO generator vco_quad, their rows
-       and layout are later work. The buffers' duty error (design review,
-       R17) is to be met there.
+   * - quad_mismatch (project row)
+     - 0.23 to 5.72 deg in ten samples at typical, four over 3 deg
+       (make signoff on 86680aa)
+     - Under mismatch the buffers' rising edges lie up to 14.6 ps from
+       half a period apart, and each latch is clocked by its own buffer.
+       A clock stage that switches on the crossing of clkp and clkn, or
+       buffers with less skew, is needed (doc/attempts/quad_mismatch_*).
+   * - divider_current (expected figure)
+     - 0.419 mA at typical and 2.44 GHz, divider alone on its extraction
+     - The latches' write fight and the output inverters' crowbar current
+       at the sizes that divide at 3 GHz at slow_cold; 0.4 mA was
+       expected.
 
 The model's start-up settling differs from the transistors' by more than
 20% at slow_cold and fast_cold in the release's records, and by 25% at

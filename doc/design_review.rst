@@ -469,4 +469,34 @@ the figures that cover them in Table 8.
      - the CPU line of .ci/run; rows quad_phase, quad_duty, quad_swing,
        quad_mismatch and lo_supply from osc
 
-@@REVIEW_FIGURES@@
+The figures that cover R20 to R23 are given in Table 8, from ``make
+signoff`` on commit 86680aa with the core and the divider simulated from
+their extractions, unless a line says otherwise.
+
+.. list-table:: Table 8. Covering figures of the review of the code ends and power-down
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Figure
+     - Value
+   * - R17
+     - quad_phase at code 4 and quad_phase_code0 at code 0, four corners
+     - 0.08 to 0.52 deg and 0.10 to 0.44 deg; quad_duty and
+       quad_duty_code0 at most 1.00% and 0.99%
+   * - R20
+     - make pushing at code 4 and vtune 0.6 V, four corners (commit
+       e36a6d9); the datasheet's ripple table
+     - -72 to -346 MHz/V; 5.8 uV of ripple at 1 MHz for -60 dBc sidebands
+       at slow_cold, 7.7 uV at typical
+   * - R21
+     - quad_wake, four corners
+     - I and Q right from 16.7 to 41.9 ns after the en edge, against
+       110 ns; the buffers' pulses before the carrier pass without a
+       lasting phase error
+   * - R22
+     - none in this step
+     - the thirty-sample records at slow_hot and fast_cold were not rerun
+   * - R23
+     - the CPU line of .ci/run; make signoff's own CPU time
+     - @@CPU@@

@@ -9,7 +9,7 @@ Limit: quad_mismatch, a quadrature error of at most 3 deg in every one of
 ten fixed-seed samples of osc at typical.
 
 Before: 0.23 to 5.72 deg, four samples over (``make signoff`` on commit
-ff9c437 with the divider extracted). The two buffers' rising edges lie
+86680aa with the divider extracted). The two buffers' rising edges lie
 -14.6 to +8.2 ps from half a period apart in those samples, read from
 each sample's quad.txt, and the quadrature error follows the skew at about
 0.43 deg a ps. The divider alone with mismatch reads 0.06 to 1.24 deg

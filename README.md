@@ -53,7 +53,7 @@ The datasheet, doc/datasheet.rst, gives every figure with the run that made it. 
 | step_settle | at most 100 ns | 38.5 ns | 51.0 ns (slow_hot) | step |
 | step_overshoot | at most 20% | 0.82% | 1.65% (slow_hot) | step |
 | step_ripple | at most 5% | 0.13% | 0.14% (slow_hot) | step |
-| supply_current | at most 2.4 mA | 1.60 mA |  | osc |
+| supply_current | at most 2.4 mA | 1.61 mA |  | osc |
 | model_agreement | at most 10% | 1.51% | 1.51% (typical) | model |
 | model_window (project) | 250 to 350 mV | 310.5 mV | 286.4 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
 | phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
@@ -87,6 +87,29 @@ The last pin of vco, en, powers the IP down when low. en opens the setpoint stri
 | wake_ripple | at most 5% | 0.29, 0.34% | 2.34, 2.56% | 1.04, 1.88% | 0.18, 0.17% |
 | wake_buffer | at most 100 ns | 32 ns | 48, 49 ns | 23, 24 ns | 19, 20 ns |
 
+### Quadrature divider
+
+The LO generator vco_quad feeds outp and outn to the drawn divider vco_divider, which gives I and Q at half the carrier into 20 fF each. Each of its two latches is written only through an NMOS on its own clock's rising edge, so the buffers' common duty error cancels. The osc bench drives the divider as the buffers' next stage on a supply of its own, and the bench quad_wake wakes vco_quad from a long power-down at code 0 and vtune 1.1 V. The figures below are from `make signoff` on commit 86680aa, with the divider simulated from its extraction; the configuration vco_divider judges the cell alone at 2.0 and 3.0 GHz (doc/datasheet.rst, section 17).
+
+| Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| quad_divides (vco_divider) | 1.99 to 2.01 at 2.0 and 3.0 GHz | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| clock_load (vco_divider) | at most 20 fF | 13.1, 12.3 fF | 11.5, 11.2 fF | 11.5, 11.2 fF | 14.5, 13.8 fF |
+| divider_off_current (vco_divider) | at most 0.1 uA | 0.0011 uA | 0.0010 uA | 0.00003 uA | 0.0016 uA |
+| quad_phase, code 4 | at most 2 deg | 0.17 deg | 0.47 deg | 0.52 deg | 0.08 deg |
+| quad_duty, code 4 | 50 +- 2% | 0.81% | 1.00% | 0.38% | 0.06% |
+| quad_swing, code 4 | at least 90% of vdd | 103.3% | 101.1% | 102.8% | 103.3% |
+| lo_supply | at most 2.4 mA at typical | 2.02 mA | 1.85 mA | 1.78 mA | 2.17 mA |
+| quad_phase_code0 | at most 2 deg | 0.23 deg | 0.41 deg | 0.44 deg | 0.10 deg |
+| quad_duty_code0 | 50 +- 2% | 0.99% | 0.99% | 0.66% | 0.06% |
+| quad_swing_code0 | at least 90% of vdd | 103.0% | 99.4% | 101.6% | 103.2% |
+| quad_wake | at most 110 ns | 25.0 ns | 41.9 ns | 24.3 ns | 16.7 ns |
+| quad_mismatch, 10 samples at typical | at most 3 deg | 0.23 to 5.72 deg, missed |  |  |  |
+
+quad_mismatch is missed and stays in signoff/pending: under mismatch the two buffers' rising edges lie up to 14.6 ps from half a period apart, and each latch is clocked by its own buffer, while the divider alone reads 0.06 to 1.24 deg in ten samples. The divider draws 0.419 mA at typical and 2.44 GHz on its own bench, above the 0.4 mA expected of it. The cell is 10.65 um by 17.20 um (182.3 um2), DRC- and LVS-clean, with no LU.b or wide-metal spacing violation in layout/rules.py.
+
+![vco_divider](doc/vco_divider.png)
+
 ### Frequency pushing
 
 `make pushing` runs osc at code 4 and vtune 0.6 V at each corner's supply and 50 mV below it (doc/pushing.txt, run on commit e36a6d9, whose circuit is that of 5c60a12). The varactors hang between the tank, which sits at vdd, and vtune, so the supply moves their bias.
@@ -106,9 +129,9 @@ The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.
 
 ![vco_core](doc/vco_core.png)
 
-Four planted faults are caught in the CI run: swapped OTA inputs fail oscillation (410.5 to 1365.4 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), and a missing TopVia2 under the tank trunks fails LVS. The CI run took 22.9 minutes on 8 cores and 139.4 CPU minutes, which .ci/run prints, within the budget of 180 CPU minutes for a two-core machine and the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
+Five planted faults are caught: swapped OTA inputs fail oscillation (410.6 to 1372.2 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), a missing TopVia2 under the tank trunks fails LVS, and the divider's slave latch clocked on clkp, in both the schematic and the layout, fails quad_divides (1 to 4 at seven of its eight points), all in `make signoff` on commit 86680aa. @@CI_README@@ The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
 
-Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step. Open items are listed in signoff/pending, which CI prints.
+Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step; the crossings' list of benches now holds the divider alone, which has not been run there on its final layout. Open items are listed in signoff/pending, which CI prints.
 
 ## 3 Running it
 
@@ -118,7 +141,7 @@ The main job runs the start-up bench at typical and plots its envelope to build/
 
     make startup
 
-The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core.gds, which is never committed. The same target measures the latch-up tie reach (LU.b) and the wide-metal spacing on the drawn cell with layout/rules.py and fails on a violation; signoff's DRC and LVS remain the sign-off. `make plot-layout` redraws doc/vco_core.png.
+The core cell vco_core is drawn by layout/vco_core.py into build/layout/vco_core.gds and the divider by layout/vco_divider.py into build/layout/vco_divider.gds, which are never committed; both take the kit's PCells, layers and vias through layout/kit.py. The same target measures the latch-up tie reach (LU.b) and the wide-metal spacing on each drawn cell with layout/rules.py and fails on a violation; signoff's DRC and LVS remain the sign-off. `make plot-layout` redraws doc/vco_core.png and doc/vco_divider.png, and `make plot-quad` runs osc at typical and plots the clocks and the divider's outputs to doc/quadrature.png.
 
     make layout
 
@@ -126,7 +149,7 @@ The Verilog-A model model/vco.va is compiled by OpenVAF into build/model/vco.osd
 
     make model
 
-The tests run pytest on the measurement, fit and rule code, build the layout and the model, and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, and vco_core, the drawn core):
+The tests run pytest on the measurement, fit and rule code, build the layout and the model, and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, vco_core, the drawn core, and vco_divider, the drawn divider):
 
     make test
 
@@ -140,7 +163,7 @@ CI runs .ci/run, which installs the system packages, checks the tools, runs `mak
 |---|---|
 | circuit/ | the top cell and one hand-written subcircuit per block |
 | bench/ | ngspice decks, the tank inductor and the shared fixture of the whole circuit |
-| layout/ | the core's layout script on the kit's PCells, its rule measurements and the script that draws its picture |
+| layout/ | the core's and the divider's layout scripts on the kit's PCells, their shared PCell and via helpers, the rule measurements and the script that draws their pictures |
 | model/ | the Verilog-A model, the top cell and the LO generator on it, its block benches and the decks of its records |
 | euclevelvco/ | Python measurements (envelope, frequency, settling, band margin), bench post-processing, the fixedtail command, the model's fit, its bench and its records |
 | tests/ | pytest cases, with written inputs in tests/cases/ and planted faults in tests/faults/ |
