@@ -1319,7 +1319,13 @@ in continuous time: each latch is one state that its clock's weight drives
 toward its data and that regenerates through a tanh, and each output is
 pulled to vdd or vss through an output resistance from that state. With
 ``make quadrature`` the model's LO generator and the transistors' run at
-code 4, vtune 0.6 V and typical, as recorded in doc/quadrature_model.txt.
+code 4, vtune 0.6 V and typical, as recorded in doc/quadrature_model.txt
+(divider of commit a69229b, extracted). Both divide by two, I at 1219.8
+and 1220.9 MHz. The model's quadrature error is 0.002 deg against the
+transistors' 0.165 deg, and its outputs' duty is 49.98 to 50.01% against
+49.17 to 49.24%. Its clock pins take 12.7 fF, as the transistors' do. The
+model's divider parameters are design values at typical and are not yet
+fitted at each corner.
 
 
 18. Open items
