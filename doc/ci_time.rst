@@ -791,7 +791,14 @@ edges also shorten ngspice's steps. Over 34 osc runs that is about 9 CPU
 minutes, and quad_wake adds about 8; the divider's configuration ran in
 about 3 minutes on one core. ``make signoff`` on commit 86680aa took
 167.9 CPU minutes (10019.8 s user and 54.3 s system) and 29.7 minutes on
-8 cores, against 134 or so for the signoff part of the CI run on acf9e0f,
-with up to four other simulations on the machine for part of the time.
-The expected share of under 10 CPU minutes is therefore missed by about
-10 to 20 minutes. @@CI_CPU@@
+8 cores, with up to four other simulations on the machine for part of
+the time.
+
+The clean-clone CI run on commit 8f022ab (``HOME=$(mktemp -d)
+/usr/bin/time -v bash .ci/run``, with one other simulation on the machine
+for its first minutes) took 161.6 CPU minutes (9641.1 s user and 55.1 s
+system) and 29.5 minutes on 8 cores, against 139.4 CPU minutes on
+acf9e0f. The divider therefore costs about 22 CPU minutes, within the
+budget of 180 but over the 10 that were expected of it and over the aim of
+150, and it stays on the pending list as divider_cpu. The largest shares
+are the divider inside the 34 osc runs and the quad_wake bench.

@@ -1364,6 +1364,12 @@ signoff/pending, which CI prints, and in Table 22.
        half a period apart, and each latch is clocked by its own buffer.
        A clock stage that switches on the crossing of clkp and clkn, or
        buffers with less skew, is needed (doc/attempts/quad_mismatch_*).
+   * - divider_cpu (expected figure)
+     - 22 CPU minutes added to CI (161.6 against 139.4, CI runs on
+       8f022ab and acf9e0f)
+     - The extracted divider's edges lengthen each of the 34 osc runs by
+       about 16 CPU seconds, and quad_wake adds about 8 minutes; under 10
+       minutes was expected (doc/ci_time.rst, section 11).
    * - divider_current (expected figure)
      - 0.419 mA at typical and 2.44 GHz, divider alone on its extraction
      - The latches' write fight and the output inverters' crowbar current
@@ -1377,6 +1383,18 @@ listed here as a known limit of the model.
 
 19. Sign-off runs
 =================
+
+The CI run on commit 8f022ab, ``bash .ci/run`` in a fresh clone with the
+shared folder beside it and an empty HOME, ended with SIGNOFF OPEN for
+euclevelvco (37 of 38 specification and project items met, quad_mismatch
+open on the pending list, 3 of 3 planted faults, the lock check), SIGNOFF
+PASS for vco_core and SIGNOFF PASS for vco_divider (DRC, LVS, extraction,
+quad_divides, clock_load, divider_off_current and its fault). pytest ran
+201 cases, all passed. It took 29.5 minutes and 161.6 CPU minutes, within
+the budget of 180 CPU minutes (doc/ci_time.rst, section 11). Its figures
+are those of ``make signoff`` on commit 86680aa quoted in sections 4 and
+17 to the last digit of spec/values.csv. The paragraphs below describe the
+earlier runs.
 
 The CI run on commit acf9e0f, ``bash .ci/run`` in a fresh clone with the
 shared folder beside it and an empty HOME, ended with SIGNOFF PASS for

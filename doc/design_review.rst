@@ -499,4 +499,6 @@ their extractions, unless a line says otherwise.
      - the thirty-sample records at slow_hot and fast_cold were not rerun
    * - R23
      - the CPU line of .ci/run; make signoff's own CPU time
-     - @@CPU@@
+     - 161.6 CPU minutes against 180 in the clean-clone CI run on 8f022ab,
+       22 more than on acf9e0f (139.4), of which about 9 are the divider
+       inside the osc runs and 8 the quad_wake bench
