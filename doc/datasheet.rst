@@ -1302,7 +1302,10 @@ over the corners), so the LO generator draws 2.02 mA against the VCO's
 quadrature error exceeds 3 deg. The two buffers' rising edges lie up to
 14.6 ps from half a period apart under mismatch, and each latch is clocked
 by its own buffer, at about 0.43 deg a ps, while the divider alone reads
-0.06 to 1.24 deg in ten samples. The row stays in signoff/pending until a
+0.06 to 1.24 deg in ten samples. Read from the same runs, each buffer
+delays its tank node's zero crossing by 182 ps at typical, nearly half a
+carrier period through its four stages, and mismatch moves that delay by
+-11 to +11 ps. The row stays in signoff/pending until a
 clock stage that switches on the crossing of the two clocks, or buffers
 with less skew, is in place (doc/attempts/quad_mismatch_*).
 
