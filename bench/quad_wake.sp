@@ -6,7 +6,7 @@ euclevelvco LO generator waking from a long power-down
 .include ../circuit/vco_quad.sp
 .include tank_inductor.sp
 
-* fastest clock, code 0 at vtune 1.1 V
+* fastest clock, code 0 at vtune 1.1 V; the other end is code 7 at 0.1 V
 .param code=0 vt=1.1
 .param twake=5n
 
@@ -24,10 +24,12 @@ Rsupply    supply vdd  0.5
 
 Vtune      tunesrc  0  {vt}
 Rtune      tunesrc  vtune  1k
-Vband      bandsrc  0  0
-Rband2     bandsrc  band2  1k
-Rband1     bandsrc  band1  1k
-Rband0     bandsrc  band0  1k
+Vband2     band2src 0  {vdd*floor(code/4)}
+Vband1     band1src 0  {vdd*(floor(code/2)-2*floor(code/4))}
+Vband0     band0src 0  {vdd*(code-2*floor(code/2))}
+Rband2     band2src band2  1k
+Rband1     band1src band1  1k
+Rband0     band0src band0  1k
 
 * ----------------------------------------------------------------------
 * Long power-down, then en and the references rise together

@@ -1296,6 +1296,54 @@ signoff`` on commit 86680aa are given in Table 21.
      -
      -
 
+The rows at code 0 run in CI. The other end of the tuning range, code 7 at
+vtune 0.1 V, the slowest clock, was run once outside CI on the same bench
+(``signoff sim signoff/euclevelvco.toml quad_wake --corner
+typical,slow_hot,slow_cold,fast_cold --at code=7 --at vt=0.1`` on the
+commit after bd3891f), with the results of Table 21a.
+
+.. list-table:: Table 21a. LO generator at code 7, vtune 0.1 V (quad_wake, outside CI)
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - Limit of the code-0 row
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Quadrature error
+     - at most 2 deg
+     - 0.14 deg
+     - 0.44 deg
+     - 0.50 deg
+     - 0.07 deg
+   * - Worst output's duty from 50%
+     - at most 2%
+     - 0.76%
+     - 1.76%
+     - 0.97%
+     - 0.06%
+   * - Smallest output swing
+     - at least 90%
+     - 103.3%
+     - 101.9%
+     - 103.4%
+     - 103.2%
+   * - Wake-up, from the en edge
+     - at most 110 ns
+     - 30.7 ns
+     - 54.5 ns
+     - 27.4 ns
+     - 18.9 ns
+   * - LO generator supply
+     -
+     - 2.04 mA
+     - 1.91 mA
+     - 1.84 mA
+     - 2.16 mA
+
+At code 0 and typical the LO generator draws 1.93 mA in the same bench.
 The divider takes 0.417 mA at typical in the osc bench (0.355 to 0.470 mA
 over the corners), so the LO generator draws 2.02 mA against the VCO's
 1.61 mA. quad_mismatch is missed: in four of the ten samples the

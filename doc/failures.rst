@@ -414,6 +414,15 @@ fix, at the corners named.
      - The step bench starts from the preset of osc_preset.sp and steps at
        70 and 220 ns; the envelope is within 0.15 mV of regulation before
        the up step, and the move reads 8.1% at slow_hot
+   * - quad_wake at code 7 and vtune 0.1 V at slow_cold read 125 ns, the
+       whole record, while its outputs divided in quadrature from 27 ns on
+     - The wake time checks each period of I against the carrier edges
+       that span it, and the record ended after the last edge of I but
+       before the next carrier edge, so the last period had no carrier
+       period and counted as wrong
+     - At the end of the record the last carrier edge before the period's
+       end stands in for the one after it; the code-0 figures are
+       unchanged
    * - The wake bench's stale case held det and rep 33 to 50 mV above what
        regulation leaves
      - From all nodes at zero the setpoint string was still settling when

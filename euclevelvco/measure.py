@@ -266,6 +266,22 @@ def duty_pct(time, value, periods=10):
     return float(np.mean(high) * 100)
 
 
+def divider_outputs(time, outputs, supply, swing_window=5e-9):
+    """Quadrature error (deg), each output's duty (%), the worst duty distance from 50% and the smallest
+    swing over the last swing_window as a share of supply (%), from the four outputs I+, I-, Q+, Q-."""
+    if len(outputs) != 4:
+        raise MeasureError("the divider has four outputs: I+, I-, Q+ and Q-")
+    positive_i, negative_i, positive_q, negative_q = (np.asarray(value, dtype=float) for value in outputs)
+    duties = [duty_pct(time, value) for value in outputs]
+    last = np.asarray(time, dtype=float) >= time[-1] - swing_window
+    return {
+        "quad_error_deg": quadrature_error(time, positive_i - negative_i, positive_q - negative_q),
+        "duty_pct": duties,
+        "duty_dev_pct": max(abs(duty - 50) for duty in duties),
+        "swing_pct": min(float(np.ptp(np.asarray(value)[last])) for value in outputs) / supply * 100,
+    }
+
+
 def wake_time(time, carrier, in_phase, quadrature, origin, hold=110e-9, periods=10):
     """Time from origin after which every period of I spans two carrier periods and Q lags I.
 
@@ -287,9 +303,11 @@ def wake_time(time, carrier, in_phase, quadrature, origin, hold=110e-9, periods=
                            f"{hold * 1e9:.0f} ns, {periods} needed")
     last_bad = None
     for start, stop in zip(edges_i[:-1], edges_i[1:]):
+        # The carrier edges that span the period; at the end of the record
+        # the last one before stop stands in for the one after it.
         first = np.searchsorted(edges_c, start) - 1
-        last = np.searchsorted(edges_c, stop)
-        if first >= 0 and last < len(edges_c) and last > first:
+        last = min(np.searchsorted(edges_c, stop), len(edges_c) - 1)
+        if first >= 0 and last > first:
             carrier_period = (edges_c[last] - edges_c[first]) / (last - first)
         else:
             carrier_period = np.inf

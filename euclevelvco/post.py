@@ -79,16 +79,13 @@ def differential(table):
 
 
 def quad_figures(table):
-    """Quadrature error, worst duty distance from 50% and worst swing of the divider's four outputs."""
-    time = table["scale"]
-    show("quad_error_deg", measure.quadrature_error(time, *differential(table)))
-    duties = [measure.duty_pct(time, table[name]) for name in OUTPUTS]
-    for name, duty in zip(OUTPUTS, duties):
+    """Quadrature error, each output's duty, the worst duty distance from 50% and the smallest swing."""
+    figures = measure.divider_outputs(table["scale"], [table[name] for name in OUTPUTS], supply())
+    show("quad_error_deg", figures["quad_error_deg"])
+    for name, duty in zip(OUTPUTS, figures["duty_pct"]):
         show(f"duty_{name[2:-1]}_pct", duty)
-    show("duty_dev_pct", max(abs(duty - 50) for duty in duties))
-    window = time >= time[-1] - 5 * NANO
-    swing = min(float(np.ptp(table[name][window])) for name in OUTPUTS)
-    show("swing_pct", swing / supply() * 100)
+    show("duty_dev_pct", figures["duty_dev_pct"])
+    show("swing_pct", figures["swing_pct"])
 
 
 def fixedleg(arguments):

@@ -74,9 +74,10 @@ def quadrature_figures(table, supply):
     }
     if abs(figures["ratio"] - 2) < QUAD_RATIO_TOLERANCE:
         figures["i_mhz"] = measure.frequency(time, inphase, time[-1] - QUAD_WINDOW, time[-1]) / 1e6
-        figures["quad_error_deg"] = measure.quadrature_error(time, inphase, quadrature)
-        for name in QUAD_OUTPUTS:
-            figures[f"duty_{name}_pct"] = measure.duty_pct(time, table[name])
+        outputs = measure.divider_outputs(time, [table[name] for name in QUAD_OUTPUTS], supply, QUAD_SWING)
+        figures["quad_error_deg"] = outputs["quad_error_deg"]
+        for name, duty in zip(QUAD_OUTPUTS, outputs["duty_pct"]):
+            figures[f"duty_{name}_pct"] = duty
     for name in ("clockp", "clockn"):
         figures[f"duty_{name}_pct"] = measure.duty_pct(time, table[name])
     last = time >= time[-1] - QUAD_SWING

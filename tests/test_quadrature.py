@@ -191,3 +191,34 @@ def test_wake_time_needs_the_whole_hold():
     short = time < 100 * NS
     with pytest.raises(MeasureError, match="periods of I"):
         measure.wake_time(time[short], c[short], i[short], q[short], 5 * NS)
+
+
+# ======================================================================
+# Four outputs together
+# ======================================================================
+
+def test_divider_outputs_of_ideal_quadrature():
+    time = axis()
+    output = CARRIER / 2
+    lag = 0.25 / output
+    outputs = [0.6 + 0.6 * wave(time, output, delay=delay, square=True)
+               for delay in (0.0, 0.5 / output, lag, lag + 0.5 / output)]
+    figures = measure.divider_outputs(time, outputs, 1.2)
+    assert figures["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["duty_dev_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["swing_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_divider_outputs_needs_four():
+    time = axis()
+    with pytest.raises(MeasureError, match="four outputs"):
+        measure.divider_outputs(time, [wave(time, CARRIER / 2)] * 3, 1.2)
+
+
+def test_wake_time_when_the_record_ends_at_an_edge_of_i():
+    # The record stops between the last rising edge of I and the next carrier edge, so no carrier
+    # edge follows the last period of I.
+    time, c, i, q = wake_case(40 * NS)
+    stop = measure.crossings(time, i)[-1] + 20e-12
+    keep = time <= stop
+    assert measure.wake_time(time[keep], c[keep], i[keep], q[keep], 5 * NS) == pytest.approx(35 * NS, abs=1.5 * NS)
