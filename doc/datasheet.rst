@@ -1299,8 +1299,8 @@ signoff`` on commit 86680aa are given in Table 21.
 The rows at code 0 run in CI. The other end of the tuning range, code 7 at
 vtune 0.1 V, the slowest clock, was run once outside CI on the same bench
 (``signoff sim signoff/euclevelvco.toml quad_wake --corner
-typical,slow_hot,slow_cold,fast_cold --at code=7 --at vt=0.1`` on the
-commit after bd3891f), with the results of Table 21a.
+typical,slow_hot,slow_cold,fast_cold --at code=7 --at vt=0.1`` with the
+deck and post-processing of commit db0071c), with the results of Table 21a.
 
 .. list-table:: Table 21a. LO generator at code 7, vtune 0.1 V (quad_wake, outside CI)
    :header-rows: 1
