@@ -8,8 +8,9 @@ euclevelvco phase noise, Leeson estimate from .noise
 * from a regulated transient.  L(df) = in^2 / (A 4 pi df C)^2.
 * A fresh operating point has the amplitude loop open, with ctrl near
 * 0.74 V and about 1.9 mA in the tail at typical, so ctrl is held at
-* its regulated mean for .ac and .noise.  The hold shorts the OTA's
-* noise on ctrl, so that noise is not in the estimate.
+* its regulated mean for .ac and .noise.  The hold removes the noise of
+* the whole amplitude loop (followers, replica, setpoint string, OTA),
+* which moves the frequency through the amplitude and is not estimated.
 
 .include vco_fixture.sp
 

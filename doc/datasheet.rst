@@ -333,8 +333,8 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      - mV
      - 250 to 350
      - model
-   * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise,
-       stretch)
+   * - Phase noise at 1 MHz, Leeson estimate from .noise, ctrl held,
+       amplitude loop's noise not included (phase_noise, stretch)
      - -115.0
      - -114.4
      - -114.1
@@ -476,6 +476,10 @@ From all nodes at zero, the supply and both reference currents ramp in
 grows the oscillation while the OTA brings ctrl up, and the amplitude then
 settles on the loop. The start-up rows of Table 4 are met with the margins
 given there; a 10% setpoint step settles the same way within 51.0 ns.
+
+The start-up figures hold with iset and ibias ramping with the supply.
+With en high and a reference that arrives later, the amplitude overshoots
+past the 20% limit when the reference arrives.
 
 The envelopes of the model and the transistors through start-up, a +10%
 step of iset at 120 ns and a -10% step at 270 ns are shown in Figure 3, and
@@ -625,8 +629,12 @@ estimate from .noise and is labelled as such. The noise bench runs the
 regulated transient, holds ctrl at its mean over the final 20 ns, and takes
 the noise current across the tank from .noise and the tank impedance from
 .ac at that operating point, 2% above resonance, with the amplitude and
-frequency of the transient: L(df) = in^2 / (A 4 pi df C)^2. The hold also
-shorts the OTA's own noise on ctrl, which is therefore not in the estimate.
+frequency of the transient: L(df) = in^2 / (A 4 pi df C)^2. The hold
+removes the noise of the amplitude loop (the followers, the replica, the
+setpoint string and the OTA). Inside the loop's bandwidth that noise moves
+the tail current and the amplitude, and the frequency follows the
+amplitude, so it reaches the phase at 1 MHz. This contribution is not
+estimated, and the figures below leave it out.
 The operating point's tail current is printed beside the figure, and it is
 within 2% of the regulated tail at every corner, as listed in Table 10.
 
@@ -931,7 +939,7 @@ At code 0 and 1.1 V at fast_cold the fixed leg alone gives 242.4 mV against
 15. Power-down and wake-up
 ==========================
 
-With en low every block draws no current. The setpoint string is opened
+With en low the IP draws leakage alone. The setpoint string is opened
 at its top by a PMOS switch whose well is on the iset pin, the ibias diode
 and its copy are opened at their feet by equal switches on en, pgate is
 held at vdd, and biasn and ctrl at vss. The buffers hold their bias off,
@@ -981,6 +989,9 @@ acf9e0f are given in Table 15, the two wake cases in that order.
      - 48, 49 ns
      - 23, 24 ns
      - 19, 20 ns
+
+At ff and 85 C, which no corner of Table 3 holds, the power-down current
+exceeds 1 uA.
 
 Almost all of the power-down current flows from vdd; the reference pins
 carry under 1 nA. Wake-up is slower than start-up because the kick at the

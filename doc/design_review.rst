@@ -502,3 +502,26 @@ their extractions, unless a line says otherwise.
      - 161.6 CPU minutes against 180 in the clean-clone CI run on 8f022ab,
        22 more than on acf9e0f (139.4), of which about 9 are the divider
        inside the osc runs and 8 the quad_wake bench
+
+7. Findings after the divider
+=============================
+
+Findings raised after the divider step, outside a planned review, are
+listed in Table 9.
+
+.. list-table:: Table 9. Findings after the divider
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R25
+     - The datasheet omitted that the phase-noise estimate lacks the
+       amplitude loop's noise, that power-down exceeds 1 uA at ff and
+       85 C, and that start-up assumes references ramping with the supply.
+     - misleading
+     - Stated in sections 7, 10, 15.
+     - none

@@ -56,7 +56,7 @@ The datasheet, doc/datasheet.rst, gives every figure with the run that made it. 
 | supply_current | at most 2.4 mA | 1.61 mA |  | osc |
 | model_agreement | at most 10% | 1.51% | 1.51% (typical) | model |
 | model_window (project) | 250 to 350 mV | 310.5 mV | 286.4 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
-| phase_noise (stretch, Leeson estimate from .noise) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
+| phase_noise (stretch, Leeson estimate from .noise, ctrl held, amplitude loop's noise not included) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
 | tail_ratio (stretch aim 0.6) |  | 1.04 | 0.540 mA over 0.520 mA | osc, fixedtail |
 | step_moves (project) | at least 4% | 8.0% | 7.6% (fast_cold) | step |
 | step_ceiling (project) | at least 0 mV | 329 mV | 254 mV (slow_hot) | step |
