@@ -52,12 +52,7 @@ def osc(arguments):
 def divide(arguments):
     table = waveform.read(folder() / arguments.file, ["v(clkp)", "v(clkn)"] + OUTPUTS)
     ratio = measure.divide_ratio(table["scale"], table["v(clkp)"] - table["v(clkn)"], differential(table))
-    show("ratio", ratio)
-    # A divider that does not divide has no quadrature to measure; its ratio fails the row.
-    if abs(ratio - 2) < 0.01:
-        quad_figures(table)
-    else:
-        print(f"post divide: the outputs do not divide by two, so only the ratio is given", file=sys.stderr)
+    divided_figures(table, ratio, "divide")
 
 
 def quadwake(arguments):
@@ -66,8 +61,7 @@ def quadwake(arguments):
     in_phase, quadrature = differential(table)
     wake = measure.wake_time(time, table["vdiff"], in_phase, quadrature, arguments.edge * NANO)
     show("wake_ns", wake / NANO)
-    show("ratio", measure.divide_ratio(time, table["vdiff"], [in_phase, quadrature]))
-    quad_figures(table)
+    divided_figures(table, measure.divide_ratio(time, table["vdiff"], [in_phase, quadrature]), "quadwake")
 
 
 OUTPUTS = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
@@ -76,6 +70,16 @@ CLOCKS = ["v(outp)", "v(outn)"]
 
 def differential(table):
     return [table["v(ip)"] - table["v(in)"], table["v(qp)"] - table["v(qn)"]]
+
+
+def divided_figures(table, ratio, bench):
+    """The ratio, then the quadrature figures where the outputs divide by two."""
+    show("ratio", ratio)
+    # Outputs that do not divide have no quadrature to measure; the ratio fails its row.
+    if abs(ratio - 2) < 0.01:
+        quad_figures(table)
+    else:
+        print(f"post {bench}: the outputs do not divide by two, so only the ratio is given", file=sys.stderr)
 
 
 def quad_figures(table):

@@ -304,3 +304,21 @@ def test_quadwake_prints_wake_time(tmp_path, monkeypatch, capsys):
     printed = dict(figures(capsys.readouterr().out))
     assert printed["wake_ns"] == pytest.approx(25.0, abs=1.0)
     assert printed["ratio"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_quadwake_that_slips_cycles_prints_its_ratio_alone(tmp_path, monkeypatch, capsys):
+    # Q stalls from 100 ns on: the ratio fails its row, and no quadrature figure is printed.
+    time = np.arange(0, 140 * NS, 1e-12)
+    columns = divider_columns(time, 2.44e9)
+    stalled = time > 100 * NS
+    columns["v(qp)"][stalled] = 1.2
+    columns["v(qn)"][stalled] = 0.0
+    vdiff = columns.pop("v(clkp)") - columns.pop("v(clkn)")
+    write(tmp_path / "quad_wake.txt", time, {"vdiff": vdiff, **columns})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["quadwake", "--edge", "5"]) == 0
+    printed = dict(figures(capsys.readouterr().out))
+    assert list(printed) == ["wake_ns", "ratio"]
+    assert printed["ratio"] > 2.01
+
