@@ -246,9 +246,19 @@ def quadrature_error(time, in_phase, quadrature, periods=10):
 
 
 def duty_pct(time, value, periods=10):
-    """Share of the period (%) that a single-ended output spends above the middle of its own swing."""
+    """Share of the period (%) that a single-ended output spends above the middle of its own swing.
+
+    The middle is taken over the last periods that are timed, so that a start-up with a larger
+    swing earlier in the record does not move it. The whole record's middle only finds them.
+    """
     time, value = _pair(time, value)
     middle = (np.max(value) + np.min(value)) / 2
+    for _ in range(2):
+        rising = crossings(time, value - middle, True)
+        if len(rising) < periods + 1:
+            raise MeasureError(f"{len(rising)} rising crossings, {periods + 1} needed for a duty cycle")
+        timed = (time >= rising[-periods - 1]) & (time <= rising[-1])
+        middle = (np.max(value[timed]) + np.min(value[timed])) / 2
     rising = crossings(time, value - middle, True)
     falling = crossings(time, value - middle, False)
     if len(rising) < periods + 1:

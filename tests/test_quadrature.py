@@ -103,6 +103,16 @@ def test_duty_of_unequal_outputs():
     assert measure.duty_pct(time, high) == pytest.approx(53.0, abs=0.05)
 
 
+def test_duty_middle_from_the_timed_periods():
+    # A wake-up whose first pulses swing to 1.3 V against 1.08 V later: the middle of the whole
+    # record would sit 0.11 V high and read the steady sine at about 43.5%.
+    time = axis()
+    sine = np.sin(2 * np.pi * CARRIER / 2 * time)
+    high = np.where(time < 4 * NS, 1.3, 1.08)
+    value = np.where(sine > 0, 0.54 + (high - 0.54) * sine, 0.54 + 0.54 * sine)
+    assert measure.duty_pct(time, value) == pytest.approx(50.0, abs=0.05)
+
+
 def test_duty_needs_a_toggling_output():
     time = axis()
     with pytest.raises(MeasureError):
