@@ -1,14 +1,17 @@
-divide: vco_divider on CMOS clocks, division, pin load and current
+divide: vco_divider clocked by the IP's buffers, division, pin load and current
 * ----------------------------------------------------------------------
-* divider.sp    quadrature divider clocked by buffer-like inverters
+* divider.sp    quadrature divider clocked by the clock buffers
 * ----------------------------------------------------------------------
+
+.include ../circuit/vco_buffer.sp
 
 .param fclk=2.44g
-.param duty=0.52
-.param edge=30p
+.param tank=0.14
 
-* power-down window, then en rises and the clocks start
-.param twake=2n tstart=3n
+* power-down window, then en rises with the tank; the buffers take
+* about 8 ns to settle at slow_cold, and the clock periods are counted
+* from tstart
+.param twake=2n tstart=12n
 .param cycles=40 measured=24
 
 .csparam fclk     = {fclk}
@@ -19,26 +22,31 @@ divide: vco_divider on CMOS clocks, division, pin load and current
 * ----------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------
-* The drivers have their own supply, so vsupply carries the divider alone.
+* The buffers have their own supply, so vsupply carries the divider alone.
 vsupply  vdd     0  {vdd}
 vdrive   vdrive  0  {vdd}
 
 * ----------------------------------------------------------------------
-* Clock drivers
+* Clock buffers on the tank nodes
 * ----------------------------------------------------------------------
-* Each pulse drives a copy of the buffer's output inverter with its
-* header. The pulse is low for duty of the period less one edge, so the
-* inverter output is high for about duty of the period. clkn is clkp half
-* a period later, so the crossing of the two stays at 50% whatever duty.
-vgatep  gatep  0  pulse({vdd} 0 {tstart} {edge} {edge} {duty/fclk - edge} {1/fclk})
-vgaten  gaten  0  pulse({vdd} 0 {tstart + 0.5/fclk} {edge} {edge} {duty/fclk - edge} {1/fclk})
+* The divider's clocks come from the IP's own buffers, so that their
+* edges are the ones the divider sees in vco_quad. Each tank node is a
+* sine of tank through 10 ohm on the supply, starting with en: 140 mV is
+* the regulated 280 mV differential peak at ss, 1.08 V and -40 C with bcs
+* passives, where the buffers' edges are slowest.
+vtankp  tanksrcp  vdrive  sin(0 {tank} {fclk} {twake} 0 0)
+vtankn  tanksrcn  vdrive  sin(0 {tank} {fclk} {twake} 0 180)
+rtankp  tanksrcp  tankp  10
+rtankn  tanksrcn  tankn  10
 
-xheadp  vddop  0      vdrive  vdrive  sg13_lv_pmos  w=24u l=0.13u ng=8  as=5.46p ad=4.56p ps=33.64u pd=27.04u
-xmpp    drivep gatep  vddop   vdrive  sg13_lv_pmos  w=6u  l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u  pd=6.76u
-xmnp    drivep gatep  0       0       sg13_lv_nmos  w=3u  l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u  pd=3.76u
-xheadn  vddon  0      vdrive  vdrive  sg13_lv_pmos  w=24u l=0.13u ng=8  as=5.46p ad=4.56p ps=33.64u pd=27.04u
-xmpn    driven gaten  vddon   vdrive  sg13_lv_pmos  w=6u  l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u  pd=6.76u
-xmnn    driven gaten  0       0       sg13_lv_nmos  w=3u  l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u  pd=3.76u
+* biasn from one unit, as the detector's diode gives it
+ireference  vdrive  biasn  10u
+xmunit      biasn   biasn  unitmid  0  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmunitl     unitmid biasn  0        0  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwbiasn     biasn   0  cparasitic  c=10f
+
+xbufferp  tankp  drivep  biasn  en  vdrive  0  vco_buffer
+xbuffern  tankn  driven  biasn  en  vdrive  0  vco_buffer
 
 * wire from the buffer, as in vco_quad, ahead of the pin's sense source
 xwirep  drivep  0  cparasitic  c=2f
@@ -73,7 +81,8 @@ tran $&tstep $&tstop 0 2p
 * ----------------------------------------------------------------------
 * Power-down current
 * ----------------------------------------------------------------------
-* en and both clocks are low from the operating point until twake.
+* en is low from the operating point until twake, and the buffers hold
+* both clocks low.
 meas tran pd_mean avg i(vsupply) from=1n to=1.9n
 let pd_current_ua = -pd_mean*1e6
 print pd_current_ua

@@ -26,7 +26,7 @@ Ikick      0  tankp  pulse(0 2.2m 0.2n 20p 20p 80p 1)
 * Its own supply keeps it out of supply_ma. Each clock pin takes clockpin
 * of the 20 fF (clock_load on the divider's extraction at typical and
 * 2.44 GHz), and the fixture's loads make up the rest.
-.param clockpin=12.7f
+.param clockpin=14.3f
 .param cnext={20f - clockpin}
 Vdivider   vddlo 0  {vdd}
 Xdivider   outp outn en ip in qp qn vddlo 0   vco_divider

@@ -10,6 +10,9 @@ euclevelvco LO generator waking from a long power-down
 .param code=0 vt=1.1
 .param twake=5n
 
+* bench inductor's scale, below 1 for carriers above the band
+.param lscale=1
+
 Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias en ip in qp qn   vco_quad
 
 * ----------------------------------------------------------------------
@@ -18,7 +21,7 @@ Xdut       vdd 0 tankp tankn vtune band2 band1 band0 iset ibias en ip in qp qn  
 * as in vco_fixture.sp: centre tap at the supply through Vtap, 0.5 ohm
 * source impedance, CMOS drivers of 1 kohm on the controls
 Vtap       vdd ct  0
-Xtank      tankp tankn ct  tank_inductor
+Xtank      tankp tankn ct  tank_inductor  scale={lscale}
 Vsupply    supply 0  {vdd}
 Rsupply    supply vdd  0.5
 

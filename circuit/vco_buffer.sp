@@ -25,11 +25,15 @@ XMenp    enb      en       vdd      vdd  sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0
 * so the gain stages take their current from biasn instead. Note that
 * the stage drains sit near 0.35 V at slow_cold against 0.79 V on the
 * replica, so the stages carry about 80% of their replica current there.
+*
+* The replica sets all three stages' currents, so its mismatch moves the
+* buffer's delay in one direction. Four fingers halve its offset against
+* one, at 75 uA more.
 XMunit   pbias    biasn    unitmid  vss  sg13_lv_nmos  w=2u   l=0.25u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; biasn unit copy, 10 uA
 XMunitl  unitmid  biasn    vss      vss  sg13_lv_nmos  w=0.5u l=1u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd     pbias    pbias    vdd      vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; two 2u fingers
-XMpm     replica  pbias    vdd      vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=5  as=2.2p  ad=2.2p  ps=14.2u pd=14.2u   ; five fingers, 25 uA
-XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; one finger of every gain NMOS, 25 uA a finger
+XMpm     replica  pbias    vdd      vdd  sg13_lv_pmos  w=40u  l=0.5u  ng=20 as=8.8p  ad=8.8p  ps=56.8u pd=56.8u   ; twenty fingers, 100 uA
+XMrep    replica  replica  vss      vss  sg13_lv_nmos  w=2u   l=0.13u ng=4  as=0.68p ad=0.68p ps=6.72u pd=6.72u   ; four fingers of the gain NMOS, 25 uA a finger
 XMpdoff  pbias    en       vdd      vdd  sg13_lv_pmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; pbias to vdd in power-down
 XMrepoff replica  enb      vss      vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; replica to vss in power-down
 
@@ -82,8 +86,8 @@ XMp3   drain3  gatep3  vdd  vdd  sg13_lv_pmos  w=4u l=0.13u ng=4  as=1.06p ad=0.
 * The feedback resistor holds the gate at the average of the output, so
 * the duty cycle stays near 50% at every corner. No DC-coupled inverter
 * follows, because it would amplify the offset of this trip point.
-XCo    drain3  gateo   cap_cmim  w=5.75u l=5.75u                      ; 50 fF
-XRo    gateo   out     vss  rppd w=0.5u l=84u b=0                     ; 42 kohm
+XCo    drain3  gateo   cap_cmim  w=10u   l=10u                        ; 150 fF, gateo swings most of drain3, for edges the divider keeps up with at ss and -40 C
+XRo    gateo   out     vss  rppd w=0.5u l=42u b=0                     ; 21 kohm, self-bias time constant about 3.5 ns
 XMno   out     gateo   vss  vss  sg13_lv_nmos  w=3u l=0.13u ng=2  as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; 20 fF in well under a half period at slow_cold
 XMpo   out     gateo   vddo vdd  sg13_lv_pmos  w=6u l=0.13u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u   ; twice the NMOS, trip point near vdd/2
 XMhead vddo    enb     vdd  vdd  sg13_lv_pmos  w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u  ; four times XMpo: duty within 0.5% and start unchanged in buffer_run

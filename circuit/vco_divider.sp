@@ -22,25 +22,25 @@ XMenp   enb   en    vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1  as=0.34p  ad=
 * gates, which keeps the regeneration fast enough at slow_cold and 3 GHz.
 * The PMOS and the reset device put their drains between two fingers
 * for the same reason.
-XMmt    mtail  clkp  vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u   ; 14.6 fF pin load at fast_cold; narrower writes later, lifting slow_cold duty at 3 GHz
-XMmdp   mn     sn    mtail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u   ; 4u fought the PMOS and loaded the other latch; 2.5u pulls slow_hot duty low
-XMmdn   mp     sp    mtail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
+XMmt    mtail  clkp  vss    vss  sg13_lv_nmos  w=9.2u  l=0.13u ng=2  as=3.13p  ad=1.75p  ps=19.76u pd=9.96u   ; 16.4 fF pin load at fast_cold; 8u slipped cycles on the buffers' slowest edges
+XMmdp   mn     sn    mtail  vss  sg13_lv_nmos  w=3.75u l=0.13u ng=2  as=1.28p  ad=0.71p  ps=8.86u  pd=4.51u   ; its gate is still rising at the write; 3u slipped cycles, 5u loads the other latch
+XMmdn   mp     sp    mtail  vss  sg13_lv_nmos  w=3.75u l=0.13u ng=2  as=1.28p  ad=0.71p  ps=8.86u  pd=4.51u
 XMmnp   mp     mn    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u   ; holds the low node; wider fights the regenerated rise and lifts the duty
-XMmpp   mp     mn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u   ; regeneration; 1.5u divides, but slow_cold duty at 3 GHz passes 2%
+XMmpp   mp     mn    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u   ; regeneration; 1.75u lags the wider write and lifts the duty, 2.3u costs 20 uA more
 XMmnn   mn     mp    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
-XMmpn   mn     mp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMmpn   mn     mp    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
 XMmrst  mp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u   ; overpowers XMmpp from either state
 
 * ----------------------------------------------------------------------
 * Slave latch, transparent while clkn is high, sp follows mp
 * ----------------------------------------------------------------------
-XMst    stail  clkn  vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-XMsdp   sn     mp    stail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
-XMsdn   sp     mn    stail  vss  sg13_lv_nmos  w=3u    l=0.13u ng=2  as=1.02p  ad=0.57p  ps=7.36u  pd=3.76u
+XMst    stail  clkn  vss    vss  sg13_lv_nmos  w=9.2u  l=0.13u ng=2  as=3.13p  ad=1.75p  ps=19.76u pd=9.96u
+XMsdp   sn     mp    stail  vss  sg13_lv_nmos  w=3.75u l=0.13u ng=2  as=1.28p  ad=0.71p  ps=8.86u  pd=4.51u
+XMsdn   sp     mn    stail  vss  sg13_lv_nmos  w=3.75u l=0.13u ng=2  as=1.28p  ad=0.71p  ps=8.86u  pd=4.51u
 XMsnp   sp     sn    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
-XMspp   sp     sn    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMspp   sp     sn    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
 XMsnn   sn     sp    vss    vss  sg13_lv_nmos  w=0.2u  l=0.13u ng=1  as=0.068p ad=0.068p ps=1.08u  pd=1.08u
-XMspn   sn     sp    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u ng=2  as=0.595p ad=0.333p ps=4.86u  pd=2.51u
+XMspn   sn     sp    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
 XMsrst  sp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u
 
 * ----------------------------------------------------------------------
@@ -53,9 +53,9 @@ XMsrst  sp     enb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=2  as=0.34p  a
 * In the slow corners the rise reaches mid-swing about half a clock
 * period after the write. At 3 GHz the other clock's edge comes first and
 * kicks the low latch node below ground, which hastens the rise, so the
-* duty there is about 2% higher than at 2.44 GHz. The PMOS width is
-* trimmed on the extracted cell to centre slow_hot at 2 GHz against
-* slow_cold at 3 GHz.
+* duty there is about 2% higher than at 2.44 GHz. The PMOS width,
+* trimmed on the extracted cell, centres slow_hot at 2 GHz against
+* vco_quad at ss, 1.08 V and -40 C with bcs passives, the fastest clock.
 XMoipp  ip     mn    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u   ; weak rise against the regeneration lag, trimmed for duty on the extraction
 XMoipn  ip     mn    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   ; narrow to keep the latch node light
 XMoinp  in     mp    vdd    vdd  sg13_lv_pmos  w=0.86u l=0.13u ng=1  as=0.292p ad=0.292p ps=2.40u  pd=2.40u

@@ -525,3 +525,9 @@ listed in Table 9.
      - misleading
      - Stated in sections 7, 10, 15.
      - none
+   * - R26
+     - vco_quad at ss, 1.08 V, -40 C, bcs passives, code 0, vtune
+       1.1 V divides by 2.93 on its buffers' slow edges.
+     - LO fails above the band
+     - Wider latches and buffer coupling, divider bench on the buffers.
+     - row quad_ratio_code0

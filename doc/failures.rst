@@ -434,10 +434,10 @@ fix, at the corners named.
 ==========================
 
 The failures met while the quadrature divider was designed on its own
-bench (bench/divider.sp, clocks of 52% duty from copies of the buffer's
-output inverter) are listed in Table 6. Figures are from ``signoff sim
-signoff/vco_divider.toml divide`` on the schematic unless a line says
-otherwise.
+bench (bench/divider.sp, first with clocks of 52% duty from copies of the
+buffer's output inverter, later with the IP's buffers) are listed in
+Table 6. Figures are from ``signoff sim signoff/vco_divider.toml divide``
+on the schematic unless a line says otherwise.
 
 .. list-table:: Table 6. Divider failures
    :header-rows: 1
@@ -505,3 +505,27 @@ otherwise.
      - Near these widths the duty moves about 1.7% per 0.1 um of output
        PMOS
      - The output PMOS trimmed to 0.86u on the extraction
+   * - vco_quad at ss, 1.08 V and -40 C with bcs passives, code 0 and
+       vtune 1.1 V (2.81 GHz), divided by 2.93 (configuration vco_quad,
+       extracted)
+     - The buffers' edges there (84 ps rise, 57 ps fall) are far slower
+       than the bench driver's (31 and 20 ps). A written node crossed
+       mid-swing 82 ps after its clock and its partner 178 ps after, so
+       the next latch sampled moving data. The divider's own bench used
+       the sharper driver, and the whole-circuit quadrature benches ran
+       only at the four corners, whose fastest carrier is 2.74 GHz
+     - Tails of 9.2u, data pairs of 3.75u and latch PMOS of 2u; in the
+       buffer XCo of 150 fF and XRo of 21 kohm; the divider bench clocked
+       by the IP's buffers; row quad_ratio_code0 at that corner
+       (doc/attempts/quad_ratio_code0_*)
+   * - A PMOS write on the other clock, tried for the same case, made the
+       outputs follow the clock (ratio 1.00 from 2.81 to 3.2 GHz)
+     - With slow edges both clocks sit near mid-supply at each crossing,
+       where the NMOS and PMOS tails can all conduct, so both latches are
+       transparent together
+     - Not kept; the ratioed latch was widened instead
+   * - The wider latches raised quad_mismatch from 5.72 to 6.68 deg
+     - The quadrature error follows the skew between the buffers, and the
+       replica that biases all three gain stages of a buffer was one
+       0.5u finger, whose offset moves the buffer's delay as a whole
+     - The replica four fingers wide with a 100 uA mirror: 5.25 deg

@@ -18,10 +18,10 @@ from kit import pya  # noqa: E402
 # role        model   W (um)  L (um)  fingers   instances
 
 MOS = {
-    "tail":   ("nmos",  8.0,    0.13,   2),     # XMmt XMst
-    "data":   ("nmos",  3.0,    0.13,   2),     # XMmdp XMmdn XMsdp XMsdn
+    "tail":   ("nmos",  9.2,    0.13,   2),     # XMmt XMst
+    "data":   ("nmos",  3.75,   0.13,   2),     # XMmdp XMmdn XMsdp XMsdn
     "pulln":  ("nmos",  0.2,    0.13,   1),     # XMmnp XMmnn XMsnp XMsnn
-    "pullp":  ("pmos",  1.75,   0.13,   2),     # XMmpp XMmpn XMspp XMspn
+    "pullp":  ("pmos",  2.0,    0.13,   2),     # XMmpp XMmpn XMspp XMspn
     "reset":  ("nmos",  1.0,    0.13,   2),     # XMmrst XMsrst
     "outn":   ("nmos",  1.5,    0.13,   1),     # XMoipn XMoinn XMoqpn XMoqnn
     "outp":   ("pmos",  0.86,   0.13,   1),     # XMoipp XMoinp XMoqpp XMoqnp
@@ -174,18 +174,18 @@ OUTPUT_X = 2.79            # output inverter drains
 EDGE_TIE = 3.95            # centres of the substrate ties at the sides
 
 Y_DATA = 1.0               # data pair and tail, bottom
-Y_RESET = 3.15
-Y_PULLN = 4.85             # cross NMOS, top-aligned with the output NMOS
-Y_BAR = 5.49               # gate bars between the rows
-Y_PULLP = 5.83             # PMOS row, bottom
-Y_NTAP = 7.25              # well-tie strip
+Y_RESET = 3.55
+Y_PULLN = 5.25             # cross NMOS, top-aligned with the output NMOS
+Y_BAR = 5.89               # gate bars between the rows
+Y_PULLP = 6.23             # PMOS row, bottom
+Y_NTAP = 7.8               # well-tie strip
 NTAP_STRIP = 1.0           # narrower well ties break NBL.a
 AXIS_TIE = 0.4             # substrate-tie strip on the axis, height
-Y_OUT = {"N": 8.05, "P": 7.5}   # output tracks, Metal3
-Y_TOP = 8.6
+Y_OUT = {"N": 8.6, "P": 8.05}   # output tracks, Metal3
+Y_TOP = 9.15
 
-Y_TAIL_LINK = 2.8          # tail node on Metal2
-Y_VSS_LINK = 4.5           # reset sources to the tail sources
+Y_TAIL_LINK = 3.2          # tail node on Metal2
+Y_VSS_LINK = 4.9           # reset sources to the tail sources
 CLOCK = 0.45               # clock tracks, Metal3
 X_EN = -1.0                # enb from Metal4 to the reset gate
 
@@ -305,7 +305,8 @@ PSD = (14, 0)
 for side in (-1, 1):
     half = halves[side]
     xs = [half["pullp"].active.left, half["pullp"].active.right, half["outp"].active.left, half["outp"].active.right]
-    rect(latch, PSD, min(xs) - 0.18, Y_PULLP - 0.3, max(xs) + 0.18, half["outp"].active.top + 0.3)
+    top_edge = max(half["pullp"].active.top, half["outp"].active.top)
+    rect(latch, PSD, min(xs) - 0.18, Y_PULLP - 0.3, max(xs) + 0.18, top_edge + 0.3)
 
 # output inverters: drains to the output tracks
 for side, node in ((-1, "N"), (1, "P")):

@@ -295,7 +295,7 @@ module vco_divider_model(clkp, clkn, en, ip, in, qp, qn, vdd, vss);
     // clock pins
     (* units = "" *)    parameter real kclk   = 0.5       from (0:1);      // write threshold, fraction of the supply
     (* units = "V" *)   parameter real wclk   = 0.05      from (0:1);      // write threshold width
-    (* units = "F" *)   parameter real cclk   = 12.7e-15  from [0:inf);    // clock pin load, as the osc bench takes it
+    (* units = "F" *)   parameter real cclk   = 14.3e-15  from [0:inf);    // clock pin load, as the osc bench takes it
 
     // outputs
     (* units = "Ohm" *) parameter real rout   = 1e3       from (0:inf);    // pull-up and pull-down resistance

@@ -290,18 +290,23 @@ def test_osc_with_the_divider(tmp_path, monkeypatch, capsys):
     assert printed["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
 
 
+def quadwake(tmp_path, monkeypatch, capsys, time, columns):
+    """Runs post quadwake on the carrier and outputs, with the en edge at 5 ns."""
+    vdiff = columns.pop("v(clkp)") - columns.pop("v(clkn)")
+    write(tmp_path / "quad_wake.txt", time, {"vdiff": vdiff, **columns})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["quadwake", "--edge", "5"]) == 0
+    return dict(figures(capsys.readouterr().out))
+
+
 def test_quadwake_prints_wake_time(tmp_path, monkeypatch, capsys):
     time = np.arange(0, 140 * NS, 1e-12)
     columns = divider_columns(time, 2.44e9)
     start = time < 30 * NS
     for name in ("v(ip)", "v(in)", "v(qp)", "v(qn)"):
         columns[name][start] = 0.0
-    vdiff = columns.pop("v(clkp)") - columns.pop("v(clkn)")
-    write(tmp_path / "quad_wake.txt", time, {"vdiff": vdiff, **columns})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["quadwake", "--edge", "5"]) == 0
-    printed = dict(figures(capsys.readouterr().out))
+    printed = quadwake(tmp_path, monkeypatch, capsys, time, columns)
     assert printed["wake_ns"] == pytest.approx(25.0, abs=1.0)
     assert printed["ratio"] == pytest.approx(2.0, abs=1e-3)
 
@@ -313,12 +318,7 @@ def test_quadwake_that_slips_cycles_prints_its_ratio_alone(tmp_path, monkeypatch
     stalled = time > 100 * NS
     columns["v(qp)"][stalled] = 1.2
     columns["v(qn)"][stalled] = 0.0
-    vdiff = columns.pop("v(clkp)") - columns.pop("v(clkn)")
-    write(tmp_path / "quad_wake.txt", time, {"vdiff": vdiff, **columns})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["quadwake", "--edge", "5"]) == 0
-    printed = dict(figures(capsys.readouterr().out))
+    printed = quadwake(tmp_path, monkeypatch, capsys, time, columns)
     assert list(printed) == ["wake_ns", "ratio"]
     assert printed["ratio"] > 2.01
 
