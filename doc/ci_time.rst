@@ -802,3 +802,31 @@ acf9e0f. The divider therefore costs about 22 CPU minutes, within the
 budget of 180 but over the 10 that were expected of it and over the aim of
 150, and it stays on the pending list as divider_cpu. The largest shares
 are the divider inside the 34 osc runs and the quad_wake bench.
+
+
+12. The crossing's row and the buffer-clocked divider bench
+===========================================================
+
+The step that mended the divider at the crossing slow_bcs added the
+configuration vco_quad (one quad_wake run at slow_bcs) and clocks the
+divider's own bench from two of the IP's buffers, which settle for 10 ns
+before the measured periods. The clean-clone CI run on commit 5f5477f
+(``HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``, with nothing else on
+the machine) took 141.1 CPU minutes (8413.2 s user and 51.9 s system) and
+30.4 minutes on 8 cores.
+
+By bench, in the same run: the divider's configuration took 44 s of DRC,
+130 s of spec runs and 106 s for its fault on one core, vco_quad 109 s,
+and the four quad_wake runs of euclevelvco 359 s by their run folders'
+file times. Measured alone at typical with ``/usr/bin/time``, beside five
+other simulations, an osc run with the divider took 71.7 CPU seconds
+against the 61.8 s of a run without it (section 11), about 10 s more in
+each of the 34 osc runs. The divider's share is therefore about 18 CPU
+minutes, still over the 10 that were expected of it (divider_cpu in
+signoff/pending). The whole run is 20 CPU minutes under the 161.6 of the
+CI run on commit 8f022ab, with the same benches but for the two above.
+That difference was not traced to a bench. The osc runs took 68 s each by
+their file times, against about 76 s in the CI run of commit e3c7921, and
+the run on 8f022ab shared the machine with one other simulation for its
+first minutes.
+

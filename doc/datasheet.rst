@@ -170,17 +170,23 @@ wcs resistors, capacitors and bipolars, fast corners the bcs ones.
 4. Electrical characteristics
 =============================
 
-The characteristics in Table 4 are from the CI run on commit acf9e0f
-(``bash .ci/run`` in a fresh clone, SIGNOFF PASS for both configurations). In every whole-circuit bench the
+The characteristics in Table 4 are from the CI run on commit 5f5477f
+(``bash .ci/run`` in a fresh clone, SIGNOFF OPEN for euclevelvco on
+quad_mismatch alone, SIGNOFF PASS for the other configurations). In every
+whole-circuit bench the
 core vco_core is simulated from its Magic extraction (capacitance only),
 and the detector, OTA and buffers from their schematics with estimated wire
 loads; the column Source says so as "extracted core". Rows marked model
 come from the Verilog-A model fitted at the corner. Min and Max are over
-the four corners of Table 3, and Typ is the typical corner. Since commit
-86680aa the osc bench drives the quadrature divider as the buffers' next
-stage (section 17). ``make signoff`` on that commit gave the same osc
-figures to 0.1 mV and 0.01%, but for the supply current, which rose from
-1.60 to 1.61 mA, as given here.
+the four corners of Table 3, and Typ is the typical corner. The osc bench
+drives the quadrature divider as the buffers' next stage (section 17).
+The step rows have an up and a down figure at each corner: Min and Max
+are over both, and Typ is the worse one at typical. Against the CI run on
+commit acf9e0f, before the divider and the changes to the buffers, the
+times moved by at most 1 ns, the amplitudes and the headroom by at most
+1 mV, the band margins by 0.2 MHz and the percentages by 0.12 or less.
+The supply current rose from 1.60 to 1.79 mA, because each buffer's
+replica mirror now carries 100 uA against 25 uA.
 
 .. list-table:: Table 4. Electrical characteristics
    :header-rows: 1
@@ -194,9 +200,9 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      - Limit
      - Source
    * - Regulated differential peak amplitude, kicked (oscillation)
-     - 282.7
+     - 282.8
      - 305.9
-     - 329.3
+     - 329.4
      - mV
      - 250 to 350
      - extracted core
@@ -223,63 +229,63 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      - extracted core, typical
    * - Band margin of the best code (band)
      - 18.0
-     - 25.8
-     - 30.7
+     - 25.7
+     - 30.5
      - MHz
      - at least 0
      - extracted core
    * - Start-up settling after the ramp (startup_settle)
      - 17.3
-     - 32.6
-     - 56.5
+     - 32.8
+     - 56.7
      - ns
      - at most 100
      - extracted core
    * - Start-up overshoot (startup_overshoot)
      - 0.35
      - 0.47
-     - 2.28
+     - 2.31
      - %
      - at most 20
      - extracted core
    * - Start-up ripple (startup_ripple)
      - 0.28
-     - 0.35
-     - 1.24
+     - 0.38
+     - 1.27
      - %
      - at most 5
      - extracted core
    * - Buffers at 80% of vdd after the ramp (buffer_start)
      - 8
-     - 17
-     - 33
+     - 16
+     - 32
      - ns
      - at most 100
      - extracted core
    * - Setpoint step settling, up and down (step_settle)
-     - 30.9
-     - 38.5
-     - 51.0
+     - 30.2
+     - 38.6
+     - 51.6
      - ns
      - at most 100
      - extracted core
    * - Setpoint step overshoot (step_overshoot)
-     - 0.55
-     - 0.82
-     - 1.65
+     - 0.43
+     - 0.81
+     - 1.69
      - %
      - at most 20
      - extracted core
    * - Setpoint step ripple (step_ripple)
-     - 0.12
+     - 0.08
      - 0.13
      - 0.14
      - %
      - at most 5
      - extracted core
    * - Amplitude move for a 10% setpoint step (step_moves)
-     - 7.59
-     - 8.02
+     - 7.62
+     - 8.01
      - 8.31
      - %
      - at least 4
@@ -287,21 +293,21 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
    * - OTA headroom after the up step (step_ceiling)
      - 254
      - 329
-     - 376
+     - 377
      - mV
      - at least 0
      - extracted core
    * - Supply current with iset and ibias, 27 C (supply_current)
      -
      -
-     - 1.61
+     - 1.79
      -
      - at most 2.4
      - extracted core
    * - Oscillation frequency, code 4, vtune 0.6 V
      - 2436.7
      - 2436.7
-     - 2467.3
+     - 2467.4
      - MHz
      -
      - extracted core
@@ -310,7 +316,7 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      -
      -
      -
-     - 208.9
+     - 209.2
      - extracted core
    * - Growth time constant on the fixed leg, slow_hot (fixed_leg_growth)
      -
@@ -320,14 +326,14 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      - 4.82
      - extracted core
    * - Model against transistors, amplitude (model_agreement)
-     - 1.29
+     - 1.22
      - 1.51
      - 1.51
      - %
      - at most 10
      - model and extracted core
    * - Model's regulated amplitude (model_window)
-     - 286.4
+     - 286.2
      - 310.5
      - 334.2
      - mV
@@ -365,7 +371,7 @@ figures to 0.1 mV and 0.01%, but for the supply current, which rose from
      - extracted core
 
 The frequency's lowest value is at typical and its highest at slow_cold
-(2447.9 MHz at slow_hot, 2445.8 MHz at fast_cold). core_band is judged in
+(2447.9 MHz at slow_hot, 2446.4 MHz at fast_cold). core_band is judged in
 the configuration vco_core in the same CI run. The project's rows at the
 ends of the tuning range and in power-down are given in sections 14 and 15.
 
@@ -621,6 +627,10 @@ bias. Their sum is 6 uA below the whole circuit's measured 1.585 mA.
      - 1.585 mA
      - osc
 
+Since commit 7ce250e each buffer's replica mirror carries 100 uA against
+25 uA, so the two buffers draw about 0.15 mA more, and the whole circuit
+draws 1.786 mA in the CI run on 5f5477f.
+
 10. Phase noise
 ===============
 
@@ -749,7 +759,7 @@ functions, as the circuit's equations:
   coupling and gate networks, the followers and the replica as
   exponential devices charging their hold capacitors against their sinks;
   the followers' gates see half the differential swing scaled by
-  (1 + kripple |vdiff|), which stands for the node's peak offset that the
+  (1 + kripple \|vdiff\|), which stands for the node's peak offset that the
   tank's common-mode ripple gives the circuit;
 * power-down: en stops the tail legs, the sinks, the OTA and the
   references, holds ctrl and the bias at vss and the outputs low, and the
@@ -953,9 +963,11 @@ regulation (the hold capacitors as regulation left them) and from the
 operating point in power-down (all nodes settled). Regulation before the
 short power-down is reached from a preset of ctrl and the tank, as in the
 osc bench, and en falls 60 ns into the run. The results of the CI run on
-acf9e0f are given in Table 15, the two wake cases in that order.
+5f5477f are given in Table 15, the two wake cases in that order. The four
+replica fingers of each buffer raise the leakage a little against the CI
+run on acf9e0f (0.076 uA at typical and 0.156 uA at slow_hot).
 
-.. list-table:: Table 15. Power-down current and wake-up (CI run on acf9e0f)
+.. list-table:: Table 15. Power-down current and wake-up (CI run on 5f5477f)
    :header-rows: 1
    :widths: 24 19 19 19 19
 
@@ -965,29 +977,29 @@ acf9e0f are given in Table 15, the two wake cases in that order.
      - slow_cold
      - fast_cold
    * - pd_current, vdd and both reference pins (at most 1 uA)
-     - 0.076 uA
-     - 0.156 uA
-     - 0.033 uA
-     - 0.044 uA
+     - 0.093 uA
+     - 0.178 uA
+     - 0.047 uA
+     - 0.057 uA
    * - wake_settle (at most 100 ns)
      - 54.1, 55.4 ns
-     - 65.9, 66.9 ns
-     - 70.7, 73.9 ns
+     - 65.8, 66.9 ns
+     - 70.4, 73.9 ns
      - 43.5, 44.6 ns
    * - wake_overshoot (at most 20%)
-     - 0.77, 0.90%
-     - 4.36, 4.76%
+     - 0.78, 0.91%
+     - 4.35, 4.79%
      - 3.22, 5.21%
-     - 0.13, 0.14%
+     - 0.15, 0.15%
    * - wake_ripple (at most 5%)
-     - 0.29, 0.34%
-     - 2.34, 2.56%
-     - 1.04, 1.88%
-     - 0.18, 0.17%
+     - 0.30, 0.35%
+     - 2.27, 2.56%
+     - 1.10, 1.81%
+     - 0.20, 0.18%
    * - wake_buffer (at most 100 ns)
-     - 32 ns
-     - 48, 49 ns
-     - 23, 24 ns
+     - 31, 32 ns
+     - 47, 48 ns
+     - 22, 24 ns
      - 19, 20 ns
 
 At ff and 85 C, which no corner of Table 3 holds, the power-down current
@@ -1129,7 +1141,8 @@ so Q lags I by a quarter of the output period. Each latch is written only
 through an NMOS on its own clock, on that clock's rising edge. outn is outp
 half a carrier period later, because the two buffers are alike, so the
 latches switch exactly half a period apart whatever the buffers' common
-duty error (50.6% at typical and 52.1% at slow_cold). The master and the
+duty error (50.7% at typical and 53.0% at slow_cold in the CI run on
+commit 5f5477f). The master and the
 slave are mirror images in the schematic and the layout, and every
 connection between them is a swap of the differential pair, so the
 quadrature holds by symmetry. A latch writes one node low against the
@@ -1165,11 +1178,13 @@ four phases, as listed in Table 19.
    * - clkp, clkn (vco_divider)
      - input
      - CMOS
-     - clocks from outp and outn, 11.2 to 14.5 fF each (Table 20)
+     - clocks from outp and outn, 12.3 to 16.4 fF each (Table 20)
 
 The divider is drawn by layout/vco_divider.py as one cell of 10.65 by
-17.20 um (182.3 um2, signoff's figure vco_divider.area_um2), shown in
-Figure 6. The master lies above the cell's axis and the slave is its
+18.30 um (194.0 um2, signoff's figure vco_divider.area_um2), shown in
+Figure 6. Its clock tails are 9.2u, its data pairs 3.75u and its latch
+PMOS 2u, wide enough to write and regenerate a latch within half a period
+of the fastest carrier on the buffers' slowest edges. The master lies above the cell's axis and the slave is its
 mirror image below it, with the substrate ties on the axis. Each half of a
 latch has one Metal2 column that carries every drain on its node, and the
 N and P gates of a half share one Metal1 bar, which leaves about 5 fF of
@@ -1186,12 +1201,14 @@ divider, in both configurations, simulates that extraction.
 
    Figure 6. vco_divider, drawn by layout/vco_divider.py (layout/plot.py)
 
-The configuration vco_divider judges the cell alone, clocked by two copies
-of the buffer's output inverter with 52% duty and 30 ps edges, crossing at
-50%, with 20 fF on each output (bench/divider.sp). Its rows are the
-project's own, since the specification gives the divider no numbers. The
-results of ``make signoff`` on commit 86680aa are given in Table 20, the
-2.0 GHz figure first.
+The configuration vco_divider judges the cell alone, with 20 fF on each
+output, clocked by two of the IP's buffers whose tank nodes are sines of
+140 mV on the supply, the regulated amplitude at ss, 1.08 V and -40 C with
+bcs passives (bench/divider.sp). The divider therefore sees at every
+corner the buffers' own edges, which at that crossing rise in 71 ps and
+fall in 48 ps from 20 to 80% of vdd. Its rows are the project's own,
+since the specification gives the divider no numbers. The results of the
+CI run on commit 5f5477f are given in Table 20, the 2.0 GHz figure first.
 
 .. list-table:: Table 20. Divider alone on its extraction (configuration vco_divider)
    :header-rows: 1
@@ -1205,30 +1222,44 @@ results of ``make signoff`` on commit 86680aa are given in Table 20, the
      - fast_cold
    * - quad_divides, output over clock period at 2.0 and 3.0 GHz
      - 1.99 to 2.01
-     - 2, 2
-     - 2, 2
-     - 2, 2
-     - 2, 2
+     - 2.000, 2.001
+     - 2.001, 1.999
+     - 2.001, 1.999
+     - 2.000, 2.000
    * - clock_load, each clock pin
      - at most 20 fF
-     - 13.1, 12.3 fF
-     - 11.5, 11.2 fF
-     - 11.5, 11.2 fF
-     - 14.5, 13.8 fF
+     - 14.8, 13.8 fF
+     - 13.0, 12.3 fF
+     - 12.9, 12.3 fF
+     - 16.4, 15.6 fF
    * - divider_off_current, en and clocks low
      - at most 0.1 uA
-     - 0.0011 uA
-     - 0.0010 uA
-     - 0.00003 uA
-     - 0.0016 uA
+     - 0.0013 uA
+     - 0.0012 uA
+     - 0.00009 uA
+     - 0.0018 uA
 
-On the same bench at 2.44 GHz the divider draws 0.419 mA at typical, above
-the 0.4 mA that was expected of it (signoff/pending). At 3.2 GHz at
-slow_cold it divides by 2.95, so 3.0 GHz is its limit there. The planted
-fault tests/faults/divider_clock_phase.patch ties the slave's tail to clkp
-in both the schematic and the layout, so LVS stays clean while the two
-latches are transparent together. It is caught by quad_divides, which
-reads 1 to 4 with seven of the eight points outside.
+The output period reads a little off 2.000 because the buffers' self-bias
+is still settling in the measured periods. On the same bench at 2.44 GHz
+the divider draws 0.451 mA at typical, above the 0.4 mA that was expected
+of it (signoff/pending). Clocked by the buffers, the divider at slow_cold
+divides at 3.1 GHz (1.997) and not at 3.2 GHz (3.01), so its limit there
+lies between the two (``signoff sim signoff/vco_divider.toml divide
+--corner slow_cold --at fclk=F`` on the circuit of commit 7ce250e). Until
+that commit the bench drove the clock pins from pulse-driven inverters
+with 30 ps edges, and the 3.0 GHz limit it gave held only under those
+sharper clocks. vco_quad on its own buffers divides at the crossing ss,
+1.08 V, -40 C with bcs passives at code 0 and vtune 1.1 V, 2.81 GHz
+(project row quad_ratio_code0, configuration vco_quad). With the bench
+inductor scaled down to carry the carrier higher there, it divides up to
+3.06 GHz and slips cycles at 3.10 GHz (``signoff sim signoff/vco_quad.toml
+quad_wake --corner slow_bcs --at lscale=S``, S from 0.94 to 0.78, on the
+same circuit).
+
+The planted fault tests/faults/divider_clock_phase.patch ties the slave's
+tail to clkp in both the schematic and the layout, so LVS stays clean
+while the two latches are transparent together. It is caught by
+quad_divides, which reads 1 to 4 with seven of the eight points outside.
 
 In the whole circuit the osc bench drives the divider as the buffers' next
 stage, on a supply of its own so that supply_current still counts the VCO
@@ -1236,11 +1267,11 @@ alone, with a capacitor on each clock pin that makes the next stage 20 fF
 (bench/osc_preset.sp). The bench quad_wake wakes vco_quad from a long
 power-down at code 0 and vtune 1.1 V, the fastest clock, and holds the
 divider to the VCO's own wake-up, including the buffers' pulses before the
-carrier is established. Quadrature error is the mean of |t(Q) - t(I) -
-T/4| / T x 360 deg over the rising and falling zero crossings of the
+carrier is established. Quadrature error is the mean of \|t(Q) - t(I) -
+T/4\| / T x 360 deg over the rising and falling zero crossings of the
 differential outputs in the last ten output periods. Duty is each
-output's time above the middle of its own swing. The results of ``make
-signoff`` on commit 86680aa are given in Table 21.
+output's time above the middle of its own swing in those periods. The
+results of the CI run on commit 5f5477f are given in Table 21.
 
 .. list-table:: Table 21. LO generator rows, divider extracted
    :header-rows: 1
@@ -1254,64 +1285,65 @@ signoff`` on commit 86680aa are given in Table 21.
      - fast_cold
    * - quad_phase, code 4, vtune 0.6 V (osc)
      - at most 2 deg
-     - 0.17 deg
-     - 0.47 deg
-     - 0.52 deg
-     - 0.08 deg
+     - 0.14 deg
+     - 0.44 deg
+     - 0.49 deg
+     - 0.07 deg
    * - quad_duty, worst output from 50%
      - at most 2%
-     - 0.81%
-     - 1.00%
-     - 0.38%
-     - 0.06%
+     - 1.01%
+     - 1.50%
+     - 0.80%
+     - 0.11%
    * - quad_swing, smallest output, share of vdd
      - at least 90%
-     - 103.3%
-     - 101.1%
-     - 102.8%
+     - 103.5%
+     - 101.4%
+     - 103.1%
      - 103.3%
    * - lo_supply, VCO and divider
      - at most 2.4 mA at typical
+     - 2.24 mA
      - 2.02 mA
-     - 1.85 mA
-     - 1.78 mA
-     - 2.17 mA
+     - 1.95 mA
+     - 2.42 mA
    * - quad_phase_code0, code 0, vtune 1.1 V (quad_wake)
      - at most 2 deg
-     - 0.23 deg
-     - 0.41 deg
-     - 0.44 deg
-     - 0.10 deg
+     - 0.19 deg
+     - 0.45 deg
+     - 0.49 deg
+     - 0.09 deg
    * - quad_duty_code0
      - at most 2%
-     - 0.99%
-     - 0.99%
-     - 0.66%
-     - 0.06%
+     - 1.18%
+     - 0.48%
+     - 0.49%
+     - 0.14%
    * - quad_swing_code0
      - at least 90%
-     - 103.0%
-     - 99.4%
-     - 101.6%
      - 103.2%
+     - 99.8%
+     - 102.0%
+     - 103.4%
    * - quad_wake, from the en edge
      - at most 110 ns
-     - 25.0 ns
-     - 41.9 ns
-     - 24.3 ns
-     - 16.7 ns
+     - 24.9 ns
+     - 39.3 ns
+     - 23.1 ns
+     - 18.1 ns
    * - quad_mismatch, ten samples at typical
      - at most 3 deg
-     - 0.23 to 5.72 deg
+     - 0.04 to 5.22 deg
      -
      -
      -
 
 The rows at code 0 run in CI. The other end of the tuning range, code 7 at
 vtune 0.1 V, the slowest clock, was run once outside CI on the same bench
-(``signoff sim signoff/euclevelvco.toml quad_wake --corner
-typical,slow_hot,slow_cold,fast_cold --at code=7 --at vt=0.1`` with the
-deck and post-processing of commit db0071c), with the results of Table 21a.
+(``signoff sim signoff/euclevelvco.toml quad_wake --corner C --at code=7
+--at vt=0.1`` at each corner on commit 5f5477f), with the results of
+Table 21a. lo_supply is judged at typical alone; at fast_cold the LO
+generator draws up to 2.42 mA.
 
 .. list-table:: Table 21a. LO generator at code 7, vtune 0.1 V (quad_wake, outside CI)
    :header-rows: 1
@@ -1325,48 +1357,51 @@ deck and post-processing of commit db0071c), with the results of Table 21a.
      - fast_cold
    * - Quadrature error
      - at most 2 deg
-     - 0.14 deg
-     - 0.44 deg
-     - 0.50 deg
+     - 0.11 deg
+     - 0.37 deg
+     - 0.41 deg
      - 0.07 deg
    * - Worst output's duty from 50%
      - at most 2%
-     - 0.76%
-     - 1.76%
-     - 0.97%
-     - 0.06%
+     - 0.94%
+     - 1.96%
+     - 1.49%
+     - 0.09%
    * - Smallest output swing
      - at least 90%
-     - 103.3%
-     - 101.9%
      - 103.4%
-     - 103.2%
+     - 102.0%
+     - 103.6%
+     - 103.3%
    * - Wake-up, from the en edge
      - at most 110 ns
-     - 30.7 ns
-     - 54.5 ns
-     - 27.4 ns
-     - 18.9 ns
+     - 29.8 ns
+     - 54.0 ns
+     - 26.5 ns
+     - 18.5 ns
    * - LO generator supply
      -
-     - 2.04 mA
-     - 1.91 mA
-     - 1.84 mA
-     - 2.16 mA
+     - 2.26 mA
+     - 2.09 mA
+     - 2.02 mA
+     - 2.42 mA
 
-At code 0 and typical the LO generator draws 1.93 mA in the same bench.
-The divider takes 0.417 mA at typical in the osc bench (0.355 to 0.470 mA
-over the corners), so the LO generator draws 2.02 mA against the VCO's
-1.61 mA. quad_mismatch is missed: in four of the ten samples the
-quadrature error exceeds 3 deg. The two buffers' rising edges lie up to
-14.6 ps from half a period apart under mismatch, and each latch is clocked
-by its own buffer, at about 0.43 deg a ps, while the divider alone reads
-0.06 to 1.24 deg in ten samples. Read from the same runs, each buffer
-delays its tank node's zero crossing by 182 ps at typical, nearly half a
-carrier period through its four stages, and mismatch moves that delay by
--11 to +11 ps. The row stays in signoff/pending until a
-clock stage that switches on the crossing of the two clocks, or buffers
-with less skew, is in place (doc/attempts/quad_mismatch_*).
+At code 0 and typical the LO generator draws 2.15 mA in the same bench.
+The divider takes 0.450 mA at typical in the osc bench (0.384 to 0.509 mA
+over the corners), so the LO generator draws 2.24 mA against the VCO's
+1.79 mA. quad_mismatch is missed: in three of the ten samples the
+quadrature error exceeds 3 deg. The two buffers' rising edges lie -8.2 to
++6.1 ps from half a period apart in those samples, and each latch is
+clocked by its own buffer, at about 0.6 deg a ps. Read from the same runs,
+each buffer delays its tank node's zero crossing by 177 ps at typical,
+nearly half a carrier period through its four stages, and mismatch moves
+that delay by -8 to +8 ps. The replica that biases a buffer's three gain
+stages is four fingers wide, because a one-finger replica's offset moves
+all three stages' currents together; with one finger the same row read
+0.62 to 6.68 deg (doc/attempts/quad_ratio_code0_3_latch_sizes.rst). The
+row stays in signoff/pending until a clock stage that switches on the
+crossing of the two clocks, or buffers with less skew, is in place
+(doc/attempts/quad_mismatch_*).
 
 The clocks and the four outputs over the last 3 ns of osc at typical are
 shown in Figure 7. Each output rises more slowly than it falls, because
@@ -1382,20 +1417,20 @@ toward its data and that regenerates through a tanh, and each output is
 pulled to vdd or vss through an output resistance from that state. With
 ``make quadrature`` the model's LO generator and the transistors' run at
 code 4, vtune 0.6 V and typical, as recorded in doc/quadrature_model.txt
-(divider of commit a69229b, extracted). Both divide by two, I at 1219.8
-and 1220.9 MHz. The model's quadrature error is 0.002 deg against the
-transistors' 0.165 deg, and its outputs' duty is 49.98 to 50.01% against
-49.17 to 49.24%. Its clock pins take 12.7 fF, as the transistors' do. The
-model's divider parameters are design values at typical and are not yet
-fitted at each corner.
+(divider of commit 7ce250e, extracted). Both divide by two, I at 1219.8
+and 1221.0 MHz. The model's quadrature error is 0.009 deg against the
+transistors' 0.139 deg, and its outputs' duty is 49.98 to 50.01% against
+48.97 to 49.00%. Its clock pins take 14.3 fF, as the transistors' do at
+typical and 2.44 GHz. The model's divider parameters are design values at
+typical and are not yet fitted at each corner.
 
 
 18. Open items
 ==============
 
 Every row of the specification is met at every corner in the CI runs on
-5c60a12 and acf9e0f and in ``make signoff`` on 86680aa, and so is every
-project row but quad_mismatch. The items that stay open are listed in
+5c60a12, acf9e0f and 5f5477f, and so is every project row but
+quad_mismatch. The items that stay open are listed in
 signoff/pending, which CI prints, and in Table 22.
 
 .. list-table:: Table 22. Open items
@@ -1420,23 +1455,27 @@ signoff/pending, which CI prints, and in Table 22.
        step (timestep too small) on the extracted core at that crossing.
        Three attempts are recorded in doc/attempts/core_ac_*.
    * - quad_mismatch (project row)
-     - 0.23 to 5.72 deg in ten samples at typical, four over 3 deg
-       (make signoff on 86680aa)
-     - Under mismatch the buffers' rising edges lie up to 14.6 ps from
+     - 0.04 to 5.22 deg in ten samples at typical, three over 3 deg (CI
+       run on 5f5477f)
+     - Under mismatch the buffers' rising edges lie up to 8.2 ps from
        half a period apart, and each latch is clocked by its own buffer.
        A clock stage that switches on the crossing of clkp and clkn, or
        buffers with less skew, is needed (doc/attempts/quad_mismatch_*).
    * - divider_cpu (expected figure)
-     - 22 CPU minutes added to CI (161.6 against 139.4, CI runs on
-       8f022ab and acf9e0f)
-     - The extracted divider's edges lengthen each of the 34 osc runs by
-       about 16 CPU seconds, and quad_wake adds about 8 minutes; under 10
-       minutes was expected (doc/ci_time.rst, section 11).
+     - About 18 CPU minutes by bench: the divider inside the 34 osc runs,
+       quad_wake at four corners, vco_quad at slow_bcs and the divider's
+       configuration
+     - The extracted divider lengthens each of the 34 osc runs by about
+       10 CPU seconds, quad_wake takes about 6 minutes, vco_quad 2 and the
+       divider's configuration 5; under 10 minutes was expected. The whole
+       CI run on 5f5477f took 141.1 CPU minutes (doc/ci_time.rst,
+       section 12).
    * - divider_current (expected figure)
-     - 0.419 mA at typical and 2.44 GHz, divider alone on its extraction
+     - 0.451 mA at typical and 2.44 GHz, divider alone on its extraction,
+       clocked by the buffers
      - The latches' write fight and the output inverters' crowbar current
-       at the sizes that divide at 3 GHz at slow_cold; 0.4 mA was
-       expected.
+       at the sizes that divide on the buffers' edges at ss, 1.08 V and
+       -40 C; 0.4 mA was expected.
 
 The model's start-up settling differs from the transistors' by more than
 20% at slow_cold and fast_cold in the release's records, and by 25% at
@@ -1446,6 +1485,18 @@ listed here as a known limit of the model.
 19. Sign-off runs
 =================
 
+The CI run on commit 5f5477f, ``bash .ci/run`` in a fresh clone with the
+shared folder beside it and an empty HOME, ended with SIGNOFF OPEN for
+euclevelvco (37 of 38 specification and project items met, quad_mismatch
+open on the pending list, 3 of 3 planted faults, the lock check), SIGNOFF
+PASS for vco_core, SIGNOFF PASS for vco_divider (DRC, LVS, extraction,
+quad_divides, clock_load, divider_off_current and its fault) and SIGNOFF
+PASS for vco_quad (quad_ratio_code0 at slow_bcs). pytest ran 206 cases,
+all passed. It took 30.4 minutes and 141.1 CPU minutes (8413.2 s user and
+51.9 s system), within the budget of 180 CPU minutes (doc/ci_time.rst,
+section 12). Sections 4, 15 and 17 quote its figures. The paragraphs below
+describe the earlier runs.
+
 The CI run on commit 8f022ab, ``bash .ci/run`` in a fresh clone with the
 shared folder beside it and an empty HOME, ended with SIGNOFF OPEN for
 euclevelvco (37 of 38 specification and project items met, quad_mismatch
@@ -1454,9 +1505,8 @@ PASS for vco_core and SIGNOFF PASS for vco_divider (DRC, LVS, extraction,
 quad_divides, clock_load, divider_off_current and its fault). pytest ran
 201 cases, all passed. It took 29.5 minutes and 161.6 CPU minutes, within
 the budget of 180 CPU minutes (doc/ci_time.rst, section 11). Its figures
-are those of ``make signoff`` on commit 86680aa quoted in sections 4 and
-17 to the last digit of spec/values.csv. The paragraphs below describe the
-earlier runs.
+were those of ``make signoff`` on commit 86680aa to the last digit of
+spec/values.csv.
 
 The CI run on commit acf9e0f, ``bash .ci/run`` in a fresh clone with the
 shared folder beside it and an empty HOME, ended with SIGNOFF PASS for

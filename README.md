@@ -36,31 +36,31 @@ The top cell `vco` (circuit/vco.sp) holds the first four blocks below, the secon
 
 ## 2 Results
 
-The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The tables below are from the CI run on commit acf9e0f, `bash .ci/run` in a fresh clone with an empty HOME, which ended with SIGNOFF PASS for both configurations (29 of 29 items of euclevelvco, 3 of 3 planted faults). The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
+The datasheet, doc/datasheet.rst, gives every figure with the run that made it. The tables below are from the CI run on commit 5f5477f, `bash .ci/run` in a fresh clone with an empty HOME, which ended with SIGNOFF OPEN for euclevelvco (37 of 38 items, quad_mismatch open on the pending list, 3 of 3 planted faults) and SIGNOFF PASS for vco_core, vco_divider and vco_quad. The core vco_core is simulated from its Magic extraction (capacitance only) in every bench, and the detector, OTA and buffers from their schematics with estimated wire loads, so signoff labels the rows "on the schematic" while the core in them is extracted. Each row is judged at the four corners (typical, slow_hot, slow_cold, fast_cold), amplitude_mismatch in ten and the project's amplitude_mismatch_30 in thirty fixed-seed samples at typical. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Worst over corners | Bench |
 |---|---|---|---|---|
 | oscillation_typical | 250 to 350 mV | 305.9 mV |  | osc |
-| oscillation | 250 to 350 mV | 305.9 mV | 282.7 mV (fast_cold) to 329.3 mV (slow_hot) | osc |
+| oscillation | 250 to 350 mV | 305.9 mV | 282.8 mV (fast_cold) to 329.4 mV (slow_hot) | osc |
 | amplitude | 250 to 350 mV | 304.3 mV | 281.8 mV (fast_cold) to 321.6 mV (slow_hot) | startup |
 | amplitude_mismatch | 250 to 350 mV | 303.8 to 317.5 mV in 10 samples |  | osc |
 | amplitude_mismatch_30 (project) | mean ± 3σ in 250 to 350 mV | 288.7 to 324.4 mV |  | osc, 30 samples |
-| band | at least 0 MHz | 25.8 MHz | 18.0 MHz (slow_hot) | band |
-| startup_settle | at most 100 ns | 32.6 ns | 56.5 ns (slow_hot) | startup |
-| startup_overshoot | at most 20% | 0.47% | 2.28% (slow_hot) | startup |
-| startup_ripple | at most 5% | 0.35% | 1.24% (slow_hot) | startup |
-| buffer_start | at most 100 ns | 17 ns | 33 ns (slow_hot) | startup |
-| step_settle | at most 100 ns | 38.5 ns | 51.0 ns (slow_hot) | step |
-| step_overshoot | at most 20% | 0.82% | 1.65% (slow_hot) | step |
+| band | at least 0 MHz | 25.7 MHz | 18.0 MHz (slow_hot) | band |
+| startup_settle | at most 100 ns | 32.8 ns | 56.7 ns (slow_hot) | startup |
+| startup_overshoot | at most 20% | 0.47% | 2.31% (slow_hot) | startup |
+| startup_ripple | at most 5% | 0.38% | 1.27% (slow_hot) | startup |
+| buffer_start | at most 100 ns | 16 ns | 32 ns (slow_hot) | startup |
+| step_settle | at most 100 ns | 38.6 ns | 51.6 ns (slow_hot) | step |
+| step_overshoot | at most 20% | 0.81% | 1.69% (slow_hot) | step |
 | step_ripple | at most 5% | 0.13% | 0.14% (slow_hot) | step |
-| supply_current | at most 2.4 mA | 1.61 mA |  | osc |
+| supply_current | at most 2.4 mA | 1.79 mA |  | osc |
 | model_agreement | at most 10% | 1.51% | 1.51% (typical) | model |
-| model_window (project) | 250 to 350 mV | 310.5 mV | 286.4 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
+| model_window (project) | 250 to 350 mV | 310.5 mV | 286.2 mV (fast_cold) to 334.2 mV (slow_hot) | model_alone |
 | phase_noise (stretch, Leeson estimate from .noise, ctrl held, amplitude loop's noise not included) | at most -105 dBc/Hz | -114.4 dBc/Hz | -114.1 dBc/Hz (slow_hot) | noise |
 | tail_ratio (stretch aim 0.6) |  | 1.04 | 0.540 mA over 0.520 mA | osc, fixedtail |
 | step_moves (project) | at least 4% | 8.0% | 7.6% (fast_cold) | step |
 | step_ceiling (project) | at least 0 mV | 329 mV | 254 mV (slow_hot) | step |
-| fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 208.9 mV | fixedleg |
+| fixed_leg_alone (project) | at most 225 mV at fast_cold |  | 209.2 mV | fixedleg |
 | fixed_leg_growth (project) | at most 5.6 ns at slow_hot |  | 4.82 ns | fixedleg |
 | core_band (vco_core) | at least 0 MHz | 26.4 MHz | 22.9 MHz (slow_hot) | core_band |
 
@@ -70,10 +70,10 @@ The pair's current pulses drive the tank's common mode at twice the carrier, and
 
 | Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| amplitude_codes | 250 to 350 mV | 306.1, 301.0 mV | 326.9, 312.5 mV | 317.8, 315.0 mV | 283.7, 281.2 mV |
-| settle_codes | at most 100 ns | 24.2, 36.2 ns | 50.6, 60.3 ns | 40.1, 45.6 ns | 13.6, 18.1 ns |
-| overshoot_codes | at most 20% | 0.45, 0.57% | 1.23, 3.29% | 0.35, 0.31% | 6.60, 0.36% |
-| fixed_leg_codes | fixed leg alone at least 10% below regulated |  |  |  | 15.0% |
+| amplitude_codes | 250 to 350 mV | 306.2, 301.0 mV | 326.9, 312.5 mV | 317.8, 315.0 mV | 283.9, 281.2 mV |
+| settle_codes | at most 100 ns | 24.2, 36.2 ns | 50.5, 60.6 ns | 40.3, 45.6 ns | 13.4, 18.0 ns |
+| overshoot_codes | at most 20% | 0.45, 0.57% | 1.22, 3.32% | 0.36, 0.32% | 6.40, 0.36% |
+| fixed_leg_codes | fixed leg alone at least 10% below regulated |  |  |  | 14.8% |
 
 ### Power-down
 
@@ -81,32 +81,33 @@ The last pin of vco, en, powers the IP down when low. en opens the setpoint stri
 
 | Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| pd_current | at most 1 uA | 0.076 uA | 0.156 uA | 0.033 uA | 0.044 uA |
-| wake_settle | at most 100 ns | 54.1, 55.4 ns | 65.9, 66.9 ns | 70.7, 73.9 ns | 43.5, 44.6 ns |
-| wake_overshoot | at most 20% | 0.77, 0.90% | 4.36, 4.76% | 3.22, 5.21% | 0.13, 0.14% |
-| wake_ripple | at most 5% | 0.29, 0.34% | 2.34, 2.56% | 1.04, 1.88% | 0.18, 0.17% |
-| wake_buffer | at most 100 ns | 32 ns | 48, 49 ns | 23, 24 ns | 19, 20 ns |
+| pd_current | at most 1 uA | 0.093 uA | 0.178 uA | 0.047 uA | 0.057 uA |
+| wake_settle | at most 100 ns | 54.1, 55.4 ns | 65.8, 66.9 ns | 70.4, 73.9 ns | 43.5, 44.6 ns |
+| wake_overshoot | at most 20% | 0.78, 0.91% | 4.35, 4.79% | 3.22, 5.21% | 0.15, 0.15% |
+| wake_ripple | at most 5% | 0.30, 0.35% | 2.27, 2.56% | 1.10, 1.81% | 0.20, 0.18% |
+| wake_buffer | at most 100 ns | 31, 32 ns | 47, 48 ns | 22, 24 ns | 19, 20 ns |
 
 ### Quadrature divider
 
-The LO generator vco_quad feeds outp and outn to the drawn divider vco_divider, which gives I and Q at half the carrier into 20 fF each. Each of its two latches is written only through an NMOS on its own clock's rising edge, so the buffers' common duty error cancels. The osc bench drives the divider as the buffers' next stage on a supply of its own, and the bench quad_wake wakes vco_quad from a long power-down at code 0 and vtune 1.1 V. The figures below are from `make signoff` on commit 86680aa, with the divider simulated from its extraction; the configuration vco_divider judges the cell alone at 2.0 and 3.0 GHz (doc/datasheet.rst, section 17).
+The LO generator vco_quad feeds outp and outn to the drawn divider vco_divider, which gives I and Q at half the carrier into 20 fF each. Each of its two latches is written only through an NMOS on its own clock's rising edge, so the buffers' common duty error cancels. The osc bench drives the divider as the buffers' next stage on a supply of its own, and the bench quad_wake wakes vco_quad from a long power-down at code 0 and vtune 1.1 V. The configuration vco_divider judges the cell alone at 2.0 and 3.0 GHz, clocked by two of the IP's buffers on the regulated tank amplitude of the crossing below, and the configuration vco_quad runs quad_wake at that crossing, ss, 1.08 V and -40 C with bcs passives (slow_bcs), where the buffers' edges are slowest and the carrier fastest. The figures below are from the CI run on commit 5f5477f, with the divider simulated from its extraction (doc/datasheet.rst, section 17).
 
 | Row (project) | Limit | Typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| quad_divides (vco_divider) | 1.99 to 2.01 at 2.0 and 3.0 GHz | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
-| clock_load (vco_divider) | at most 20 fF | 13.1, 12.3 fF | 11.5, 11.2 fF | 11.5, 11.2 fF | 14.5, 13.8 fF |
-| divider_off_current (vco_divider) | at most 0.1 uA | 0.0011 uA | 0.0010 uA | 0.00003 uA | 0.0016 uA |
-| quad_phase, code 4 | at most 2 deg | 0.17 deg | 0.47 deg | 0.52 deg | 0.08 deg |
-| quad_duty, code 4 | 50 +- 2% | 0.81% | 1.00% | 0.38% | 0.06% |
-| quad_swing, code 4 | at least 90% of vdd | 103.3% | 101.1% | 102.8% | 103.3% |
-| lo_supply | at most 2.4 mA at typical | 2.02 mA | 1.85 mA | 1.78 mA | 2.17 mA |
-| quad_phase_code0 | at most 2 deg | 0.23 deg | 0.41 deg | 0.44 deg | 0.10 deg |
-| quad_duty_code0 | 50 +- 2% | 0.99% | 0.99% | 0.66% | 0.06% |
-| quad_swing_code0 | at least 90% of vdd | 103.0% | 99.4% | 101.6% | 103.2% |
-| quad_wake | at most 110 ns | 25.0 ns | 41.9 ns | 24.3 ns | 16.7 ns |
-| quad_mismatch, 10 samples at typical | at most 3 deg | 0.23 to 5.72 deg, missed |  |  |  |
+| quad_divides (vco_divider) | 1.99 to 2.01 at 2.0 and 3.0 GHz | 2.000, 2.001 | 2.001, 1.999 | 2.001, 1.999 | 2.000, 2.000 |
+| clock_load (vco_divider) | at most 20 fF | 14.8, 13.8 fF | 13.0, 12.3 fF | 12.9, 12.3 fF | 16.4, 15.6 fF |
+| divider_off_current (vco_divider) | at most 0.1 uA | 0.0013 uA | 0.0012 uA | 0.00009 uA | 0.0018 uA |
+| quad_phase, code 4 | at most 2 deg | 0.14 deg | 0.44 deg | 0.49 deg | 0.07 deg |
+| quad_duty, code 4 | 50 +- 2% | 1.01% | 1.50% | 0.80% | 0.11% |
+| quad_swing, code 4 | at least 90% of vdd | 103.5% | 101.4% | 103.1% | 103.3% |
+| lo_supply | at most 2.4 mA at typical | 2.24 mA | 2.02 mA | 1.95 mA | 2.42 mA |
+| quad_phase_code0 | at most 2 deg | 0.19 deg | 0.45 deg | 0.49 deg | 0.09 deg |
+| quad_duty_code0 | 50 +- 2% | 1.18% | 0.48% | 0.49% | 0.14% |
+| quad_swing_code0 | at least 90% of vdd | 103.2% | 99.8% | 102.0% | 103.4% |
+| quad_wake | at most 110 ns | 24.9 ns | 39.3 ns | 23.1 ns | 18.1 ns |
+| quad_mismatch, 10 samples at typical | at most 3 deg | 0.04 to 5.22 deg, missed |  |  |  |
+| quad_ratio_code0 (vco_quad), at slow_bcs | 1.99 to 2.01 | 2.000 at 2.81 GHz |  |  |  |
 
-quad_mismatch is missed and stays in signoff/pending: under mismatch the two buffers' rising edges lie up to 14.6 ps from half a period apart, and each latch is clocked by its own buffer, while the divider alone reads 0.06 to 1.24 deg in ten samples. The divider draws 0.419 mA at typical and 2.44 GHz on its own bench, above the 0.4 mA expected of it. The cell is 10.65 um by 17.20 um (182.3 um2), DRC- and LVS-clean, with no LU.b or wide-metal spacing violation in layout/rules.py.
+quad_mismatch is missed and stays in signoff/pending: under mismatch the two buffers' rising edges lie up to 8.2 ps from half a period apart, and each latch is clocked by its own buffer. The divider draws 0.451 mA at typical and 2.44 GHz on its own bench, above the 0.4 mA expected of it. At slow_bcs vco_quad divides up to 3.06 GHz with the bench inductor scaled down. The cell is 10.65 um by 18.30 um (194.0 um2), DRC- and LVS-clean, with no LU.b or wide-metal spacing violation in layout/rules.py.
 
 ![vco_divider](doc/vco_divider.png)
 
@@ -123,13 +124,13 @@ quad_mismatch is missed and stays in signoff/pending: under mismatch the two buf
 
 ### Model, layout, faults and CI
 
-The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. It takes en, and its followers see the node's peak offset that a short ripple bench on the core measures. Its regulated amplitude is within 1.29 to 1.51% of the transistors' in the CI run. The model's records (make records) were last made at every corner on the release's core; on this core only the envelopes record, which now holds a wake-up case beside the start-up and steps, was run, at typical (doc/datasheet.rst, section 15).
+The Verilog-A model (model/vco.va) is fitted at each corner from block benches on the extracted core and runs in the same osc bench as the transistors. It takes en, and its followers see the node's peak offset that a short ripple bench on the core measures. Its regulated amplitude is within 1.22 to 1.51% of the transistors' in the CI run on commit 5f5477f. The model's records (make records) were last made at every corner on the release's core; on this core only the envelopes record, which now holds a wake-up case beside the start-up and steps, was run, at typical (doc/datasheet.rst, section 15).
 
 The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.area_um2, CI run on commit 5c60a12). It is DRC- and LVS-clean in signoff's run, and layout/rules.py finds no LU.b or wide-metal spacing violation. The picture is doc/vco_core.png.
 
 ![vco_core](doc/vco_core.png)
 
-Five planted faults are caught: swapped OTA inputs fail oscillation (410.6 to 1372.2 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), a missing TopVia2 under the tank trunks fails LVS, and the divider's slave latch clocked on clkp, in both the schematic and the layout, fails quad_divides (1 to 4 at seven of its eight points), all in `make signoff` on commit 86680aa. The clean-clone CI run on commit 8f022ab ended with SIGNOFF OPEN for euclevelvco (37 of 38 items met, quad_mismatch open on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for vco_core and vco_divider, in 29.5 minutes on 8 cores and 161.6 CPU minutes, which .ci/run prints: within the budget of 180 CPU minutes for a two-core machine, but above the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
+Five planted faults are caught: swapped OTA inputs fail oscillation (410.6 to 1372.2 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), a missing TopVia2 under the tank trunks fails LVS, and the divider's slave latch clocked on clkp, in both the schematic and the layout, fails quad_divides (1 to 4 at seven of its eight points, on the circuit of commit 7ce250e); the first four were last caught in `make signoff` on commit 86680aa, and all five are caught in the CI run below. The clean-clone CI run on commit 5f5477f ended with SIGNOFF OPEN for euclevelvco (37 of 38 items met, quad_mismatch open on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for vco_core, vco_divider and vco_quad, in 30.4 minutes on 8 cores and 141.1 CPU minutes, which .ci/run prints: within the budget of 180 CPU minutes for a two-core machine and the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
 
 Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step; the crossings' list of benches now holds the divider alone, which has not been run there on its final layout. Open items are listed in signoff/pending, which CI prints.
 
@@ -149,7 +150,7 @@ The Verilog-A model model/vco.va is compiled by OpenVAF into build/model/vco.osd
 
     make model
 
-The tests run pytest on the measurement, fit and rule code, build the layout and the model, and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, vco_core, the drawn core, and vco_divider, the drawn divider):
+The tests run pytest on the measurement, fit and rule code, build the layout and the model, and then run `signoff run` on every configuration in signoff/ (euclevelvco, the whole circuit, vco_core, the drawn core, vco_divider, the drawn divider, and vco_quad, the LO generator at the crossing ss, 1.08 V, -40 C with bcs passives):
 
     make test
 
