@@ -253,16 +253,14 @@ def duty_pct(time, value, periods=10):
     """
     time, value = _pair(time, value)
     middle = (np.max(value) + np.min(value)) / 2
-    for _ in range(2):
+    for timed_middle in (False, True):
         rising = crossings(time, value - middle, True)
         if len(rising) < periods + 1:
             raise MeasureError(f"{len(rising)} rising crossings, {periods + 1} needed for a duty cycle")
-        timed = (time >= rising[-periods - 1]) & (time <= rising[-1])
-        middle = (np.max(value[timed]) + np.min(value[timed])) / 2
-    rising = crossings(time, value - middle, True)
+        if not timed_middle:
+            timed = (time >= rising[-periods - 1]) & (time <= rising[-1])
+            middle = (np.max(value[timed]) + np.min(value[timed])) / 2
     falling = crossings(time, value - middle, False)
-    if len(rising) < periods + 1:
-        raise MeasureError(f"{len(rising)} rising crossings, {periods + 1} needed for a duty cycle")
     starts = rising[-periods - 1:]
     lengths = np.diff(starts)
     if np.any(np.abs(lengths / np.median(lengths) - 1) > 0.1):
