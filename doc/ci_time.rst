@@ -825,8 +825,14 @@ each of the 34 osc runs. The divider's share is therefore about 18 CPU
 minutes, still over the 10 that were expected of it (divider_cpu in
 signoff/pending). The whole run is 20 CPU minutes under the 161.6 of the
 CI run on commit 8f022ab, with the same benches but for the two above.
-That difference was not traced to a bench. The osc runs took 68 s each by
-their file times, against about 76 s in the CI run of commit e3c7921, and
-the run on 8f022ab shared the machine with one other simulation for its
-first minutes.
+
+A second clean-clone CI run, on commit a580495 with nothing else on the
+machine, gave the same spec/values.csv in all four configurations and
+took 164.8 CPU minutes (9816.8 s user and 73.3 s system) and 36.9
+minutes. The commits between the two change documents and refactor
+measure.duty_pct without moving a figure, so the two runs did the same
+work. CPU time therefore varies by about 15% from run to run on this
+machine, and the step's cost is read from the benches above, not from the
+difference of two whole runs. 164.8 is within the budget of 180 and over
+the aim of 150.
 

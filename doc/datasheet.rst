@@ -1468,8 +1468,8 @@ signoff/pending, which CI prints, and in Table 22.
      - The extracted divider lengthens each of the 34 osc runs by about
        10 CPU seconds, quad_wake takes about 6 minutes, vco_quad 2 and the
        divider's configuration 5; under 10 minutes was expected. The whole
-       CI run on 5f5477f took 141.1 CPU minutes (doc/ci_time.rst,
-       section 12).
+       CI runs on 5f5477f and a580495 took 141.1 and 164.8 CPU minutes
+       (doc/ci_time.rst, section 12).
    * - divider_current (expected figure)
      - 0.451 mA at typical and 2.44 GHz, divider alone on its extraction,
        clocked by the buffers
@@ -1494,7 +1494,10 @@ quad_divides, clock_load, divider_off_current and its fault) and SIGNOFF
 PASS for vco_quad (quad_ratio_code0 at slow_bcs). pytest ran 206 cases,
 all passed. It took 30.4 minutes and 141.1 CPU minutes (8413.2 s user and
 51.9 s system), within the budget of 180 CPU minutes (doc/ci_time.rst,
-section 12). Sections 4, 15 and 17 quote its figures. The paragraphs below
+section 12). The same run on commit a580495, after changes to documents
+and a refactor of measure.duty_pct that reads every figure as before, gave
+the same spec/values.csv in all four configurations in 36.9 minutes and
+164.8 CPU minutes. Sections 4, 15 and 17 quote its figures. The paragraphs below
 describe the earlier runs.
 
 The CI run on commit 8f022ab, ``bash .ci/run`` in a fresh clone with the

@@ -130,7 +130,7 @@ The drawn core is 186.4 um by 101.0 um (18,840 um2 in signoff's figure vco_core.
 
 ![vco_core](doc/vco_core.png)
 
-Five planted faults are caught: swapped OTA inputs fail oscillation (410.6 to 1372.2 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), a missing TopVia2 under the tank trunks fails LVS, and the divider's slave latch clocked on clkp, in both the schematic and the layout, fails quad_divides (1 to 4 at seven of its eight points, on the circuit of commit 7ce250e); the first four were last caught in `make signoff` on commit 86680aa, and all five are caught in the CI run below. The clean-clone CI run on commit 5f5477f ended with SIGNOFF OPEN for euclevelvco (37 of 38 items met, quad_mismatch open on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for vco_core, vco_divider and vco_quad, in 30.4 minutes on 8 cores and 141.1 CPU minutes, which .ci/run prints: within the budget of 180 CPU minutes for a two-core machine and the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
+Five planted faults are caught: swapped OTA inputs fail oscillation (410.6 to 1372.2 mV), a setpoint resistor drawn at half its width moves the model's amplitude out of the window (model_window, 515.4 to 614.6 mV), a missing clamp on ctrl in power-down fails pd_current (622 to 1128 uA), a missing TopVia2 under the tank trunks fails LVS, and the divider's slave latch clocked on clkp, in both the schematic and the layout, fails quad_divides (1 to 4 at seven of its eight points, on the circuit of commit 7ce250e); the first four were last caught in `make signoff` on commit 86680aa, and all five are caught in the CI run below. The clean-clone CI run on commit 5f5477f ended with SIGNOFF OPEN for euclevelvco (37 of 38 items met, quad_mismatch open on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for vco_core, vco_divider and vco_quad, in 30.4 minutes on 8 cores and 141.1 CPU minutes, which .ci/run prints. A second clean-clone run on commit a580495, whose later commits change documents and one refactor that leaves every figure as it was, gave the same spec/values.csv in every configuration and took 36.9 minutes and 164.8 CPU minutes: within the budget of 180 CPU minutes for a two-core machine, and over the aim of 150. The band benches search the best bank code instead of running all eight, and the step bench and the wake bench's short power-down start from a preset of ctrl and the tank; doc/ci_time.rst gives the time by bench and shows each cut's figures beside the longer runs'.
 
 Thirty samples of osc at slow_hot and fast_cold (`make mismatch`, doc/mismatch_corners.txt and doc/mismatch.rst) and the crossed corners (`make crossings`, doc/crossings.txt) were recorded on the release's core and were not run again for this step; the crossings' list of benches now holds the divider alone, which has not been run there on its final layout. Open items are listed in signoff/pending, which CI prints.
 
